@@ -1,0 +1,40 @@
+# yucca-phase: build, one bench at one corner, tests, sign-off
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG := signoff/yucca_phase.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH ?= zac
+CORNER ?= tt
+LOGIC := build/logic/yucca_ctrl.sp
+
+.PHONY: all build impedance sim test signoff pending check clean
+
+all: build
+
+build: $(LOGIC)
+
+$(LOGIC): rtl/yucca_ctrl.sv python/logic_netlist.py
+	TMPDIR=/tmp $(PYTHON) python/logic_netlist.py rtl/yucca_ctrl.sv $@
+
+# the main job: the emulator's impedance at typical
+impedance: build
+	$(SIGNOFF) sim $(CONFIG) zac --corner tt
+
+# one bench at one corner while designing: make sim BENCH=thd CORNER=slow
+sim: build
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q -p no:cacheprovider
+
+signoff: build
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+check: build test signoff pending
+
+clean:
+	rm -rf build

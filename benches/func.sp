@@ -1,0 +1,66 @@
+yucca-phase func: the macro with its logic acting, impedance at 31.6 kHz once ready
+.param vdd=1.2 alpha=0.5
+.csparam alphacs={alpha}
+.csparam vhalf={vdd/2}
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../spice/yucca_ota.sp
+.include ../spice/yucca_port.sp
+.include ../spice/yucca_bias.sp
+.include ../spice/yucca_pd.sp
+.include ../spice/yucca_diff.sp
+.include ../spice/yucca_emu.sp
+.include ../build/logic/yucca_ctrl.sp
+.include ../spice/yucca_phase.sp
+
+* supply and common mode
+vdd vdd 0 {vdd}
+vcm cm 0 {vdd/2}
+
+* digital inputs through 1 kohm with 2 ns edges: reset for 4 cycles, enable at 5 us, order from alpha
+vclk clkin 0 pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
+vrst rstin 0 pwl(0 0 4u 0 4.002u {vdd})
+ven enin 0 pwl(0 0 5u 0 5.002u {vdd})
+va1 a1in 0 {vdd*(alpha>0.6)}
+va0 a0in 0 {vdd*(alpha<0.4)}
+rclk clkin clk 1k
+rrst rstin rst_n 1k
+ren enin en 1k
+ra1 a1in alpha1 1k
+ra0 a0in alpha0 1k
+
+* reference, 10 uA through 10 Mohm || 1 pF
+iref 0 iref dc 10u
+rref iref 0 10meg
+cref iref 0 1p
+
+* port drive: 1 uA peak at 31.6 kHz from 270 us, Norton source 1 Mohm || 10 pF
+isrc cm src dc 0 sin(0 1u 31.6k 270u)
+rsrc src cm 1meg
+csrc src cm 10p
+vport src p 0
+vnret n nret 0
+rn nret cm 100
+
+xdut p n iref en clk rst_n alpha1 alpha0 ready vdd 0 yucca_phase
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(p) v(n) i(vport) v(ready) v(en) v(xdut.pd) v(xdut.boost) v(xdut.sel3) v(xdut.sel5) v(xdut.sel7)
+tran 100n 590u 0 100n
+let alpha = time*0 + alphacs
+wrdata func.txt v(p) v(n) i(vport) alpha
+meas tran ready_at when v(ready)=$&vhalf rise=1
+let ready_us = (ready_at - 5u)*1e6
+print ready_us
+meas tran ctrl_pd_v find v(xdut.pd) at=500u
+meas tran ctrl_boost_v find v(xdut.boost) at=500u
+meas tran ctrl_ready_v find v(ready) at=500u
+meas tran ctrl_sel3_v find v(xdut.sel3) at=500u
+meas tran ctrl_sel5_v find v(xdut.sel5) at=500u
+meas tran ctrl_sel7_v find v(xdut.sel7) at=500u
+.endc
+.end

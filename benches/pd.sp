@@ -1,0 +1,59 @@
+yucca-phase pd: supply current in power-down, entered during BOOST with the clock running and IREF off
+.param vdd=1.2
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../spice/yucca_ota.sp
+.include ../spice/yucca_port.sp
+.include ../spice/yucca_bias.sp
+.include ../spice/yucca_pd.sp
+.include ../spice/yucca_diff.sp
+.include ../spice/yucca_emu.sp
+.include ../build/logic/yucca_ctrl.sp
+.include ../spice/yucca_phase.sp
+
+* supplies: the macro, and a second sequencer alone on its own supply to split the figure
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+vcm cm 0 {vdd/2}
+
+* digital inputs through 1 kohm with 2 ns edges: reset for 4 cycles, enable at 5 us, off at 10 us
+vclk clkin 0 pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
+vrst rstin 0 pwl(0 0 4u 0 4.002u {vdd})
+ven enin 0 pwl(0 0 5u 0 5.002u {vdd} 10u {vdd} 10.002u 0)
+rclk clkin clk 1k
+rrst rstin rst_n 1k
+ren enin en 1k
+ra1 0 alpha1 1k
+ra0 0 alpha0 1k
+
+* reference, 10 uA through 10 Mohm || 1 pF, switched off with EN
+iref 0 iref pwl(0 10u 10u 10u 10.002u 0)
+rref iref 0 10meg
+cref iref 0 1p
+
+* port idle: the Norton source at zero
+rsrc p cm 1meg
+csrc p cm 10p
+rn n cm 100
+
+xdut p n iref en clk rst_n alpha1 alpha0 ready vdd 0 yucca_phase
+xlogic clk rst_n en alpha1 alpha0 lpd lpdb lboost lsel3 lsel5 lsel7 lready vddl 0 yucca_ctrl
+
+.control
+save i(vdd) i(vddl) v(ready) v(xdut.pd) v(xdut.boost) v(xdut.sel3) v(xdut.sel5) v(xdut.sel7)
+tran 100n 200u 0 200n
+let isup = -i(vdd)
+let ilogic = -i(vddl)
+meas tran ipd avg isup from=150u to=200u
+meas tran ilogicpd avg ilogic from=150u to=200u
+let ipd_na = ipd*1e9
+let ipd_logic_na = ilogicpd*1e9
+print ipd_na ipd_logic_na
+meas tran ctrl_pd_v find v(xdut.pd) at=175u
+meas tran ctrl_boost_v find v(xdut.boost) at=175u
+meas tran ctrl_ready_v find v(ready) at=175u
+meas tran boost_seen_v max v(xdut.boost) from=5u to=10u
+.endc
+.end

@@ -1,0 +1,62 @@
+yucca-phase zac: impedance of the emulator, current-driven into P, N on the common-mode source
+.param vdd=1.2 alpha=0.5
+.csparam alphacs={alpha}
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../spice/yucca_ota.sp
+.include ../spice/yucca_port.sp
+.include ../spice/yucca_bias.sp
+.include ../spice/yucca_pd.sp
+.include ../spice/yucca_diff.sp
+.include ../spice/yucca_emu.sp
+
+* supply and common mode
+vdd vdd 0 {vdd}
+vcm cm 0 {vdd/2}
+
+* control pins held by kit buffers
+vpdin pdin 0 0
+vpdbin pdbin 0 {vdd}
+vboostin boostin 0 0
+vsel3in sel3in 0 {vdd*(alpha<0.4)}
+vsel5in sel5in 0 {vdd*(alpha>=0.4)*(alpha<=0.6)}
+vsel7in sel7in 0 {vdd*(alpha>0.6)}
+xbpd pd pdin vdd 0 sg13g2_buf_1
+xbpdb pdb pdbin vdd 0 sg13g2_buf_1
+xbboost boost boostin vdd 0 sg13g2_buf_1
+xbsel3 sel3 sel3in vdd 0 sg13g2_buf_1
+xbsel5 sel5 sel5in vdd 0 sg13g2_buf_1
+xbsel7 sel7 sel7in vdd 0 sg13g2_buf_1
+
+* reference, 10 uA through 10 Mohm || 1 pF
+iref 0 iref dc 10u
+rref iref 0 10meg
+cref iref 0 1p
+
+* port drive: Norton source 1 Mohm || 10 pF into P; N returns to the common mode through 100 ohm
+isrc cm src dc 0 ac 1u
+rsrc src cm 1meg
+csrc src cm 10p
+vport src p 0
+vnret n nret 0
+rn nret cm 100
+
+xdut p n iref pd pdb boost sel3 sel5 sel7 vdd 0 yucca_emu
+
+.control
+ac dec 40 1k 10meg
+let z = (v(p)-v(n))/i(vport)
+let ph = cph(z)*180/pi
+let err = abs(ph + 90*alphacs)
+let zk = mag(z)/1000
+let floatpct = 100*mag(i(vnret)-i(vport))/mag(i(vport))
+meas ac phase_err_deg max err from=10k to=100k
+meas ac zmag_kohm find zk at=31.6k
+meas ac phase_10k_deg find ph at=10k
+meas ac phase_31k6_deg find ph at=31.6k
+meas ac phase_100k_deg find ph at=100k
+meas ac float_err_pct max floatpct from=10k to=100k
+.endc
+.end
