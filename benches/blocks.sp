@@ -46,11 +46,13 @@ xi1 in1 cm out1 ibi1 pd vdd 0 yucca_ota
 .control
 dc vpg -10m 10m 10m
 let port_g_us = -(i(vpg)[2]-i(vpg)[0])/20m*1e6
+print port_g_us
 dc vvh -10m 10m 10m
 let gm_port_us = -(i(vpg)[2]-i(vpg)[0])/20m*1e6
+print gm_port_us
 dc vin1 -10m 10m 10m
 let gm_int_us = (i(vout1)[2]-i(vout1)[0])/20m*1e6
-let gm_ratio = gm_int_us/gm_port_us
-print port_g_us gm_port_us gm_int_us gm_ratio
+let gm_ratio = gm_int_us/dc2.gm_port_us
+print gm_int_us gm_ratio
 .endc
 .end

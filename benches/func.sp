@@ -30,14 +30,22 @@ rrst rstin rst_n 1k
 ren enin en 1k
 ra1 a1in alpha1 1k
 ra0 a0in alpha0 1k
+* the route from the front end to each digital pin, 0.5 pF: without it each pin node held only gate
+* capacitance behind the 1 kohm (about 1 ps) and the transient stopped at clock edges with 'timestep too small'
+cwclk clk 0 0.5p
+cwrst rst_n 0 0.5p
+cwen en 0 0.5p
+cwa1 alpha1 0 0.5p
+cwa0 alpha0 0 0.5p
 
 * reference, 10 uA through 10 Mohm || 1 pF
 iref 0 iref dc 10u
 rref iref 0 10meg
 cref iref 0 1p
 
-* port drive: 1 uA peak at 31.6 kHz from 270 us, Norton source 1 Mohm || 10 pF
-isrc cm src dc 0 sin(0 1u 31.6k 270u)
+* port drive: 1 uA peak at 31.6 kHz from 100 us, during the wake-up, so that its start-up has died away
+* by the lock-in window (280 us to 375 us, three cycles after READY); Norton source 1 Mohm || 10 pF
+isrc cm src dc 0 sin(0 1u 31.6k 100u)
 rsrc src cm 1meg
 csrc src cm 10p
 vport src p 0
@@ -50,17 +58,17 @@ xdut p n iref en clk rst_n alpha1 alpha0 ready vdd 0 yucca_phase
 set wr_singlescale
 set wr_vecnames
 save v(p) v(n) i(vport) v(ready) v(en) v(xdut.pd) v(xdut.boost) v(xdut.sel3) v(xdut.sel5) v(xdut.sel7)
-tran 100n 590u 0 100n
+tran 100n 380u 0 100n
 let alpha = time*0 + alphacs
 wrdata func.txt v(p) v(n) i(vport) alpha
 meas tran ready_at when v(ready)=$&vhalf rise=1
 let ready_us = (ready_at - 5u)*1e6
 print ready_us
-meas tran ctrl_pd_v find v(xdut.pd) at=500u
-meas tran ctrl_boost_v find v(xdut.boost) at=500u
-meas tran ctrl_ready_v find v(ready) at=500u
-meas tran ctrl_sel3_v find v(xdut.sel3) at=500u
-meas tran ctrl_sel5_v find v(xdut.sel5) at=500u
-meas tran ctrl_sel7_v find v(xdut.sel7) at=500u
+meas tran ctrl_pd_v find v(xdut.pd) at=370u
+meas tran ctrl_boost_v find v(xdut.boost) at=370u
+meas tran ctrl_ready_v find v(ready) at=370u
+meas tran ctrl_sel3_v find v(xdut.sel3) at=370u
+meas tran ctrl_sel5_v find v(xdut.sel5) at=370u
+meas tran ctrl_sel7_v find v(xdut.sel7) at=370u
 .endc
 .end

@@ -18,17 +18,26 @@ vdd vdd 0 {vdd}
 vcm cm 0 {vdd/2}
 
 * digital inputs through 1 kohm with 2 ns edges: reset for 4 cycles, enable at 5 us,
-* ALPHA 00 (0.5), then 01 (0.3) at 300 us, then 10 (0.7) at 600 us
+* ALPHA 00 (0.5) until after READY, then 01 (0.3) at 275 us and 10 (0.7) at 315 us. A change restarts BOOST
+* and the count; each code's current is read over the last 9 us before the next change, with BOOST over
+* and the bias settled
 vclk clkin 0 pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
 vrst rstin 0 pwl(0 0 4u 0 4.002u {vdd})
 ven enin 0 pwl(0 0 5u 0 5.002u {vdd})
-va1 a1in 0 pwl(0 0 600u 0 600.002u {vdd})
-va0 a0in 0 pwl(0 0 300u 0 300.002u {vdd} 600u {vdd} 600.002u 0)
+va1 a1in 0 pwl(0 0 315u 0 315.002u {vdd})
+va0 a0in 0 pwl(0 0 275u 0 275.002u {vdd} 315u {vdd} 315.002u 0)
 rclk clkin clk 1k
 rrst rstin rst_n 1k
 ren enin en 1k
 ra1 a1in alpha1 1k
 ra0 a0in alpha0 1k
+* the route from the front end to each digital pin, 0.5 pF: without it each pin node held only gate
+* capacitance behind the 1 kohm (about 1 ps) and the transient stopped at clock edges with 'timestep too small'
+cwclk clk 0 0.5p
+cwrst rst_n 0 0.5p
+cwen en 0 0.5p
+cwa1 alpha1 0 0.5p
+cwa0 alpha0 0 0.5p
 
 * reference, 10 uA through 10 Mohm || 1 pF
 iref 0 iref dc 10u
@@ -44,11 +53,11 @@ xdut p n iref en clk rst_n alpha1 alpha0 ready vdd 0 yucca_phase
 
 .control
 save i(vdd) v(ready) v(xdut.pd) v(xdut.boost) v(xdut.sel3) v(xdut.sel5) v(xdut.sel7)
-tran 100n 900u 0 200n
+tran 100n 355u 0 200n
 let isup = -i(vdd)
-meas tran idd_a05 avg isup from=275u to=295u
-meas tran idd_a03 avg isup from=575u to=595u
-meas tran idd_a07 avg isup from=875u to=895u
+meas tran idd_a05 avg isup from=265u to=274u
+meas tran idd_a03 avg isup from=305u to=314u
+meas tran idd_a07 avg isup from=345u to=354u
 let most = idd_a05
 if idd_a03 > most
   let most = idd_a03
@@ -58,7 +67,7 @@ if idd_a07 > most
 end
 let idd_ua = most*1e6
 print idd_ua
-foreach at 285u 585u 885u
+foreach at 270u 310u 350u
   meas tran ctrl_pd_v find v(xdut.pd) at=$at
   meas tran ctrl_boost_v find v(xdut.boost) at=$at
   meas tran ctrl_ready_v find v(ready) at=$at

@@ -27,6 +27,13 @@ rrst rstin rst_n 1k
 ren enin en 1k
 ra1 0 alpha1 1k
 ra0 0 alpha0 1k
+* the route from the front end to each digital pin, 0.5 pF: without it each pin node held only gate
+* capacitance behind the 1 kohm (about 1 ps) and the transient stopped at clock edges with 'timestep too small'
+cwclk clk 0 0.5p
+cwrst rst_n 0 0.5p
+cwen en 0 0.5p
+cwa1 alpha1 0 0.5p
+cwa0 alpha0 0 0.5p
 
 * reference, 10 uA through 10 Mohm || 1 pF, switched off with EN
 iref 0 iref pwl(0 10u 10u 10u 10.002u 0)

@@ -1,0 +1,79 @@
+yucca-phase wake: bias and port settling from enable, second wake after EN fell during BOOST
+.param vdd=1.2
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../spice/yucca_ota.sp
+.include ../spice/yucca_port.sp
+.include ../spice/yucca_bias.sp
+.include ../spice/yucca_pd.sp
+.include ../spice/yucca_diff.sp
+.include ../spice/yucca_emu.sp
+.include ../build/logic/yucca_ctrl.sp
+.include ../spice/yucca_phase.sp
+
+* supply and common mode
+vdd vdd 0 {vdd}
+vcm cm 0 {vdd/2}
+
+* digital inputs through 1 kohm with 2 ns edges: reset for 4 cycles, EN on at 5 us, off at 9 us
+* (during BOOST), on again at 20 us; ALPHA 00
+vclk clkin 0 pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
+vrst rstin 0 pwl(0 0 4u 0 4.002u {vdd})
+ven enin 0 pwl(0 0 5u 0 5.002u {vdd} 9u {vdd} 9.002u 0 20u 0 20.002u {vdd})
+rclk clkin clk 1k
+rrst rstin rst_n 1k
+ren enin en 1k
+ra1 0 alpha1 1k
+ra0 0 alpha0 1k
+* the route from the front end to each digital pin, 0.5 pF: without it each pin node held only gate
+* capacitance behind the 1 kohm (about 1 ps) and the transient stopped at clock edges with 'timestep too small'
+cwclk clk 0 0.5p
+cwrst rst_n 0 0.5p
+cwen en 0 0.5p
+cwa1 alpha1 0 0.5p
+cwa0 alpha0 0 0.5p
+
+* reference, 10 uA through 10 Mohm || 1 pF
+iref 0 iref dc 10u
+rref iref 0 10meg
+cref iref 0 1p
+
+* port idle: the Norton source at zero
+rsrc p cm 1meg
+csrc p cm 10p
+rn n cm 100
+
+xdut p n iref en clk rst_n alpha1 alpha0 ready vdd 0 yucca_phase
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(p) v(n) v(en) v(ready) v(xdut.pd) v(xdut.boost) v(xdut.sel5)
+save @n.xdut.xemu.xcore.xports.xr1.xb.nsg13_lv_nmos[ids] @n.xdut.xemu.xcore.xports.xc1.xb.nsg13_lv_nmos[ids]
+save @n.xdut.xemu.xcore.xports.xf1.xb.nsg13_lv_nmos[ids] @n.xdut.xemu.xcore.xdiff.xh.xb.nsg13_lv_nmos[ids]
+save @n.xdut.xemu.xcore.xdiff.xin1.xb.nsg13_lv_nmos[ids] @n.xdut.xemu.xcore.xdiff.xl1.xb.nsg13_lv_nmos[ids]
+save @n.xdut.xemu.xcore.xdiff.xb1.xb.nsg13_lv_nmos[ids] @n.xdut.xemu.xcore.xdiff.xi1.xb.nsg13_lv_nmos[ids]
+save @n.xdut.xemu.xcore.xdiff.xi2.xb.nsg13_lv_nmos[ids] @n.xdut.xemu.xcore.xdiff.xbeta.xb.nsg13_lv_nmos[ids]
+save @n.xdut.xemu.xcore.xdiff.xgam.xb.nsg13_lv_nmos[ids]
+tran 100n 350u 0 200n
+let ib_r = @n.xdut.xemu.xcore.xports.xr1.xb.nsg13_lv_nmos[ids]
+let ib_c = @n.xdut.xemu.xcore.xports.xc1.xb.nsg13_lv_nmos[ids]
+let ib_f = @n.xdut.xemu.xcore.xports.xf1.xb.nsg13_lv_nmos[ids]
+let ib_h = @n.xdut.xemu.xcore.xdiff.xh.xb.nsg13_lv_nmos[ids]
+let ib_in = @n.xdut.xemu.xcore.xdiff.xin1.xb.nsg13_lv_nmos[ids]
+let ib_l = @n.xdut.xemu.xcore.xdiff.xl1.xb.nsg13_lv_nmos[ids]
+let ib_b = @n.xdut.xemu.xcore.xdiff.xb1.xb.nsg13_lv_nmos[ids]
+let ib_i1 = @n.xdut.xemu.xcore.xdiff.xi1.xb.nsg13_lv_nmos[ids]
+let ib_i2 = @n.xdut.xemu.xcore.xdiff.xi2.xb.nsg13_lv_nmos[ids]
+let ib_beta = @n.xdut.xemu.xcore.xdiff.xbeta.xb.nsg13_lv_nmos[ids]
+let ib_gam = @n.xdut.xemu.xcore.xdiff.xgam.xb.nsg13_lv_nmos[ids]
+wrdata wake.txt v(en) v(p) v(n) ib_r ib_c ib_f ib_h ib_in ib_l ib_b ib_i1 ib_i2 ib_beta ib_gam
+meas tran ctrl_pd_v find v(xdut.pd) at=340u
+meas tran ctrl_boost_v find v(xdut.boost) at=340u
+meas tran ctrl_ready_v find v(ready) at=340u
+meas tran ctrl_sel5_v find v(xdut.sel5) at=340u
+meas tran boost_second_v max v(xdut.boost) from=21u to=28u
+.endc
+.end

@@ -1,0 +1,225 @@
+#!/usr/bin/env python3
+"""Synthesise rtl/yucca_ctrl.sv to the IHP SG13G2 standard cells with Yosys and
+write the gate netlist as a SPICE subcircuit, build/logic/yucca_ctrl.sp.
+
+Each cell instance lists its nets in the port order of the cell's .subckt in the
+kit's sg13g2_stdcell.spice, read from that file. Any missing file, unknown cell,
+unmapped pin or leftover constant stops the script with a message and a non-zero
+exit code.
+
+usage: python3 python/logic_netlist.py [RTL [OUT]] [--json FILE]
+       (defaults: rtl/yucca_ctrl.sv and build/logic/yucca_ctrl.sp under the repository)
+"""
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+# estimated wire load of a routed net in a block of about 75 cells, in fF
+WIRE_BASE = 1.0
+WIRE_PER_PIN = 0.5
+TOP = "yucca_ctrl"
+PORTS = ["CLK", "RST_N", "EN", "ALPHA1", "ALPHA0",
+         "PD", "PDB", "BOOST", "SEL3", "SEL5", "SEL7", "READY", "VDD", "VSS"]
+SUPPLY_PINS = ("VDD", "VSS")
+REPO = Path(__file__).resolve().parent.parent
+
+
+class NetlistError(Exception):
+    pass
+
+
+def kit_paths():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NetlistError("PDK_ROOT is not set")
+    cells = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+    lib = cells / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    spice = cells / "spice" / "sg13g2_stdcell.spice"
+    for p in (lib, spice):
+        if not p.is_file():
+            raise NetlistError(f"missing kit file: {p}")
+    return lib, spice
+
+
+def read_subckt_ports(spice_path):
+    """cell name -> list of ports, in the order of its .subckt line (continuations joined)."""
+    ports = {}
+    lines = Path(spice_path).read_text().splitlines()
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for line in joined:
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt":
+            ports[tok[1]] = [t for t in tok[2:] if "=" not in t]
+    if not ports:
+        raise NetlistError(f"no .subckt found in {spice_path}")
+    return ports
+
+
+def run_yosys(rtl, lib, json_out):
+    yosys = shutil.which("yosys")
+    if not yosys:
+        raise NetlistError("yosys not found on PATH")
+    script = "; ".join([
+        f"read_slang {rtl}",
+        f"read_liberty -lib {lib}",
+        f"hierarchy -check -top {TOP}",
+        f"synth -top {TOP} -flatten",
+        f"dfflibmap -liberty {lib}",
+        f"abc -liberty {lib}",
+        "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
+        "opt_clean -purge",
+        f"check -assert",
+        f"write_json {json_out}",
+    ])
+    env = dict(os.environ, TMPDIR="/tmp")
+    res = subprocess.run([yosys, "-q", "-p", script], env=env,
+                         capture_output=True, text=True)
+    if res.returncode != 0:
+        raise NetlistError("yosys failed:\n" + res.stdout[-3000:] + res.stderr[-3000:])
+
+
+def to_spice(netlist_json, subckt_ports, source):
+    mod = netlist_json["modules"].get(TOP)
+    if mod is None:
+        raise NetlistError(f"module {TOP} not in the Yosys netlist")
+
+    names = {}  # bit number -> net name
+    for pname in PORTS:
+        if pname in SUPPLY_PINS:
+            continue
+        port = mod["ports"].get(pname)
+        if port is None:
+            raise NetlistError(f"port {pname} missing from the synthesised module")
+        if len(port["bits"]) != 1:
+            raise NetlistError(f"port {pname} is not one bit wide")
+        bit = port["bits"][0]
+        if isinstance(bit, str):
+            raise NetlistError(f"port {pname} is tied to constant {bit}: no tie cell mapped")
+        if bit in names:
+            raise NetlistError(f"ports {names[bit]} and {pname} are the same net")
+        names[bit] = pname
+    extra = set(mod["ports"]) - set(PORTS)
+    if extra:
+        raise NetlistError(f"unexpected ports: {sorted(extra)}")
+
+    # readable names for the RTL's own nets, n<bit> for the ones Yosys made
+    for nname, net in sorted(mod["netnames"].items(), key=lambda kv: kv[1].get("hide_name", 0)):
+        for i, bit in enumerate(net["bits"]):
+            if isinstance(bit, int) and bit not in names:
+                if net.get("hide_name", 0):
+                    names[bit] = f"n{bit}"
+                else:
+                    base = re.sub(r"[^A-Za-z0-9_]", "_", nname).lower()
+                    names[bit] = base + (f"_{i}" if len(net["bits"]) > 1 else "")
+    used = {}
+    for bit, n in list(names.items()):
+        if n in used and used[n] != bit:
+            names[bit] = f"{n}_{bit}"
+        used[names[bit]] = bit
+
+    lines = []
+    nc = 0
+    auto = 0
+    for cname, cell in sorted(mod["cells"].items()):
+        ctype = cell["type"]
+        if ctype.startswith("$"):
+            raise NetlistError(f"unmapped internal cell {cname} of type {ctype}")
+        if ctype not in subckt_ports:
+            raise NetlistError(f"unknown cell {ctype} (instance {cname}): not in the kit SPICE file")
+        conns = cell["connections"]
+        order = subckt_ports[ctype]
+        for pin in conns:
+            if pin not in order:
+                raise NetlistError(f"pin {pin} of {ctype} ({cname}) is not a port of its .subckt")
+        nets = []
+        for pin in order:
+            if pin in SUPPLY_PINS:
+                nets.append(pin)
+                continue
+            if pin not in conns:
+                if cell.get("port_directions", {}).get(pin) == "input":
+                    raise NetlistError(f"input pin {pin} of {ctype} ({cname}) is unconnected")
+                # an output the design does not use, such as Q_N
+                nets.append(f"nc_{nc}")
+                nc += 1
+                continue
+            bits = conns[pin]
+            if len(bits) != 1:
+                raise NetlistError(f"pin {pin} of {ctype} ({cname}) has {len(bits)} bits")
+            bit = bits[0]
+            if isinstance(bit, str):
+                raise NetlistError(f"pin {pin} of {ctype} ({cname}) tied to constant {bit}: no tie cell")
+            if bit not in names:
+                raise NetlistError(f"pin {pin} of {ctype} ({cname}) has no net name")
+            nets.append(names[bit])
+        if cname.startswith("$"):
+            inst = f"xg{auto}"
+            auto += 1
+        else:
+            inst = "x" + re.sub(r"[^A-Za-z0-9_]", "_", cname).lower()
+        lines.append(f"{inst} {' '.join(nets)} {ctype}")
+
+    # estimated wire loads: each net between cells gets WIRE_BASE plus WIRE_PER_PIN for every cell pin on it
+    pins = {}
+    for line in lines:
+        for net in line.split()[1:-1]:
+            if net not in SUPPLY_PINS:
+                pins[net] = pins.get(net, 0) + 1
+    loads = [f"cw_{net.lower()} {net} VSS {WIRE_BASE + WIRE_PER_PIN * count:.1f}f"
+             for net, count in sorted(pins.items())]
+
+    out = [f"* generated by python/logic_netlist.py (yosys, IHP sg13g2_stdcell) from {source}: do not edit",
+           f".subckt {TOP} {' '.join(PORTS)}"]
+    out += lines
+    out.append("* estimated wire loads, femtofarads: "
+               f"{WIRE_BASE} per net and {WIRE_PER_PIN} per cell pin on it (short routes in a small block)")
+    out += loads
+    out.append(".ends")
+    return "\n".join(out) + "\n", len(lines)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("rtl", nargs="?", default=str(REPO / "rtl" / "yucca_ctrl.sv"))
+    ap.add_argument("out", nargs="?", default=str(REPO / "build" / "logic" / "yucca_ctrl.sp"))
+    ap.add_argument("--json", default=None, help="keep the Yosys JSON netlist here")
+    args = ap.parse_args(argv)
+    try:
+        rtl = Path(args.rtl)
+        if not rtl.is_file():
+            raise NetlistError(f"missing RTL file: {rtl}")
+        lib, spice = kit_paths()
+        subckt_ports = read_subckt_ports(spice)
+        with tempfile.TemporaryDirectory(dir="/tmp") as tmp:
+            js = Path(args.json) if args.json else Path(tmp) / f"{TOP}.json"
+            run_yosys(rtl, lib, js)
+            netlist = json.loads(js.read_text())
+        try:
+            source = rtl.resolve().relative_to(REPO)
+        except ValueError:
+            source = rtl
+        text, ncells = to_spice(netlist, subckt_ports, source)
+        out = Path(args.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+    except NetlistError as e:
+        print(f"logic_netlist: error: {e}", file=sys.stderr)
+        return 1
+    print(f"logic_netlist: wrote {out} ({ncells} cells)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,126 @@
+.subckt yucca_bias IREF SEL3 SEL5 SEL7 BOOST PD IBR IBC IBF IBH IBIN IBL IBB IBI1 IBI2 IBBETA IBGAM VDD VSS
+
+* control: pdb = not pd; pdbs = a slow copy for the line cuts; boost is not used, the lines settle unaided in about 5 us
+xi0p pdb PD VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; longer l: this device is open in power-down
+xi0n pdb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; minimum logic
+xs0p pdbs PD VDD VDD sg13_lv_pmos w=0.15u l=16u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; weak: the line cuts close over about 1 us, so the charge left on the array drains reaches the lines slowly
+xs0n pdbs PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; opens the cuts at once on power-down
+
+* nmos reference: iref into a stacked diode, 200 units of 50 na; every line is trimmed together by the unit counts of the two tier diodes
+xnra IREF IREF xr VSS sg13_lv_nmos w=200u l=4u ng=200 ad=38p as=38.3p pd=276u ps=278.6u ; cascode-level diode, same unit as every nmos cascode so drains match
+xnrm xr xr VSS VSS sg13_lv_nmos w=200u l=4u ng=200 ad=38p as=38.3p pd=276u ps=278.6u ; mirror diode, 1u/4u unit: long for drain insensitivity, weak inversion keeps iref near 0.45 v
+xnpd0 IREF PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; power-down: iref node to vss
+xnpd1 xr PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; power-down: mirror gate to vss
+
+* nmos feeds, each cut from its pmos diode by a series pmos in power-down
+xnf1m n1 xr VSS VSS sg13_lv_nmos w=80u l=4u ng=80 ad=15.2p as=15.5p pd=110.4u ps=113u ; 4 ua into the tier-1 diode: the current that charges the tier-1 gate line on wake
+xnf1c f1 IREF n1 VSS sg13_lv_nmos w=80u l=4u ng=80 ad=15.2p as=15.5p pd=110.4u ps=113u ; its cascode
+xsw1 vp1 PD f1 VDD sg13_lv_pmos w=4u l=0.5u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u ; series cut, 4 ua with a few mv drop
+xnf2m n2 xr VSS VSS sg13_lv_nmos w=4u l=4u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u ; 0.2 ua into the tier-2 diode, 4 units: the current that charges the tier-2 gate line on wake
+xnf2c f2 IREF n2 VSS sg13_lv_nmos w=4u l=4u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u ; its cascode
+xsw2 vp2 PD f2 VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series cut
+
+* pmos gate lines to vdd in power-down
+xpu1 vp1 pdb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; power-down pull-up
+xpu2 vp2 pdb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; power-down pull-up
+
+* tier 1: unit 4 ua / 506 = 7.905 na, self-cascoded: mirror 0.5u/4u under a 64x wider cascode 4u/0.5u, both gates on vp1
+xp1dm a1 vp1 VDD VDD sg13_lv_pmos w=253u l=4u ng=506 ad=48.07p as=48.22p pd=445.28u ps=446.88u ; diode, 506 units = 4 ua: unit 7.905 na, so that 140 units give 20 us at the unit ota's 18.3 us/ua
+xp1dc vp1 vp1 a1 VDD sg13_lv_pmos w=2024u l=0.5u ng=506 ad=384.56p as=385.76p pd=2216.28u ps=2224.88u ; diode cascode
+
+* tier 2: unit 0.2 ua / 725 = 0.276 na, self-cascoded: mirror 0.15u/3u under a 20x wider cascode 0.5u/0.5u, small so the 0.5 na unit charges its own gates in 0.15 us, both gates on vp2
+xp2dm a2 vp2 VDD VDD sg13_lv_pmos w=108.75u l=3u ng=725 ad=20.685p as=20.685p pd=384.7u ps=384.7u ; diode, 725 units = 0.2 ua: 401 units scaled by 506/280 with tier 1, so tier-2 lines keep their ratio to tier-1 lines
+xp2dc vp2 vp2 a2 VDD sg13_lv_pmos w=362.5u l=0.5u ng=725 ad=68.95p as=68.95p pd=638.8u ps=638.8u ; diode cascode
+
+* tier-1 lines
+xrm ar vp1 VDD VDD sg13_lv_pmos w=70u l=4u ng=140 ad=13.3p as=13.45p pd=123.2u ps=124.8u ; ibr 140 units = 1.107 ua (gm 20 us), interleaved with ibc
+xrc lr vp1 ar VDD sg13_lv_pmos w=560u l=0.5u ng=140 ad=106.4p as=107.6p pd=613.2u ps=621.8u ; cascode
+xcm ac vp1 VDD VDD sg13_lv_pmos w=70u l=4u ng=140 ad=13.3p as=13.45p pd=123.2u ps=124.8u ; ibc 1.107 ua, matched pair with ibr
+xcc lc vp1 ac VDD sg13_lv_pmos w=560u l=0.5u ng=140 ad=106.4p as=107.6p pd=613.2u ps=621.8u ; cascode
+xfm af vp1 VDD VDD sg13_lv_pmos w=70u l=4u ng=140 ad=13.3p as=13.45p pd=123.2u ps=124.8u ; ibf 1.107 ua
+xfc lf vp1 af VDD sg13_lv_pmos w=560u l=0.5u ng=140 ad=106.4p as=107.6p pd=613.2u ps=621.8u ; cascode
+xhm ah vp1 VDD VDD sg13_lv_pmos w=35u l=4u ng=70 ad=6.65p as=6.8p pd=61.6u ps=63.2u ; ibh 70 units = 0.553 ua: gh 10 us sets the VH node's resistance
+xhc lh vp1 ah VDD sg13_lv_pmos w=280u l=0.5u ng=70 ad=53.2p as=54.4p pd=306.6u ps=315.2u ; cascode
+xi1m ai1 vp1 VDD VDD sg13_lv_pmos w=3.5u l=4u ng=7 ad=0.74p as=0.74p pd=6.96u ps=6.96u ; ibi1 7 units = 55.3 na: g1 = w0 c = 1 us
+xi1c li1 vp1 ai1 VDD sg13_lv_pmos w=28u l=0.5u ng=7 ad=5.92p as=5.92p pd=34.96u ps=34.96u ; cascode
+xi2m ai2 vp1 VDD VDD sg13_lv_pmos w=3.5u l=4u ng=7 ad=0.74p as=0.74p pd=6.96u ps=6.96u ; ibi2 7 units = 55.3 na: g2 = w0 c = 1 us
+xi2c li2 vp1 ai2 VDD sg13_lv_pmos w=28u l=0.5u ng=7 ad=5.92p as=5.92p pd=34.96u ps=34.96u ; cascode
+xinm ain vp1 VDD VDD sg13_lv_pmos w=88u l=4u ng=176 ad=16.72p as=16.87p pd=154.88u ps=156.48u ; ibin base 176 units: 1.391 ua in 0.3 (g_in = K gh)
+xinc lin vp1 ain VDD sg13_lv_pmos w=704u l=0.5u ng=176 ad=133.76p as=134.96p pd=770.88u ps=779.48u ; cascode
+xin5m ain5 vp1 VDD VDD sg13_lv_pmos w=87u l=4u ng=174 ad=16.53p as=16.68p pd=153.12u ps=154.72u ; ibin +174 in 0.5 and 0.7: 350 units, 2.767 ua in 0.5
+xin5c din5 vp1 ain5 VDD sg13_lv_pmos w=696u l=0.5u ng=174 ad=132.24p as=133.44p pd=762.12u ps=770.72u ; cascode, drain switched to the line
+xin7m ain7 vp1 VDD VDD sg13_lv_pmos w=237u l=4u ng=474 ad=45.03p as=45.18p pd=417.12u ps=418.72u ; ibin +474 in 0.7: 824 units, 6.514 ua
+xin7c din7 vp1 ain7 VDD sg13_lv_pmos w=1896u l=0.5u ng=474 ad=360.24p as=361.44p pd=2076.12u ps=2084.72u ; cascode, drain switched to the line
+xlm al vp1 VDD VDD sg13_lv_pmos w=88u l=4u ng=176 ad=16.72p as=16.87p pd=154.88u ps=156.48u ; ibl as ibin
+xlc ll vp1 al VDD sg13_lv_pmos w=704u l=0.5u ng=176 ad=133.76p as=134.96p pd=770.88u ps=779.48u ; cascode
+xl5m al5 vp1 VDD VDD sg13_lv_pmos w=87u l=4u ng=174 ad=16.53p as=16.68p pd=153.12u ps=154.72u ; ibl +174
+xl5c dl5 vp1 al5 VDD sg13_lv_pmos w=696u l=0.5u ng=174 ad=132.24p as=133.44p pd=762.12u ps=770.72u ; cascode, drain switched to the line
+xl7m al7 vp1 VDD VDD sg13_lv_pmos w=237u l=4u ng=474 ad=45.03p as=45.18p pd=417.12u ps=418.72u ; ibl +474
+xl7c dl7 vp1 al7 VDD sg13_lv_pmos w=1896u l=0.5u ng=474 ad=360.24p as=361.44p pd=2076.12u ps=2084.72u ; cascode, drain switched to the line
+xbm ab vp1 VDD VDD sg13_lv_pmos w=230u l=4u ng=460 ad=43.7p as=43.85p pd=404.8u ps=406.4u ; ibb base 460 units: 3.636 ua in 0.3 (g_b = c1 gh)
+xbc lb vp1 ab VDD sg13_lv_pmos w=1840u l=0.5u ng=460 ad=349.6p as=350.8p pd=2014.8u ps=2023.4u ; cascode
+xb5m ab5 vp1 VDD VDD sg13_lv_pmos w=120u l=4u ng=240 ad=22.8p as=22.95p pd=211.2u ps=212.8u ; ibb +240 in 0.5 and 0.7: 700 units, 5.534 ua in 0.5
+xb5c db5 vp1 ab5 VDD sg13_lv_pmos w=960u l=0.5u ng=240 ad=182.4p as=183.6p pd=1051.2u ps=1059.8u ; cascode, drain switched to the line
+xb7m ab7 vp1 VDD VDD sg13_lv_pmos w=280u l=4u ng=560 ad=53.2p as=53.35p pd=492.8u ps=494.4u ; ibb +560 in 0.7: 1260 units, 9.960 ua
+xb7c db7 vp1 ab7 VDD sg13_lv_pmos w=2240u l=0.5u ng=560 ad=425.6p as=426.8p pd=2452.8u ps=2461.4u ; cascode, drain switched to the line
+
+* tier-2 lines
+xgm ag vp2 VDD VDD sg13_lv_pmos w=42u l=3u ng=280 ad=7.98p as=8.025p pd=148.4u ps=149.3u ; ibgam base 280 units: 77.2 na in 0.7
+xgc lg vp2 ag VDD sg13_lv_pmos w=140u l=0.5u ng=280 ad=26.6p as=26.75p pd=246.4u ps=248u ; cascode
+xg35m ag35 vp2 VDD VDD sg13_lv_pmos w=5.25u l=3u ng=35 ad=1.02p as=1.02p pd=19u ps=19u ; ibgam +35 in 0.3 and 0.5: 315 units, 86.9 na in 0.3
+xg35c dg35 vp2 ag35 VDD sg13_lv_pmos w=17.5u l=0.5u ng=35 ad=3.4p as=3.4p pd=31.6u ps=31.6u ; cascode, drain switched to the line
+xg5m ag5 vp2 VDD VDD sg13_lv_pmos w=0.75u l=3u ng=5 ad=0.165p as=0.165p pd=3.1u ps=3.1u ; ibgam +5 in 0.5: 320 units, 88.3 na
+xg5c dg5 vp2 ag5 VDD sg13_lv_pmos w=2.5u l=0.5u ng=5 ad=0.55p as=0.55p pd=5.2u ps=5.2u ; cascode, drain switched to the line
+xtm at vp2 VDD VDD sg13_lv_pmos w=2.55u l=3u ng=17 ad=0.507p as=0.507p pd=9.46u ps=9.46u ; ibbeta base 17 units: 4.69 na in 0.7
+xtc lt vp2 at VDD sg13_lv_pmos w=8.5u l=0.5u ng=17 ad=1.69p as=1.69p pd=15.76u ps=15.76u ; cascode
+xt35m at35 vp2 VDD VDD sg13_lv_pmos w=3.45u l=3u ng=23 ad=0.678p as=0.678p pd=12.64u ps=12.64u ; ibbeta +23 in 0.3 and 0.5: 40 units, 11.0 na in 0.5
+xt35c dt35 vp2 at35 VDD sg13_lv_pmos w=11.5u l=0.5u ng=23 ad=2.26p as=2.26p pd=21.04u ps=21.04u ; cascode, drain switched to the line
+xt3m at3 vp2 VDD VDD sg13_lv_pmos w=6u l=3u ng=40 ad=1.14p as=1.185p pd=21.2u ps=22.1u ; ibbeta +40 in 0.3: 80 units, 22.1 na
+xt3c dt3 vp2 at3 VDD sg13_lv_pmos w=20u l=0.5u ng=40 ad=3.8p as=3.95p pd=35.2u ps=36.8u ; cascode, drain switched to the line
+
+* mode switches in the group drains: an open group's drain floats to vdd, so the open switch sees vgs = -vline and leaks nothing
+xw57a din5 SEL5 lin VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; ibin +174 in 0.5: wide enough to pass 0.45 v at the slow corner
+xw57b din5 SEL7 lin VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; ibin +174 in 0.7
+xw7a din7 SEL7 lin VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; ibin +474 in 0.7
+xw57c dl5 SEL5 ll VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; ibl +174 in 0.5
+xw57d dl5 SEL7 ll VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; ibl +174 in 0.7
+xw7b dl7 SEL7 ll VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; ibl +474 in 0.7
+xw57e db5 SEL5 lb VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; ibb +240 in 0.5
+xw57f db5 SEL7 lb VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; ibb +240 in 0.7
+xw7c db7 SEL7 lb VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; ibb +560 in 0.7, 4.4 ua
+xw35a dg35 SEL3 lg VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; ibgam +35 in 0.3
+xw35b dg35 SEL5 lg VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; ibgam +35 in 0.5
+xw5a dg5 SEL5 lg VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; ibgam +5 in 0.5
+xw35c dt35 SEL3 lt VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; ibbeta +23 in 0.3
+xw35d dt35 SEL5 lt VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; ibbeta +23 in 0.5
+xw3a dt3 SEL3 lt VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; ibbeta +40 in 0.3
+
+* power-down cut in every line: in power-down the arrays float up to vdd behind it and leak nothing
+xqlra lr pdbs qlr VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; sized for a few mv at the slow corner with the line at 0.45 v
+xqlrb qlr pdbs IBR VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; stacked: the open pair leaks little at 85 c
+xqlca lc pdbs qlc VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; sized for a few mv at the slow corner with the line at 0.45 v
+xqlcb qlc pdbs IBC VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; stacked: the open pair leaks little at 85 c
+xqlfa lf pdbs qlf VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; sized for a few mv at the slow corner with the line at 0.45 v
+xqlfb qlf pdbs IBF VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; stacked: the open pair leaks little at 85 c
+xqlha lh pdbs qlh VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; sized for a few mv at the slow corner with the line at 0.45 v
+xqlhb qlh pdbs IBH VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; stacked: the open pair leaks little at 85 c
+xqlina lin pdbs qlin VSS sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; sized for a few mv at the slow corner with the line at 0.45 v
+xqlinb qlin pdbs IBIN VSS sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; stacked: the open pair leaks little at 85 c
+xqlla ll pdbs qll VSS sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; sized for a few mv at the slow corner with the line at 0.45 v
+xqllb qll pdbs IBL VSS sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; stacked: the open pair leaks little at 85 c
+xqlba lb pdbs qlb VSS sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; sized for a few mv at the slow corner with the line at 0.45 v
+xqlbb qlb pdbs IBB VSS sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; stacked: the open pair leaks little at 85 c
+xqli1a li1 pdbs qli1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; small line
+xqli1b qli1 pdbs IBI1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; stacked: the open pair leaks little at 85 c
+xqli2a li2 pdbs qli2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; small line
+xqli2b qli2 pdbs IBI2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; stacked: the open pair leaks little at 85 c
+xqlta lt pdbs qlt VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; small line
+xqltb qlt pdbs IBBETA VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; stacked: the open pair leaks little at 85 c
+xqlga lg pdbs qlg VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; small line
+xqlgb qlg pdbs IBGAM VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; stacked: the open pair leaks little at 85 c
+
+* estimated wire loads
+cw1 vp1 VDD 300f ; tier-1 gate line across the mirror array
+cw2 vp2 VDD 100f ; tier-2 gate line
+cwr IREF VSS 50f ; reference line
+.ends

@@ -1,0 +1,47 @@
+.subckt yucca_ota INP INM OUT IB PD VDD VSS
+* power down
+xhd vdi PD VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; switched rail: l=0.5 has the least ron*ioff, 20 mv drop at ib 1u
+xivp pdb PD VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; pdb: long l, low leak in power down
+xivn pdb PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; pdb: min size
+xpd IB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; ib pin to vss: min l has the highest vth, least leak
+xpdm tg PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; tail gate to vss: min l, least leak
+xpu vbp pdb vdi VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; vbp to the rail in power down: cascodes off, output floats
+* bias: stacked diodes hold the tail vds at the diode's
+xbc IB IB tg VSS sg13_lv_nmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; two tail cascode units: stacked on the diode
+xb tg tg VSS VSS sg13_lv_nmos w=1.4u l=4u ng=2 ad=0.266p as=0.476p pd=2.16u ps=4.16u ; ib diode: two tail units
+xt1 m1 tg VSS VSS sg13_lv_nmos w=0.7u l=4u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u ; tail unit ib/2: w/l 0.175 keeps vgs near 5 ut at 10 na, l 4 for match
+xt1c s1 IB m1 VSS sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; tail cascode unit: w/l 1, l 4 for low dibl
+xt2 m2 tg VSS VSS sg13_lv_nmos w=0.7u l=4u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u ; tail unit ib/2
+xt2c s2 IB m2 VSS sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; tail cascode unit
+xkb kd tg VSS VSS sg13_lv_nmos w=0.175u l=4u ng=1 ad=0.0595p as=0.0595p pd=1.03u ps=1.03u ; ib/8 for vbp: a quarter tail unit
+xkbs vbp pdb ke VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; opens the vbp sink in power down: min size
+xkbs2 ke pdb kd VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; stacked: less leak
+xbp vbp vbp vdi VDD sg13_lv_pmos w=0.4u l=10u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; vbp: w/l 0.04 at ib/8 sets the pmos mirrors 0.1-0.2 v into saturation
+* input pair, split tails, degeneration
+x1 g1 INP s1 VSS sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; w/l 16, 4 fingers: weak inversion to ib 0.6u at 17 ff per input
+x2 g2 INM s2 VSS sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; w/l 16, 4 fingers
+xd1 s1 INP s2 VSS sg13_lv_nmos w=6u l=0.5u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; 3 of the 4 input fingers: the input dibl needs 3/4, not 1/2
+xd2 s2 INM s1 VSS sg13_lv_nmos w=6u l=0.5u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; 3 of the 4 input fingers
+* pmos diodes with low voltage cascodes
+xp1 y1 g1 vdi VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; pmos unit: w/l 4 at ib/2, small area keeps g1 fast
+xp1c g1 vbp y1 VDD sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; pmos cascode unit: w/l 8, weak inversion
+xp2 y2 g2 vdi VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; pmos unit
+xp2c g2 vbp y2 VDD sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; pmos cascode unit
+* output
+xpa ya g2 vdi VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 1:1 copy of the other side for the nmos mirror
+xpac gc vbp ya VDD sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; pmos cascode unit
+xnac gc gc ga VSS sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; stacked diode: 4x the unit density lifts gc
+xna ga ga VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; nmos unit: w/l 2 at ib/2
+xpo yo g1 vdi VDD sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; b = 2: two pmos units
+xpoc OUT vbp yo VDD sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; two pmos cascode units
+xno xo ga VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; b = 2: two nmos units
+xnoc OUT gc xo VSS sg13_lv_nmos w=1u l=1u ng=2 ad=0.19p as=0.34p pd=1.76u ps=3.36u ; two nmos cascode units on the stacked diode
+* estimated wire loads
+cwg1 g1 VSS 2f ; estimated wire load
+cwg2 g2 VSS 2f ; estimated wire load
+cws1 s1 VSS 2f ; estimated wire load
+cws2 s2 VSS 2f ; estimated wire load
+cwga ga VSS 2f ; estimated wire load
+cwgc gc VSS 2f ; estimated wire load
+cwtg tg VSS 2f ; estimated wire load
+.ends yucca_ota

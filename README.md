@@ -1,0 +1,83 @@
+# yucca-phase
+
+yucca-phase is a hard macro for IHP SG13G2 that emulates a floating, current-excited fractional-order
+capacitor: an impedance of phase -45 degrees within 5 degrees from 10 kHz to 100 kHz, and |Z| = 50 kOhm at
+31.6 kHz. A bioimpedance front end uses it as an on-chip Cole load for its self-test and powers it down
+between tests. The orders 0.3 and 0.7 are selected by two pins and set by bias ratios alone.
+
+The element is Z = 1/(gm·H(s)), where H is the second-order approximant of the fractional differentiator
+(tau·s)^alpha with 1/tau = 2·pi·31.6 kHz, built as an OTA-C biquad. Three port OTAs close it around the
+terminals: R and C cancel each other, and F drives gm·H(s)·(vP − vN) into P and the same current out of N.
+
+```
+            +- yucca_emu (analog) ------------------------------------------------------+
+ IREF ----->| +----------+ IB lines +------------------------------+ VH +------------+ |
+            | |yucca_bias|--------->| yucca_diff: OTA-C biquad     |--->| port OTAs  |<+-- P
+            | +--^-------+          | H(s)*(vP-vN), states to VSS, |    | R, C, F    | |
+            |    | SEL, BOOST       | sensed against N             |    | (floating) |<+-- N
+            |    |  +---------+     +--^---------------------------+    +------------+ |
+            |    |  |yucca_pd |--------+ clamps: lines off, VH/VBP/VLP held at N         |
+            |    |  +--^------+                                                         |
+            +----+-----+----------------------------------------------------------------+
+ EN CLK --->+----+-----+---+ PD PDB BOOST SEL3 SEL5 SEL7
+ RST_N ---->|  yucca_ctrl  |  (kit standard cells)
+ ALPHA1:0 ->| clock gate,  |
+ READY <----| sync, count  |
+            +--------------+
+```
+
+## Results
+
+Figures of the first cut, from the schematic (transistors, no layout), typical corner (tt, 1.2 V, 27 C)
+unless the row says otherwise. Each names the bench that made it; `make sim BENCH=NAME` reruns it. The
+complete table, every corner included, is printed by `signoff run` into
+`build/signoff/yucca_phase/spec/table.md`.
+
+| Figure | Limit | Result | Bench |
+|---|---|---|---|
+| to be filled from the run | | | |
+
+Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their figures and reasons.
+
+## Use
+
+Two commands, from a fresh clone on a machine with the kit and tools installed:
+
+    make impedance    # the main job: the emulator's impedance at typical (zac)
+    make check        # builds everything, runs the tests and signoff run on every configuration
+
+`make check` is what CI runs (`.ci/run`). It synthesises the sequencer with Yosys into a netlist of kit
+standard cells (`build/logic/yucca_ctrl.sp`, generated, not committed), runs the pytest tests of the
+measurement code, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+
+The project needs `signoff`, the project's sign-off tool, installed on the machine. Its last line is its
+verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on
+the pending list.
+
+While designing, one bench at one corner: `make sim BENCH=thd CORNER=slow`.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| P, N | analog | terminals of the floating element; N is the internal signal reference |
+| IREF | in | 10 uA reference current into the pin; open in power-down |
+| EN | in | 1 = on; 0 powers down at once and clears the sequencer |
+| CLK | in | 1 MHz sequencer clock |
+| RST_N | in | asynchronous reset, low active |
+| ALPHA1, ALPHA0 | in | order: 00 = 0.5, 01 = 0.3, 10 = 0.7, 11 = 0.5 |
+| READY | out | 1 once the wake-up is over, 256 CLK cycles after the enable is seen |
+| VDD, VSS | supply | 1.14 V to 1.32 V, analog and logic alike |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block a file: yucca_ota, yucca_port, yucca_diff, yucca_bias, yucca_pd, yucca_emu, yucca_phase |
+| rtl/ | yucca_ctrl.sv, the sequencer |
+| benches/ | ngspice decks: zac, thd, stab, idd, pd, wake, func, blocks |
+| python/ | measurements (lock-in, THD, settling, phase margin) and the logic netlist writer |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests, and the planted faults in tests/faults/ |
+| docs/ | design notes and the review table |
+| doc/ | the design review |

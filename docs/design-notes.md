@@ -1,0 +1,67 @@
+# Design notes
+
+Each entry is a design failure met while building the first cut: what failed, its cause and its fix.
+
+## Differentiator
+
+**A direct-term biquad formed H(0) by cancellation.** The first form of the differentiator summed K·(vP − vN)
+with its two states at VH. Its DC gain came out as 5 − 4.8 = 0.2 at alpha 0.5, so 1 % of ratio error moved
+the low zero by about 24 %, far outside the phase budget. Cause: a numerator whose constant term is much
+smaller than K times the denominator's, built as a difference. Fix: the input is distributed into the loop
+(K·gh into VH, −g1/K into the band-pass state, −g_gamma into the low-pass state) and VH is the loop's own
+summing node, so every numerator term is a sum of positive contributions and each gm ratio maps 1:1 onto
+one coefficient.
+
+**Integrating capacitors on N stopped the element floating.** With C1 and C2 returned to N, the state
+currents (about 50 nA of 1 uA at 31.6 kHz) left through N and not through P. Fix: the capacitors return to
+VSS, with their bottom plates there, and every state is sensed against N by the OTAs.
+
+**The summing node's pole sat at 2.6 MHz.** With 64 fF per OTA input and 22 OTA outputs on VH, the node's
+capacitance was about 300 fF against a 5 uS load OTA; the port loop kept 37 degrees at alpha 0.7. Fix: the
+unit's input devices went from W/L 60 to W/L 16 (17 fF per input), and every current on the summing node
+(gh, K·gh, c1·gh, K·gh) was doubled, so gh is 10 uS.
+
+## OTA unit
+
+**Gm per bias current came out at 18.5 uS/uA, not the planned 10.** The symmetrical output with B = 2 gives
+twice the pair's differential current. The emulator's |Z| read 37 kOhm and its time constant was 1.7 times
+short. Fix: the bias's two tier diodes are 1.81 times wider (506 and 725 units in place of 280 and 401), which
+scales every line by 0.553.
+
+**Tails drifted with IB, 38 % high at 5 nA.** lv nmos in weak inversion shift their current by 0.5 to 1.1 %
+per 10 mV of drain voltage, even at L = 4 to 8 um, and the tails sat 0.4 to 0.56 V above the IB diode's drain.
+Fix: the IB pin feeds a stacked diode pair, and each tail is cascoded from the IB pin at the same density, so
+tail and diode see the same drain voltage. Gm/IB then stays within 1.1 % from 10 nA to 1 uA.
+
+**Finger count changed a mirror's current threefold.** In weak inversion the same total width with another
+number of fingers moved the current up to three times. Fix: every mirror pair and the degeneration use the
+finger width of their reference device.
+
+**Half-width degeneration was expansive.** With degeneration devices half the input's W/L the cell gained
+4.5 % at 50 mV. Cause: the input devices sit at 0.33 to 0.41 V drain-source and the degeneration devices at
+0 V, and the drain sensitivity of the lv nmos in weak inversion makes the inputs about 40 % stronger. Fix:
+the degeneration devices take 3 of the input's 4 fingers.
+
+**The NMOS output mirror's low-voltage cascode went into triode below about 100 nA.** Fix: a stacked NMOS
+mirror.
+
+**Mirror cascodes at L = 2 um put a pole near 8 MHz.** Fix: small, dense cascodes.
+
+**Power-down leaked 2.3 nA per OTA at ff, 85 C.** Long lv nmos leak nanoamperes at zero gate voltage there.
+Fix: a PMOS header at L = 0.5 um on the PMOS sources, the cascode bias pulled to the switched rail, and its
+sink opened by two stacked minimum NMOS.
+
+## Benches
+
+**The differentiator's loop, opened on VH's sense line, read a sign error.** VH also closes loops through
+the port: F's output current returns through the bench's 100 Ohm on N, and every differentiator input senses
+N; with P's sense line closed the port loop runs through VH as well. Fix: the differentiator's loops are
+opened with P's sense line held in AC and N on the common-mode source, so each break opens one loop.
+
+**Transients with the sequencer stopped at clock edges with 'timestep too small'.** Every run that held the
+gate netlist with its clock running stopped 7 to 46 us in, naming a digital input (CLK, ALPHA1, RST_N) as the
+troubled node; runs with EN low passed. Tighter or looser tolerances, trap or gear, gmin, rshunt and KLU each
+moved the stop but none removed it; an input driven through 1 Ohm passed. Cause: each input pin behind the
+bench's 1 kOhm held only gate capacitance, a node of about 1 ps that the solver failed to converge on when the
+flip-flops behind it switched. Fix: the benches load each digital pin with 0.5 pF, the route from the front end
+that a real pin has; a 60 us run of the sequencer alone then passed where 50 fF still stopped.
