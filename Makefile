@@ -34,7 +34,11 @@ signoff: build
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: build test signoff pending
+# the README's test command: tests, sign-off of every configuration, then the pending list, printed
+# whatever the sign-off's verdict
+check: build test
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build

@@ -33,9 +33,28 @@ unless the row says otherwise. Each names the bench that made it; `make sim BENC
 complete table, every corner included, is printed by `signoff run` into
 `build/signoff/yucca_phase/spec/table.md`.
 
-| Figure | Limit | Result | Bench |
+| Row (figure) | Limit | Result at tt | Run |
 |---|---|---|---|
-| to be filled from the run | | | |
+| phase (zac.phase_err_deg), 10 to 100 kHz | at most 5 deg | 3.20 deg (-47.7 at 10 kHz, -43.6 at 31.6 kHz, -48.3 at 100 kHz) | zac, schematic |
+| magnitude (zac.zmag_kohm), 31.6 kHz | 35 to 65 kOhm | 48.9 kOhm | zac, schematic |
+| stretch_alpha (zac.phase_err_deg), alpha 0.3 / 0.7 | at most 6 deg | 2.23 / 3.03 deg | zac, schematic |
+| floating (zac.float_err_pct), own row | at most 1 % | 1.27 %, unmet | zac, schematic |
+| excitation (thd.thd_dbc), 1 uA peak | at most -34 dBc | -45.4 dBc | thd, schematic |
+| stability_port (stab.pm_port_deg) | at least 45 deg | 54.6 deg (88.6 / 77.6 / 54.6 at alpha 0.3 / 0.5 / 0.7) | stab, schematic |
+| stability_diff (stab.pm_diff_deg) | at least 45 deg | 76.3 deg | stab, schematic |
+| port_conductance (blocks.port_g_us), stretch | 0 to 0.2 uS | 0.136 uS | blocks, schematic |
+| unit_gm (blocks.gm_port_us), stretch | 17 to 23 uS | 20.0 uS | blocks, schematic |
+| gm_ratio (blocks.gm_ratio), stretch | 0.049 to 0.051 | 0.0507 | blocks, schematic |
+| power_down (pd.ipd_na), at fast | at most 200 nA | RESULT_PD | pd at fast, schematic |
+| budget (idd.idd_ua), largest of the three codes | at most 150 uA | RESULT_IDD | idd, schematic |
+| wake_bias / wake_port (wake) | at most 20 / 250 us | RESULT_WAKE | wake, schematic |
+| function_tt (func.phase_err_deg), logic acting | at most 5 deg | RESULT_FUNC | func, schematic |
+| function_alpha (func.phase_err_deg), own row, ALPHA 01 / 10 | at most 6 deg | RESULT_FALPHA | func, schematic |
+
+The slow corner (ss, 1.14 V, -10 C) misses phase (8.3 deg), magnitude (92.7 kOhm), excitation (-29.8 dBc)
+and the stability bench, because the port OTAs lose headroom there (unit gm 10.1 uS against 20.0 uS at tt);
+the fast corner meets phase (3.96 deg), magnitude (52.2 kOhm) and stability (50.6 deg). Those runs are
+`signoff sim` runs of zac, thd, stab and blocks at slow and fast, on the schematic.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their figures and reasons.
 

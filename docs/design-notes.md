@@ -51,6 +51,17 @@ mirror.
 Fix: a PMOS header at L = 0.5 um on the PMOS sources, the cascode bias pulled to the switched rail, and its
 sink opened by two stacked minimum NMOS.
 
+## Port stage
+
+**The currents at P and N differ by 1.27 % at 10 kHz.** The floating row (own row, at most 1 %) is missed
+at every corner: 1.27 % at tt, 1.13 % at slow, 1.64 % at fast (zac, schematic), largest at 10 kHz, where the
+port voltage per unit current is largest. The first guess was the output conductance of the six port
+outputs on P (60 uS over a gm.ro of about 480 is 0.13 uS, about 1.1 % at 10 kHz). A try with the port
+cell's output cascodes twice as long (PMOS 16u/1u, NMOS 2u/2u) raised the error to 1.64 % and cut the
+port margin at alpha 0.7 from 54.6 to 48.9 deg (zac and stab at tt, schematic), so that is not the main
+cause; the try was not kept. Still open: the next suspect is a gain difference between the port cell's
+OUTP and OUTN paths, which the R and C pair carry at 1.8 times the terminal current at 10 kHz.
+
 ## Benches
 
 **The differentiator's loop, opened on VH's sense line, read a sign error.** VH also closes loops through
@@ -58,10 +69,16 @@ the port: F's output current returns through the bench's 100 Ohm on N, and every
 N; with P's sense line closed the port loop runs through VH as well. Fix: the differentiator's loops are
 opened with P's sense line held in AC and N on the common-mode source, so each break opens one loop.
 
-**Transients with the sequencer stopped at clock edges with 'timestep too small'.** Every run that held the
-gate netlist with its clock running stopped 7 to 46 us in, naming a digital input (CLK, ALPHA1, RST_N) as the
-troubled node; runs with EN low passed. Tighter or looser tolerances, trap or gear, gmin, rshunt and KLU each
-moved the stop but none removed it; an input driven through 1 Ohm passed. Cause: each input pin behind the
-bench's 1 kOhm held only gate capacitance, a node of about 1 ps that the solver failed to converge on when the
-flip-flops behind it switched. Fix: the benches load each digital pin with 0.5 pF, the route from the front end
-that a real pin has; a 60 us run of the sequencer alone then passed where 50 fF still stopped.
+**Transients with the sequencer stopped at clock edges with 'timestep too small'.** Every transient that held
+the gate netlist with its clock running stopped somewhere from 7 to 163 us in, most often 0.6 ns into a rising
+clock edge, naming whichever node came first in the netlist (CLK, ALPHA1, RST_N, PD, P). Runs with the clock
+gated passed. Neither the sequencer's structure nor its drive was the cause: twenty toggling flip-flops with
+four inverters added stopped too, and so did the sequencer with every input driven through 1 Ohm, without its
+clock gate, without its tie cell, with a clock tree of buffers, or with 0.5 pF on each pin. Tolerances from
+1e-5 to 1e-3, trap, gmin, rshunt, vntol, chgtol, trtol, pivrel, the Sparse solver in place of KLU and a
+smooth clock each moved the stop without removing it. Cause, as far as these runs show: the second-order gear
+integration of the kit's MOS model through fast switching; the same runs with backward Euler (maxord=1)
+went on past each stop. Fix: the benches with the sequencer (func, idd, pd, wake) integrate with backward
+Euler, and func, which measures phase, limits its step to 50 ns, so that the method's damping of the
+31.6 kHz signal stays below 0.3 degrees (omega times the step, halved). The 0.5 pF on each digital pin stays
+as the route from the front end, and every net of the gate netlist carries an estimated wire load.
