@@ -1,10 +1,5 @@
 yucca-phase func: the macro with its logic acting, impedance at 31.6 kHz once ready
 .param vdd=1.2 alpha=0.5
-* backward Euler (maxord=1) at reltol 1e-3 in this bench: with the second-order gear method, and with backward
-* Euler at reltol 1e-4, the runs with the sequencer's clock running took from 8 to 50 s per microsecond or
-* stopped with 'timestep too small' at a clock edge (see the design notes)
-.option maxord=1 reltol=1e-3
-* steps of at most 50 ns keep its damping of the 31.6 kHz signal below 0.3 degrees of phase
 .csparam alphacs={alpha}
 .csparam vhalf={vdd/2}
 .lib cornerMOSlv.lib mos_tt
@@ -63,7 +58,7 @@ xdut p n iref en clk rst_n alpha1 alpha0 ready vdd 0 yucca_phase
 set wr_singlescale
 set wr_vecnames
 save v(p) v(n) i(vport) v(ready) v(en) v(xdut.pd) v(xdut.boost) v(xdut.sel3) v(xdut.sel5) v(xdut.sel7)
-tran 50n 380u 0 50n
+tran 100n 380u 0 100n
 let alpha = time*0 + alphacs
 wrdata func.txt v(p) v(n) i(vport) alpha
 meas tran ready_at when v(ready)=$&vhalf rise=1

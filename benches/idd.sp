@@ -1,9 +1,5 @@
 yucca-phase idd: supply current of the macro, enabled and ready, at every ALPHA code
 .param vdd=1.2
-* backward Euler (maxord=1) at reltol 1e-3 in this bench: with the second-order gear method, and with backward
-* Euler at reltol 1e-4, the runs with the sequencer's clock running took from 8 to 50 s per microsecond or
-* stopped with 'timestep too small' at a clock edge (see the design notes)
-.option maxord=1 reltol=1e-3
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ

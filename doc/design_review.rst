@@ -2,8 +2,9 @@ Design review
 =============
 
 Two reviews of the plan found the failing cases below by reading the requirements and the plan; the
-second says that nothing was simulated for it. Each case held for the plan as written and was taken into
-the design; the last column names the test or run that answers it. The project's review table
+second says that nothing was simulated for it. Each case held for the plan as written. It was taken into
+the design, or, where its part is not built yet, into the pending list with its rule; the last column names
+the test or run that answers it. The project's review table
 (Review table, in the docs) gives the result of each run, or says which part will answer it later.
 
 First review

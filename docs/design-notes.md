@@ -69,16 +69,17 @@ the port: F's output current returns through the bench's 100 Ohm on N, and every
 N; with P's sense line closed the port loop runs through VH as well. Fix: the differentiator's loops are
 opened with P's sense line held in AC and N on the common-mode source, so each break opens one loop.
 
-**Transients with the sequencer stopped at clock edges with 'timestep too small'.** Every transient that held
-the gate netlist with its clock running stopped somewhere from 7 to 163 us in, most often 0.6 ns into a rising
-clock edge, naming whichever node came first in the netlist (CLK, ALPHA1, RST_N, PD, P). Runs with the clock
-gated passed. Neither the sequencer's structure nor its drive was the cause: twenty toggling flip-flops with
-four inverters added stopped too, and so did the sequencer with every input driven through 1 Ohm, without its
-clock gate, without its tie cell, with a clock tree of buffers, or with 0.5 pF on each pin. Tolerances from
-1e-5 to 1e-3, trap, gmin, rshunt, vntol, chgtol, trtol, pivrel, the Sparse solver in place of KLU and a
-smooth clock each moved the stop without removing it. Cause, as far as these runs show: the second-order gear
-integration of the kit's MOS model through fast switching; the same runs with backward Euler (maxord=1)
-went on past each stop. Fix: the benches with the sequencer (func, idd, pd, wake) integrate with backward
-Euler, and func, which measures phase, limits its step to 50 ns, so that the method's damping of the
-31.6 kHz signal stays below 0.3 degrees (omega times the step, halved). The 0.5 pF on each digital pin stays
-as the route from the front end, and every net of the gate netlist carries an estimated wire load.
+**Transients with the sequencer stop with 'timestep too small' at clock edges (open).** Every transient that
+holds the gate netlist with its clock running stops somewhere from 6 to 163 us in, most often 0.6 ns into a
+rising clock edge, naming whichever node comes first in the netlist (CLK, ALPHA1, RST_N, PD, P). A run with
+the clock gated (pd, after EN falls) finishes. The stop is not tied to one part of the sequencer or to its
+drive: twenty toggling flip-flops stopped once four inverters were added to them, and the sequencer stopped
+with every input driven through 1 Ohm, without its clock gate, without its tie cell and with a clock tree of
+buffers. Tolerances from 1e-4 to 5e-3, trap, backward Euler (maxord=1) at reltol 1e-4 (50 s per microsecond)
+and 1e-3, gmin, rshunt, vntol, abstol, chgtol, trtol, pivrel, the Sparse solver in place of KLU, a smooth
+clock without breakpoints and 0.5 pF on each pin each moved the stop and none removed it in every run; the
+run is deterministic, so a configuration stops where it stopped before. Cause: not found; the runs point at
+the solver and the kit's MOS model in fast switching rather than at the circuit. Kept: 0.5 pF of route on
+each digital pin of the benches and an estimated wire load on every net of the gate netlist, which a real
+layout has; the benches use the project's solver settings. The rows that these benches judge (function_tt,
+function, function_alpha, budget, wake_bias, wake_port) stand in signoff/pending until the runs finish.
