@@ -53,14 +53,16 @@ sink opened by two stacked minimum NMOS.
 
 ## Port stage
 
-**The currents at P and N differ by 1.27 % at 10 kHz.** The floating row (own row, at most 1 %) is missed
-at every corner: 1.27 % at tt, 1.13 % at slow, 1.64 % at fast (zac, schematic), largest at 10 kHz, where the
-port voltage per unit current is largest. The first guess was the output conductance of the six port
-outputs on P (60 uS over a gm.ro of about 480 is 0.13 uS, about 1.1 % at 10 kHz). A try with the port
-cell's output cascodes twice as long (PMOS 16u/1u, NMOS 2u/2u) raised the error to 1.64 % and cut the
-port margin at alpha 0.7 from 54.6 to 48.9 deg (zac and stab at tt, schematic), so that is not the main
-cause; the try was not kept. Still open: the next suspect is a gain difference between the port cell's
-OUTP and OUTN paths, which the R and C pair carry at 1.8 times the terminal current at 10 kHz.
+**The currents at P and N differ by 1.27 % at 10 kHz (open).** The floating row (own row, at most 1 %) is
+missed at every corner: 1.27 % at tt, 1.13 % at slow, 1.64 % at fast (zac, schematic), largest at 10 kHz.
+At tt and 10 kHz the missing current out of N is in phase with the port voltage: a conductance of about
+0.14 uS from P to the supplies. One port cell's output, measured alone with its inputs held (a sandbox AC
+run, IB 1.107 uA), conducts 42.5 nS, and six outputs sit on P (R1, R2, C1, C2, F1, F2: 0.26 uS in all);
+its two outputs carry equal gains to six digits, so the pair of paths is not the cause. A try with the
+output cascodes twice as long (PMOS 16u/1u, NMOS 2u/2u) cut the output's conductance only to 38.3 nS, raised
+the float error to 1.64 % and cut the port margin at alpha 0.7 from 54.6 to 48.9 deg (zac and stab at tt,
+schematic); it was not kept. Still open: the output needs several times the gain of a plain cascode at
+this current (a regulated cascode, say), within the port loop's margin.
 
 ## Benches
 
@@ -76,7 +78,7 @@ the clock gated (pd, after EN falls) finishes. The stop is not tied to one part 
 drive: twenty toggling flip-flops stopped once four inverters were added to them, and the sequencer stopped
 with every input driven through 1 Ohm, without its clock gate, without its tie cell and with a clock tree of
 buffers. Tolerances from 1e-4 to 5e-3, trap, backward Euler (maxord=1) at reltol 1e-4 (50 s per microsecond)
-and 1e-3, gmin, rshunt, vntol, abstol, chgtol, trtol, pivrel, the Sparse solver in place of KLU, a smooth
+and 1e-3, gmin, rshunt, vntol, abstol, chgtol, trtol, pivrel, the Sparse solver in place of KLU, cshunt (0.1 and 1 fF on every node), a smooth
 clock without breakpoints and 0.5 pF on each pin each moved the stop and none removed it in every run; the
 run is deterministic, so a configuration stops where it stopped before. Cause: not found; the runs point at
 the solver and the kit's MOS model in fast switching rather than at the circuit. Kept: 0.5 pF of route on

@@ -14,5 +14,5 @@ answer a case that the first cut does not.
 | DR4 | The port loop at alpha 0.7 crosses at 3.6 MHz; stab ran one code | stab runs every ALPHA code and prints each margin and the least | stab at tt: least port margin 54.6 deg (alpha 0.7), least differentiator margin 76.3 deg; at fast 50.6 and 73.7 deg. Later: the sweep of the port's capacitance for the datasheet |
 | DR5 | Synchroniser and clock gate still clocked in power-down | the first cell after CLK is the kit's clock gate `sg13g2_lgcp_1`, enabled by raw EN | pd at fast with CLK running, macro and a second sequencer on its own supply: at fast, 713.5 nA from the macro's supply, of which the sequencer on its own supply draws 669.5 nA: the clock is gated, and the sequencer's leakage alone misses the 200 nA row (signoff/pending) |
 | DR6 | Ratio errors, a negative port conductance and OTA lag together overspend the 10 kHz edge | one unit OTA for every gm; R and C one matched pair on one bias line; the net port conductance printed | zac at tt: -47.7 deg at 10 kHz, -48.3 deg at 100 kHz; blocks at tt: net port conductance 0.136 uS (0 to 0.2 uS). At slow the edges miss (see signoff/pending) |
-| DR7 | The yield budget forgot the systematic error of each sample | the yield row, 30 fixed-seed samples at slow | runs in `signoff run`; unmet while the slow corner misses (signoff/pending). Later: the mismatch budget of the corner sizing |
+| DR7 | The yield budget forgot the systematic error of each sample | the yield row, 30 fixed-seed samples at slow | `signoff run`, zac over 30 fixed-seed samples at slow: worst 90.3 deg, best 4.89 deg, unmet while the slow corner lacks headroom (signoff/pending). Later: the mismatch budget of the corner sizing |
 | DR8 | \|Z\| holds only if integrator and port gm move together | one OTA cell, gm set by its bias current; every coefficient a ratio of bias lines | blocks at tt: unit gm 20.0 uS, integrator-to-port gm ratio 0.0507 (0.05 by design); at fast 17.0 uS and 0.0511; at slow 10.1 uS and 0.115, where the port OTAs lose headroom (see signoff/pending) |
