@@ -45,9 +45,9 @@ complete table, every corner included, is printed by `signoff run` into
 | port_conductance (blocks.port_g_us), stretch | 0 to 0.2 uS | 0.136 uS | blocks, schematic |
 | unit_gm (blocks.gm_port_us), stretch | 17 to 23 uS | 20.0 uS | blocks, schematic |
 | gm_ratio (blocks.gm_ratio), stretch | 0.049 to 0.051 | 0.0507 | blocks, schematic |
-| power_down (pd.ipd_na), at fast | at most 200 nA | 713.5 nA, unmet: the sequencer's cells leak 669.5 nA | pd at fast, schematic |
+| power_down (pd.ipd_na), at fast | at most 200 nA | 713.4 nA, unmet: the sequencer's cells leak 669.4 nA | pd at fast, schematic |
 | budget (idd.idd_ua), largest of the three codes | at most 150 uA | not measured: the transient stops at 56.25 us | idd, schematic |
-| wake_bias / wake_port (wake) | at most 20 / 250 us | not measured at slow and fast: the transients stop at clock edges | wake, schematic |
+| wake_bias / wake_port (wake), second wake | at most 20 / 250 us | 9.66 / 15.4 us; not measured at slow and fast, where the transients stop at clock edges | wake, schematic |
 | function_tt (func.phase_err_deg), logic acting | at most 5 deg | not measured: the transient stops at 67.25 us, before READY | func, schematic |
 | function_alpha (func.phase_err_deg), own row, ALPHA 01 / 10 | at most 6 deg | not measured: the ALPHA 10 transient stops at 72.25 us | func, schematic |
 
@@ -57,7 +57,8 @@ the fast corner meets phase (3.96 deg), magnitude (52.2 kOhm) and stability (50.
 `signoff sim` runs of zac, thd, stab and blocks at slow and fast, on the schematic.
 
 The transients that hold the sequencer with its clock running (func, idd, wake) stop in ngspice with
-'timestep too small' at a clock edge, from 6 to 163 us in, whatever the solver settings tried; their rows
+'timestep too small' at a clock edge, from 6 to 217 us in, whatever the solver settings tried (wake at tt
+is the one that finishes); their rows
 stand in `signoff/pending` unmeasured, and the design notes list what was tried. The AC runs of the same
 emulator give -43.55 deg at 31.6 kHz at tt (zac, schematic).
 

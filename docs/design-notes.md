@@ -72,7 +72,8 @@ N; with P's sense line closed the port loop runs through VH as well. Fix: the di
 opened with P's sense line held in AC and N on the common-mode source, so each break opens one loop.
 
 **Transients with the sequencer stop with 'timestep too small' at clock edges (open).** Every transient that
-holds the gate netlist with its clock running stops somewhere from 6 to 163 us in, most often 0.6 ns into a
+holds the gate netlist with its clock running stops somewhere from 6 to 217 us in (of those run for sign-off,
+only wake at tt finishes), most often 0.6 ns into a
 rising clock edge, naming whichever node comes first in the netlist (CLK, ALPHA1, RST_N, PD, P). A run with
 the clock gated (pd, after EN falls) finishes. The stop is not tied to one part of the sequencer or to its
 drive: twenty toggling flip-flops stopped once four inverters were added to them, and the sequencer stopped
