@@ -49,6 +49,7 @@ complete table, every corner included, is printed by `signoff run` into
 | budget (idd.idd_ua), largest of the three codes | at most 150 uA | not measured: the transient stops at 56.25 us | idd, schematic |
 | wake_bias / wake_port (wake), second wake | at most 20 / 250 us | 9.66 / 15.4 us; not measured at slow and fast, where the transients stop at clock edges | wake, schematic |
 | function_tt (func.phase_err_deg), logic acting | at most 5 deg | not measured: the transient stops at 67.25 us, before READY | func, schematic |
+| function (func.phase_err_deg), at fast | at most 5 deg | 4.05 deg (-40.95 deg, 53.6 kOhm), with READY late (334 us after enable); not measured at tt and slow | func at fast, schematic |
 | function_alpha (func.phase_err_deg), own row, ALPHA 01 / 10 | at most 6 deg | not measured: the ALPHA 10 transient stops at 72.25 us | func, schematic |
 
 The slow corner (ss, 1.14 V, -10 C) misses phase (8.3 deg), magnitude (92.7 kOhm), excitation (-29.8 dBc)
