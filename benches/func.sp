@@ -30,8 +30,7 @@ rrst rstin rst_n 1k
 ren enin en 1k
 ra1 a1in alpha1 1k
 ra0 a0in alpha0 1k
-* the route from the front end to each digital pin, 0.5 pF: without it each pin node held only gate
-* capacitance behind the 1 kohm (about 1 ps) and the transient stopped at clock edges with 'timestep too small'
+* the route from the front end to each digital pin, 0.5 pF, as a real pin has
 cwclk clk 0 0.5p
 cwrst rst_n 0 0.5p
 cwen en 0 0.5p
@@ -44,7 +43,8 @@ rref iref 0 10meg
 cref iref 0 1p
 
 * port drive: 1 uA peak at 31.6 kHz from 100 us, during the wake-up, so that its start-up has died away
-* by the lock-in window (280 us to 375 us, three cycles after READY); Norton source 1 Mohm || 10 pF
+* by the lock-in window (280 us to 375 us, three cycles meant to follow READY at about 263 us);
+* Norton source 1 Mohm || 10 pF
 isrc cm src dc 0 sin(0 1u 31.6k 100u)
 rsrc src cm 1meg
 csrc src cm 10p

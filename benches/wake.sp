@@ -27,8 +27,7 @@ rrst rstin rst_n 1k
 ren enin en 1k
 ra1 0 alpha1 1k
 ra0 0 alpha0 1k
-* the route from the front end to each digital pin, 0.5 pF: without it each pin node held only gate
-* capacitance behind the 1 kohm (about 1 ps) and the transient stopped at clock edges with 'timestep too small'
+* the route from the front end to each digital pin, 0.5 pF, as a real pin has
 cwclk clk 0 0.5p
 cwrst rst_n 0 0.5p
 cwen en 0 0.5p

@@ -130,6 +130,7 @@ def to_spice(netlist_json, subckt_ports, source):
         used[names[bit]] = bit
 
     lines = []
+    pins = {}  # net -> number of cell pins on it, for the wire loads
     nc = 0
     auto = 0
     for cname, cell in sorted(mod["cells"].items()):
@@ -164,6 +165,9 @@ def to_spice(netlist_json, subckt_ports, source):
             if bit not in names:
                 raise NetlistError(f"pin {pin} of {ctype} ({cname}) has no net name")
             nets.append(names[bit])
+        for net in nets:
+            if net not in SUPPLY_PINS:
+                pins[net] = pins.get(net, 0) + 1
         if cname.startswith("$"):
             inst = f"xg{auto}"
             auto += 1
@@ -172,11 +176,6 @@ def to_spice(netlist_json, subckt_ports, source):
         lines.append(f"{inst} {' '.join(nets)} {ctype}")
 
     # estimated wire loads: each net between cells gets WIRE_BASE plus WIRE_PER_PIN for every cell pin on it
-    pins = {}
-    for line in lines:
-        for net in line.split()[1:-1]:
-            if net not in SUPPLY_PINS:
-                pins[net] = pins.get(net, 0) + 1
     loads = [f"cw_{net.lower()} {net} VSS {WIRE_BASE + WIRE_PER_PIN * count:.1f}f"
              for net, count in sorted(pins.items())]
 
