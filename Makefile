@@ -14,7 +14,7 @@ all: build
 
 build: $(LOGIC)
 
-$(LOGIC): rtl/yucca_ctrl.sv python/logic_netlist.py
+$(LOGIC): rtl/yucca_ctrl.sv python/logic_netlist.py benches/cosim/yucca_ctrl_cosim.v
 	TMPDIR=/tmp $(PYTHON) python/logic_netlist.py rtl/yucca_ctrl.sv $@
 
 # the main job: the emulator's impedance at typical

@@ -12,7 +12,8 @@ yucca-phase func: the macro with its logic acting, impedance at 31.6 kHz once re
 .include ../spice/yucca_pd.sp
 .include ../spice/yucca_diff.sp
 .include ../spice/yucca_emu.sp
-.include ../build/logic/yucca_ctrl.sp
+.include ../spice/yucca_drv.sp
+.include cosim/yucca_ctrl_cosim.sp
 .include ../spice/yucca_phase.sp
 
 * supply and common mode
@@ -30,8 +31,9 @@ rrst rstin rst_n 1k
 ren enin en 1k
 ra1 a1in alpha1 1k
 ra0 a0in alpha0 1k
-* the route from the front end to each digital pin, 0.5 pF, as a real pin has
-cwclk clk 0 0.5p
+* the route from the front end to each digital pin, 0.5 pF, as a real pin has. CLK has none here: only the
+* cosimulated sequencer's bridge sees that net, and the route's corners at every edge took three quarters of
+* the run time (126 against 36 time points a microsecond)
 cwrst rst_n 0 0.5p
 cwen en 0 0.5p
 cwa1 alpha1 0 0.5p
@@ -60,10 +62,17 @@ set wr_vecnames
 save v(p) v(n) i(vport) v(ready) v(en) v(xdut.pd) v(xdut.boost) v(xdut.sel3) v(xdut.sel5) v(xdut.sel7)
 tran 100n 380u 0 100n
 let alpha = time*0 + alphacs
-wrdata func.txt v(p) v(n) i(vport) alpha
+wrdata func.txt v(p) v(n) i(vport) v(ready) alpha
+
+* order of events from the enable at 5 us
+meas tran pd_at when v(xdut.pd)=$&vhalf fall=1
+meas tran boost_on_at when v(xdut.boost)=$&vhalf rise=1
+meas tran boost_off_at when v(xdut.boost)=$&vhalf fall=1
 meas tran ready_at when v(ready)=$&vhalf rise=1
+let pd_us = (pd_at - 5u)*1e6
+let boost_us = (boost_off_at - boost_on_at)*1e6
 let ready_us = (ready_at - 5u)*1e6
-print ready_us
+print pd_us boost_us ready_us
 meas tran ctrl_pd_v find v(xdut.pd) at=370u
 meas tran ctrl_boost_v find v(xdut.boost) at=370u
 meas tran ctrl_ready_v find v(ready) at=370u

@@ -1,4 +1,4 @@
-yucca-phase idd: supply current of the macro, enabled and ready, at every ALPHA code
+yucca-phase idd: supply current of the macro, enabled, at every ALPHA code, with the sequencer's own current
 .param vdd=1.2
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -10,29 +10,31 @@ yucca-phase idd: supply current of the macro, enabled and ready, at every ALPHA 
 .include ../spice/yucca_pd.sp
 .include ../spice/yucca_diff.sp
 .include ../spice/yucca_emu.sp
-.include ../build/logic/yucca_ctrl.sp
+.include ../spice/yucca_drv.sp
+.include cosim/yucca_ctrl_cosim.sp
 .include ../spice/yucca_phase.sp
+.include ../build/logic/yucca_ctrl_ready.sp
 
 * supply and common mode
 vdd vdd 0 {vdd}
 vcm cm 0 {vdd/2}
 
-* digital inputs through 1 kohm with 2 ns edges: reset for 4 cycles, enable at 5 us,
-* ALPHA 00 (0.5) until after READY, then 01 (0.3) at 275 us and 10 (0.7) at 315 us. A change restarts BOOST
-* and the count; each code's current is read over the last 9 us before the next change, with BOOST over
-* and the bias settled
+* digital inputs through 1 kohm with 2 ns edges: reset for 4 cycles, enable at 5 us, ALPHA 00 (0.5), then
+* 01 (0.3) at 60 us and 10 (0.7) at 110 us. A change restarts BOOST and the count; each code's current is
+* read over 9 us ending 1 us before the next change, with BOOST over and the bias settled
 vclk clkin 0 pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
 vrst rstin 0 pwl(0 0 4u 0 4.002u {vdd})
 ven enin 0 pwl(0 0 5u 0 5.002u {vdd})
-va1 a1in 0 pwl(0 0 315u 0 315.002u {vdd})
-va0 a0in 0 pwl(0 0 275u 0 275.002u {vdd} 315u {vdd} 315.002u 0)
+va1 a1in 0 pwl(0 0 110u 0 110.002u {vdd})
+va0 a0in 0 pwl(0 0 60u 0 60.002u {vdd} 110u {vdd} 110.002u 0)
 rclk clkin clk 1k
 rrst rstin rst_n 1k
 ren enin en 1k
 ra1 a1in alpha1 1k
 ra0 a0in alpha0 1k
-* the route from the front end to each digital pin, 0.5 pF, as a real pin has
-cwclk clk 0 0.5p
+* the route from the front end to each digital pin, 0.5 pF, as a real pin has. CLK has none here: only the
+* cosimulated sequencer's bridge sees that net, and the route's corners at every edge took three quarters of
+* the run time (126 against 36 time points a microsecond)
 cwrst rst_n 0 0.5p
 cwen en 0 0.5p
 cwa1 alpha1 0 0.5p
@@ -50,13 +52,38 @@ rn n cm 100
 
 xdut p n iref en clk rst_n alpha1 alpha0 ready vdd 0 yucca_phase
 
+* The cosimulated sequencer draws nothing, so a copy as transistors on its own supply gives its current in
+* the ready state: preset there by .ic, enabled, and clocked for 3 cycles from 0.25 us, of which two are
+* read; then its clock stops, since clocked kit cells as transistors stop ngspice in long runs
+vddl vddl 0 {vdd}
+vclkl clklin 0 pulse(0 {vdd} 0.25u 2n 2n 498n 1u 3)
+rclkl clklin clkl 1k
+rrstl vddl rstl 1k
+renl vddl enl 1k
+xlogic clkl rstl enl alpha1 alpha0 lpd lpdb lboost lsel3 lsel5 lsel7 lready vddl 0 yucca_ctrl_ready
+cwclkl clkl 0 0.5p
+cwrstl rstl 0 0.5p
+cwenl enl 0 0.5p
+* outputs loaded as the drivers' inputs load them
+clpd lpd 0 3f
+clpdb lpdb 0 3f
+clboost lboost 0 3f
+clsel3 lsel3 0 3f
+clsel5 lsel5 0 3f
+clsel7 lsel7 0 3f
+clready lready 0 3f
+
 .control
-save i(vdd) v(ready) v(xdut.pd) v(xdut.boost) v(xdut.sel3) v(xdut.sel5) v(xdut.sel7)
-tran 100n 355u 0 200n
+save i(vdd) i(vddl) v(lready) v(lpd) v(ready) v(xdut.pd) v(xdut.boost) v(xdut.sel3) v(xdut.sel5) v(xdut.sel7)
+tran 100n 160u 0 200n
 let isup = -i(vdd)
-meas tran idd_a05 avg isup from=265u to=274u
-meas tran idd_a03 avg isup from=305u to=314u
-meas tran idd_a07 avg isup from=345u to=354u
+let ilogic = -i(vddl)
+meas tran idd_a05 avg isup from=50u to=59u
+meas tran idd_a03 avg isup from=100u to=109u
+meas tran idd_a07 avg isup from=150u to=159u
+meas tran idd_logic avg ilogic from=1u to=3u
+meas tran copy_ready_v find v(lready) at=3.5u
+meas tran copy_pd_v find v(lpd) at=3.5u
 let most = idd_a05
 if idd_a03 > most
   let most = idd_a03
@@ -64,9 +91,11 @@ end
 if idd_a07 > most
   let most = idd_a07
 end
-let idd_ua = most*1e6
-print idd_ua
-foreach at 270u 310u 350u
+let idd_analog_ua = most*1e6
+let idd_logic_ua = idd_logic*1e6
+let idd_ua = idd_analog_ua + idd_logic_ua
+print idd_analog_ua idd_logic_ua idd_ua
+foreach at 55u 105u 155u
   meas tran ctrl_pd_v find v(xdut.pd) at=$at
   meas tran ctrl_boost_v find v(xdut.boost) at=$at
   meas tran ctrl_ready_v find v(ready) at=$at

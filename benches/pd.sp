@@ -10,7 +10,8 @@ yucca-phase pd: supply current in power-down, entered during BOOST with the cloc
 .include ../spice/yucca_pd.sp
 .include ../spice/yucca_diff.sp
 .include ../spice/yucca_emu.sp
-.include ../build/logic/yucca_ctrl.sp
+.include ../spice/yucca_drv.sp
+.include ../build/logic/yucca_ctrl_boost.sp
 .include ../spice/yucca_phase.sp
 
 * supplies: the macro, and a second sequencer alone on its own supply to split the figure
@@ -18,10 +19,12 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 vcm cm 0 {vdd/2}
 
-* digital inputs through 1 kohm with 2 ns edges: reset for 4 cycles, enable at 5 us, off at 10 us
-vclk clkin 0 pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
-vrst rstin 0 pwl(0 0 4u 0 4.002u {vdd})
-ven enin 0 pwl(0 0 5u 0 5.002u {vdd} 10u {vdd} 10.002u 0)
+* The sequencer starts enabled, in BOOST with its count at 4, preset by .ic: clocked kit cells as transistors
+* stop ngspice at a clock edge (the first cut's pd stopped at 9.25 us, during its clocked wake). EN falls
+* at 1 us, before any clock edge, and CLK runs from 1.25 us on. Digital inputs through 1 kohm with 2 ns edges
+vclk clkin 0 pulse(0 {vdd} 1.25u 2n 2n 498n 1u)
+vrst rstin 0 {vdd}
+ven enin 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 rclk clkin clk 1k
 rrst rstin rst_n 1k
 ren enin en 1k
@@ -35,7 +38,7 @@ cwa1 alpha1 0 0.5p
 cwa0 alpha0 0 0.5p
 
 * reference, 10 uA through 10 Mohm || 1 pF, switched off with EN
-iref 0 iref pwl(0 10u 10u 10u 10.002u 0)
+iref 0 iref pwl(0 10u 1u 10u 1.002u 0)
 rref iref 0 10meg
 cref iref 0 1p
 
@@ -46,20 +49,29 @@ rn n cm 100
 
 xdut p n iref en clk rst_n alpha1 alpha0 ready vdd 0 yucca_phase
 xlogic clk rst_n en alpha1 alpha0 lpd lpdb lboost lsel3 lsel5 lsel7 lready vddl 0 yucca_ctrl
+* its outputs loaded as the drivers' inputs load them
+clpd lpd 0 3f
+clpdb lpdb 0 3f
+clboost lboost 0 3f
+clsel3 lsel3 0 3f
+clsel5 lsel5 0 3f
+clsel7 lsel7 0 3f
+clready lready 0 3f
 
 .control
 save i(vdd) i(vddl) v(ready) v(xdut.pd) v(xdut.boost) v(xdut.sel3) v(xdut.sel5) v(xdut.sel7)
-tran 100n 200u 0 200n
+tran 100n 31u 0 200n
 let isup = -i(vdd)
 let ilogic = -i(vddl)
-meas tran ipd avg isup from=150u to=200u
-meas tran ilogicpd avg ilogic from=150u to=200u
+* read from 20 us after the power-down, once the floating bias nodes have settled
+meas tran ipd avg isup from=21u to=31u
+meas tran ilogicpd avg ilogic from=21u to=31u
 let ipd_na = ipd*1e9
 let ipd_logic_na = ilogicpd*1e9
 print ipd_na ipd_logic_na
-meas tran ctrl_pd_v find v(xdut.pd) at=175u
-meas tran ctrl_boost_v find v(xdut.boost) at=175u
-meas tran ctrl_ready_v find v(ready) at=175u
-meas tran boost_seen_v max v(xdut.boost) from=5u to=10u
+meas tran ctrl_pd_v find v(xdut.pd) at=26u
+meas tran ctrl_boost_v find v(xdut.boost) at=26u
+meas tran ctrl_ready_v find v(ready) at=26u
+meas tran boost_seen_v find v(xdut.boost) at=0.9u
 .endc
 .end

@@ -1,5 +1,6 @@
 yucca-phase wake: bias and port settling from enable, second wake after EN fell during BOOST
 .param vdd=1.2
+.csparam vhalf={vdd/2}
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -10,7 +11,8 @@ yucca-phase wake: bias and port settling from enable, second wake after EN fell 
 .include ../spice/yucca_pd.sp
 .include ../spice/yucca_diff.sp
 .include ../spice/yucca_emu.sp
-.include ../build/logic/yucca_ctrl.sp
+.include ../spice/yucca_drv.sp
+.include cosim/yucca_ctrl_cosim.sp
 .include ../spice/yucca_phase.sp
 
 * supply and common mode
@@ -27,8 +29,9 @@ rrst rstin rst_n 1k
 ren enin en 1k
 ra1 0 alpha1 1k
 ra0 0 alpha0 1k
-* the route from the front end to each digital pin, 0.5 pF, as a real pin has
-cwclk clk 0 0.5p
+* the route from the front end to each digital pin, 0.5 pF, as a real pin has. CLK has none here: only the
+* cosimulated sequencer's bridge sees that net, and the route's corners at every edge took three quarters of
+* the run time (126 against 36 time points a microsecond)
 cwrst rst_n 0 0.5p
 cwen en 0 0.5p
 cwa1 alpha1 0 0.5p
@@ -56,7 +59,7 @@ save @n.xdut.xemu.xcore.xdiff.xin1.xb.nsg13_lv_nmos[ids] @n.xdut.xemu.xcore.xdif
 save @n.xdut.xemu.xcore.xdiff.xb1.xb.nsg13_lv_nmos[ids] @n.xdut.xemu.xcore.xdiff.xi1.xb.nsg13_lv_nmos[ids]
 save @n.xdut.xemu.xcore.xdiff.xi2.xb.nsg13_lv_nmos[ids] @n.xdut.xemu.xcore.xdiff.xbeta.xb.nsg13_lv_nmos[ids]
 save @n.xdut.xemu.xcore.xdiff.xgam.xb.nsg13_lv_nmos[ids]
-tran 100n 350u 0 200n
+tran 100n 300u 0 200n
 let ib_r = @n.xdut.xemu.xcore.xports.xr1.xb.nsg13_lv_nmos[ids]
 let ib_c = @n.xdut.xemu.xcore.xports.xc1.xb.nsg13_lv_nmos[ids]
 let ib_f = @n.xdut.xemu.xcore.xports.xf1.xb.nsg13_lv_nmos[ids]
@@ -69,10 +72,19 @@ let ib_i2 = @n.xdut.xemu.xcore.xdiff.xi2.xb.nsg13_lv_nmos[ids]
 let ib_beta = @n.xdut.xemu.xcore.xdiff.xbeta.xb.nsg13_lv_nmos[ids]
 let ib_gam = @n.xdut.xemu.xcore.xdiff.xgam.xb.nsg13_lv_nmos[ids]
 wrdata wake.txt v(en) v(p) v(n) ib_r ib_c ib_f ib_h ib_in ib_l ib_b ib_i1 ib_i2 ib_beta ib_gam
-meas tran ctrl_pd_v find v(xdut.pd) at=340u
-meas tran ctrl_boost_v find v(xdut.boost) at=340u
-meas tran ctrl_ready_v find v(ready) at=340u
-meas tran ctrl_sel5_v find v(xdut.sel5) at=340u
+* order of events of the second wake, from the enable at 20 us
+meas tran pd_at when v(xdut.pd)=$&vhalf fall=2
+meas tran boost_on_at when v(xdut.boost)=$&vhalf rise=2
+meas tran boost_off_at when v(xdut.boost)=$&vhalf fall=2
+meas tran ready_at when v(ready)=$&vhalf rise=1
+let pd_us = (pd_at - 20u)*1e6
+let boost_us = (boost_off_at - boost_on_at)*1e6
+let ready_us = (ready_at - 20u)*1e6
+print pd_us boost_us ready_us
+meas tran ctrl_pd_v find v(xdut.pd) at=290u
+meas tran ctrl_boost_v find v(xdut.boost) at=290u
+meas tran ctrl_ready_v find v(ready) at=290u
+meas tran ctrl_sel5_v find v(xdut.sel5) at=290u
 meas tran boost_second_v max v(xdut.boost) from=21u to=28u
 .endc
 .end

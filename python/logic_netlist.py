@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Synthesise rtl/yucca_ctrl.sv to the IHP SG13G2 standard cells with Yosys and
-write the gate netlist as a SPICE subcircuit, build/logic/yucca_ctrl.sp.
+write the gate netlist as a SPICE subcircuit, build/logic/yucca_ctrl.sp, and, from
+the same synthesis, as Verilog (yucca_ctrl.v beside it) compiled by Icarus with
+the kit's Verilog cell models into yucca_ctrl.vvp for the d_cosim benches.
 
 Each cell instance lists its nets in the port order of the cell's .subckt in the
 kit's sg13g2_stdcell.spice, read from that file. Any missing file, unknown cell,
-unmapped pin or leftover constant stops the script with a message and a non-zero
-exit code.
+unmapped pin, leftover constant or failed compile stops the script with a
+message and a non-zero exit code.
 
 usage: python3 python/logic_netlist.py [RTL [OUT]] [--json FILE]
        (defaults: rtl/yucca_ctrl.sv and build/logic/yucca_ctrl.sp under the repository)
@@ -29,6 +31,8 @@ PORTS = ["CLK", "RST_N", "EN", "ALPHA1", "ALPHA0",
          "PD", "PDB", "BOOST", "SEL3", "SEL5", "SEL7", "READY", "VDD", "VSS"]
 SUPPLY_PINS = ("VDD", "VSS")
 REPO = Path(__file__).resolve().parent.parent
+COSIM_WRAPPER = REPO / "benches" / "cosim" / "yucca_ctrl_cosim.v"
+COSIM_TOP = "yucca_ctrl_cosim"
 
 
 class NetlistError(Exception):
@@ -46,6 +50,47 @@ def kit_paths():
         if not p.is_file():
             raise NetlistError(f"missing kit file: {p}")
     return lib, spice
+
+
+def kit_verilog():
+    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    models = cells / "sg13g2_stdcell.v"
+    udp = cells / "sg13g2_udp.v"
+    for p in (models, udp):
+        if not p.is_file():
+            raise NetlistError(f"missing kit file: {p}")
+    return models, udp
+
+
+def zero_delay_models(text):
+    """The kit's cell models without their specify blocks, which Icarus 13 refuses
+    (ifnone on edge paths). Those blocks also drive each delayed_<pin> net through
+    $setuphold, so each such net is tied to its pin instead."""
+    def one(match):
+        body = re.sub(r"\bspecify\b.*?\bendspecify\b", "", match.group(0), flags=re.S)
+        delayed = sorted(set(re.findall(r"\bdelayed_(\w+)", body)))
+        ties = "".join(f"\tassign delayed_{pin} = {pin};\n" for pin in delayed)
+        return body[:-len("endmodule")] + ties + "endmodule"
+    out, count = re.subn(r"\bmodule\b.*?\bendmodule\b", one, text, flags=re.S)
+    if count == 0:
+        raise NetlistError("no module found in the kit's Verilog cell models")
+    return out
+
+
+def compile_cosim(gates_v, vvp_out, tmp):
+    iverilog = shutil.which("iverilog")
+    if not iverilog:
+        raise NetlistError("iverilog not found on PATH")
+    if not COSIM_WRAPPER.is_file():
+        raise NetlistError(f"missing cosimulation wrapper: {COSIM_WRAPPER}")
+    models, udp = kit_verilog()
+    cells_v = Path(tmp) / "sg13g2_stdcell_zero_delay.v"
+    cells_v.write_text(zero_delay_models(models.read_text()))
+    res = subprocess.run([iverilog, "-g2012", "-s", COSIM_TOP, "-o", str(vvp_out),
+                          str(COSIM_WRAPPER), str(gates_v), str(cells_v), str(udp)],
+                         capture_output=True, text=True)
+    if res.returncode != 0 or not Path(vvp_out).is_file():
+        raise NetlistError("iverilog failed:\n" + res.stdout[-3000:] + res.stderr[-3000:])
 
 
 def read_subckt_ports(spice_path):
@@ -67,7 +112,7 @@ def read_subckt_ports(spice_path):
     return ports
 
 
-def run_yosys(rtl, lib, json_out):
+def run_yosys(rtl, lib, json_out, verilog_out):
     yosys = shutil.which("yosys")
     if not yosys:
         raise NetlistError("yosys not found on PATH")
@@ -82,6 +127,7 @@ def run_yosys(rtl, lib, json_out):
         "opt_clean -purge",
         f"check -assert",
         f"write_json {json_out}",
+        f"write_verilog -noattr -noexpr {verilog_out}",
     ])
     env = dict(os.environ, TMPDIR="/tmp")
     res = subprocess.run([yosys, "-q", "-p", script], env=env,
@@ -130,6 +176,7 @@ def to_spice(netlist_json, subckt_ports, source):
         used[names[bit]] = bit
 
     lines = []
+    insts = {}  # Yosys cell name -> SPICE instance name
     pins = {}  # net -> number of cell pins on it, for the wire loads
     nc = 0
     auto = 0
@@ -173,6 +220,7 @@ def to_spice(netlist_json, subckt_ports, source):
             auto += 1
         else:
             inst = "x" + re.sub(r"[^A-Za-z0-9_]", "_", cname).lower()
+        insts[cname] = inst
         lines.append(f"{inst} {' '.join(nets)} {ctype}")
 
     # estimated wire loads: each net between cells gets WIRE_BASE plus WIRE_PER_PIN for every cell pin on it
@@ -186,7 +234,51 @@ def to_spice(netlist_json, subckt_ports, source):
                f"{WIRE_BASE} per net and {WIRE_PER_PIN} per cell pin on it (short routes in a small block)")
     out += loads
     out.append(".ends")
-    return "\n".join(out) + "\n", len(lines)
+    return "\n".join(out) + "\n", len(lines), insts
+
+
+# the slave latch of sg13g2_dfrbpq_1: Q follows net5, net2 is its complement; with CLK low the slave holds
+PRESET_NODES = {"sg13g2_dfrbpq_1": ("net5", "net2")}
+
+# enabled, four cycles after the synchronised enable rose: BOOST high, the count at 4, order 0.5. A register
+# that drives a port directly goes by the port's name after synthesis (en_s is PDB, ready_q READY)
+STATE_BOOST = {"en_m": 1, "PDB": 1, "alpha_m": 0, "alpha_s": 0, "SEL3": 0, "sel5_n_q": 0, "SEL7": 0,
+               "cnt": 4, "boost_done_q": 0, "READY": 0, "live_q": 1}
+
+# ready: the count wrapped to 0 at READY and holds there, order 0.5
+STATE_READY = {"en_m": 1, "PDB": 1, "alpha_m": 0, "alpha_s": 0, "SEL3": 0, "sel5_n_q": 0, "SEL7": 0,
+               "cnt": 0, "boost_done_q": 1, "READY": 1, "live_q": 1}
+
+
+def preset(netlist_json, insts, state):
+    """.ic lines that put every flip-flop of the netlist in the register state given by RTL names, for a run
+    that starts with CLK low. Each flip-flop is found by the nets that its Q drives."""
+    mod = netlist_json["modules"][TOP]
+    aliases = {}  # bit -> [(net name, index)]
+    for nname, net in mod["netnames"].items():
+        for i, bit in enumerate(net["bits"]):
+            aliases.setdefault(bit, []).append((nname, i))
+    lines = []
+    seen = set()
+    for cname, cell in sorted(mod["cells"].items()):
+        if cell["type"] not in PRESET_NODES:
+            if "Q" in cell["connections"]:
+                raise NetlistError(f"no preset for the flip-flop type {cell['type']} ({cname})")
+            continue
+        qbit = cell["connections"]["Q"][0]
+        keys = [(name, i) for name, i in aliases.get(qbit, []) if name in state]
+        if not keys:
+            raise NetlistError(f"the flip-flop {cname} drives no register named in the state")
+        name, i = keys[0]
+        value = (state[name] >> i) & 1
+        seen.add(name)
+        q, qn = PRESET_NODES[cell["type"]]
+        inst = insts[cname]
+        lines.append(f".ic v({inst}.{q})={{{value}*vdd}} v({inst}.{qn})={{{1 - value}*vdd}}")
+    missing = set(state) - seen
+    if missing:
+        raise NetlistError(f"the state names registers that the netlist lacks: {sorted(missing)}")
+    return lines
 
 
 def main(argv=None):
@@ -201,22 +293,37 @@ def main(argv=None):
             raise NetlistError(f"missing RTL file: {rtl}")
         lib, spice = kit_paths()
         subckt_ports = read_subckt_ports(spice)
+        out = Path(args.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        gates_v = out.with_suffix(".v")
+        vvp = out.with_suffix(".vvp")
         with tempfile.TemporaryDirectory(dir="/tmp") as tmp:
             js = Path(args.json) if args.json else Path(tmp) / f"{TOP}.json"
-            run_yosys(rtl, lib, js)
+            run_yosys(rtl, lib, js, gates_v)
             netlist = json.loads(js.read_text())
+            compile_cosim(gates_v, vvp, tmp)
         try:
             source = rtl.resolve().relative_to(REPO)
         except ValueError:
             source = rtl
-        text, ncells = to_spice(netlist, subckt_ports, source)
-        out = Path(args.out)
-        out.parent.mkdir(parents=True, exist_ok=True)
+        text, ncells, insts = to_spice(netlist, subckt_ports, source)
         out.write_text(text)
+        # the same netlist with its flip-flops preset, for runs that start in that state with CLK low: BOOST
+        # for pd (as yucca_ctrl), ready for idd's copy of the sequencer (as yucca_ctrl_ready)
+        presets = []
+        for suffix, name, state, about in (("boost", TOP, STATE_BOOST, "enabled, BOOST high, count at 4"),
+                                           ("ready", f"{TOP}_ready", STATE_READY, "enabled and ready")):
+            ic = [f"* flip-flops preset: {about} (python/logic_netlist.py, STATE_{suffix.upper()})"]
+            ic += preset(netlist, insts, state)
+            head, tail = text.rsplit(".ends", 1)
+            head = head.replace(f".subckt {TOP} ", f".subckt {name} ", 1)
+            path = out.with_name(f"{out.stem}_{suffix}.sp")
+            path.write_text(head + "\n".join(ic) + "\n.ends" + tail)
+            presets.append(path.name)
     except NetlistError as e:
         print(f"logic_netlist: error: {e}", file=sys.stderr)
         return 1
-    print(f"logic_netlist: wrote {out} ({ncells} cells)")
+    print(f"logic_netlist: wrote {out} ({ncells} cells), {', '.join(presets)}, {gates_v.name} and {vvp.name}")
     return 0
 
 

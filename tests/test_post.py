@@ -62,13 +62,34 @@ def test_func_phase_magnitude_and_order(tmp_path, capsys):
     t = np.linspace(0, 20 / F, 8001)
     current = 1e-6 * np.sin(2 * np.pi * F * t)
     port = 45e3 * 1e-6 * np.sin(2 * np.pi * F * t - np.radians(27))
-    write(tmp_path / "func.txt", ["time", "v(p)", "v(n)", "i(vport)", "alpha"],
-          [t, port + 0.6, np.full_like(t, 0.6), current, np.full_like(t, 0.3)])
+    ready = np.where(t > 4 / F, 1.2, 0.0)
+    write(tmp_path / "func.txt", ["time", "v(p)", "v(n)", "i(vport)", "v(ready)", "alpha"],
+          [t, port + 0.6, np.full_like(t, 0.6), current, ready, np.full_like(t, 0.3)])
     code, figures, _ = run(capsys, ["--dir", str(tmp_path), "func", "--frequency", str(F), "--start", str(5 / F), "--cycles", "10"])
     assert code == 0
     assert figures["zmag_kohm"] == pytest.approx(45, rel=2e-3)
     assert figures["phase_deg"] == pytest.approx(-27, abs=0.1)
     assert figures["phase_err_deg"] == pytest.approx(0, abs=0.1)
+
+
+@pytest.mark.parametrize("ready_at", [6 / F, 14.5 / F])
+def test_func_fails_when_ready_rises_inside_the_window(tmp_path, capsys, ready_at):
+    t = np.linspace(0, 20 / F, 8001)
+    current = 1e-6 * np.sin(2 * np.pi * F * t)
+    ready = np.where(t > ready_at, 1.2, 0.0)
+    write(tmp_path / "func.txt", ["time", "v(p)", "v(n)", "i(vport)", "v(ready)", "alpha"],
+          [t, 0.6 + 0.045 * current / 1e-6, np.full_like(t, 0.6), current, ready, np.full_like(t, 0.5)])
+    code, _, err = run(capsys, ["--dir", str(tmp_path), "func", "--frequency", str(F), "--start", str(5 / F), "--cycles", "10"])
+    assert code == 1 and "READY is low" in err
+
+
+def test_func_fails_when_the_run_ends_inside_the_window(tmp_path, capsys):
+    t = np.linspace(0, 12 / F, 4001)
+    current = 1e-6 * np.sin(2 * np.pi * F * t)
+    write(tmp_path / "func.txt", ["time", "v(p)", "v(n)", "i(vport)", "v(ready)", "alpha"],
+          [t, 0.6 + 0.045 * current / 1e-6, np.full_like(t, 0.6), current, np.full_like(t, 1.2), np.full_like(t, 0.5)])
+    code, _, err = run(capsys, ["--dir", str(tmp_path), "func", "--frequency", str(F), "--start", str(5 / F), "--cycles", "10"])
+    assert code == 1 and "ends before" in err
 
 
 def test_func_fails_on_a_missing_column(tmp_path, capsys):

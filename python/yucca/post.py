@@ -48,6 +48,13 @@ def func(args):
     alpha = wrdata.column(data, "alpha", path)
     if np.ptp(alpha) != 0 or not 0 < alpha[0] < 1:
         raise measure.MeasureError(f"{path}: the order alpha must be one value between 0 and 1")
+    ready = wrdata.column(data, "v(ready)", path)
+    end = args.start + args.cycles / args.frequency
+    window = (t >= args.start) & (t <= end)
+    if not window.any() or t[-1] < end:
+        raise measure.MeasureError(f"{path}: the run ends before the lock-in window does")
+    if ready[window].min() < ready.max() / 2:
+        raise measure.MeasureError(f"{path}: READY is low inside the lock-in window, so it starts before the wake-up ends")
     z = measure.impedance(t, port, wrdata.column(data, "i(vport)", path), args.frequency, args.start, args.cycles)
     phase = np.degrees(np.angle(z))
     return {"phase_deg": phase, "phase_err_deg": abs(phase + 90 * alpha[0]), "zmag_kohm": abs(z) / 1e3}
