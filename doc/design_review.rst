@@ -94,7 +94,8 @@ Second review
      - Supply current was measured at alpha 0.5 only, while 0.7 needs about twice the differentiator's
        current.
      - medium
-     - idd steps through every code after READY and prints the largest current.
+     - idd steps through every code, reading each once BOOST is over and the bias has settled, and
+       prints the largest current.
      - idd (row budget)
    * - R2.4
      - The crossings never set passives against transistors: slow transistors with low resistors and

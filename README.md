@@ -45,23 +45,24 @@ complete table, every corner included, is printed by `signoff run` into
 | port_conductance (blocks.port_g_us), stretch | 0 to 0.2 uS | 0.136 uS | blocks, schematic |
 | unit_gm (blocks.gm_port_us), stretch | 17 to 23 uS | 20.0 uS | blocks, schematic |
 | gm_ratio (blocks.gm_ratio), stretch | 0.049 to 0.051 | 0.0507 | blocks, schematic |
-| power_down (pd.ipd_na), at fast | at most 200 nA | 713.4 nA, unmet: the sequencer's cells leak 669.4 nA | pd at fast, schematic |
-| budget (idd.idd_ua), largest of the three codes | at most 150 uA | not measured: the transient stops at 56.25 us | idd, schematic |
-| wake_bias / wake_port (wake), second wake | at most 20 / 250 us | 9.66 / 15.4 us; not measured at slow and fast, where the transients stop at clock edges | wake, schematic |
-| function_tt (func.phase_err_deg), logic acting | at most 5 deg | not measured: the transient stops at 67.25 us, before READY | func, schematic |
-| function (func.phase_err_deg), at fast | at most 5 deg | 4.05 deg (-40.95 deg, 53.6 kOhm), with READY late (334 us after enable); not measured at tt and slow | func at fast, schematic |
-| function_alpha (func.phase_err_deg), own row, ALPHA 01 / 10 | at most 6 deg | not measured: the ALPHA 10 transient stops at 72.25 us | func, schematic |
+| power_down (pd.ipd_na), at fast | at most 200 nA | 762.3 nA, unmet: the sequencer's cells leak 669.6 nA | pd at fast, schematic |
+| budget (idd.idd_ua), largest of the three codes | at most 150 uA | 108.6 uA: 108.1 uA at ALPHA 10 from the macro's supply, 0.50 uA from the sequencer's transistor copy | idd, schematic |
+| wake_bias / wake_port (wake), second wake | at most 20 / 250 us | 9.68 / 15.3 us (slow 19.4 / 20.4 us, fast 9.33 / 89.5 us) | wake at each corner, schematic |
+| function_tt (func.phase_err_deg), logic acting | at most 5 deg | 1.43 deg (-43.57 deg, 48.6 kOhm), READY 257.25 us after the enable | func, schematic |
+| function (func.phase_err_deg), every corner | at most 5 deg | 1.43 deg (slow 2.97 deg and 95.3 kOhm, fast 4.05 deg and 53.6 kOhm) | func at each corner, schematic |
+| function_alpha (func.phase_err_deg), own row, ALPHA 01 / 10 | at most 6 deg | 1.10 / 1.40 deg (-25.90 / -61.60 deg) | func, schematic |
 
 The slow corner (ss, 1.14 V, -10 C) misses phase (8.3 deg), magnitude (92.7 kOhm), excitation (-29.8 dBc)
 and the stability bench, because the port OTAs lose headroom there (unit gm 10.1 uS against 20.0 uS at tt);
 the fast corner meets phase (3.96 deg), magnitude (52.2 kOhm) and stability (50.6 deg). Those runs are
 `signoff sim` runs of zac, thd, stab and blocks at slow and fast, on the schematic.
 
-The transients that hold the sequencer with its clock running (func, idd, wake) stop in ngspice with
-'timestep too small' at a clock edge, from 6 to 217 us in, whatever the solver settings tried (wake at tt
-is the one that finishes); their rows
-stand in `signoff/pending` unmeasured, and the design notes list what was tried. The AC runs of the same
-emulator give -43.55 deg at 31.6 kHz at tt (zac, schematic).
+In func, wake and idd the sequencer runs as its synthesised gate netlist in Icarus under ngspice's d_cosim,
+between bridges on the pin nets and the macro's output drivers, which stay transistors with the whole
+analog part; clocked kit cells as transistors stop ngspice in long transients (see the design notes). The
+cosimulated sequencer has zero delay and draws no current, so idd adds the current of a transistor copy of
+the sequencer in its ready state, and pd, where the leakage is the figure, keeps the sequencer as
+transistors from a state preset in BOOST.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their figures and reasons.
 
@@ -73,8 +74,10 @@ Two commands, from a fresh clone on a machine with the kit and tools installed:
     make check        # builds everything, runs the tests and signoff run on every configuration
 
 `make check` is what CI runs (`.ci/run`). It synthesises the sequencer with Yosys into a netlist of kit
-standard cells (`build/logic/yucca_ctrl.sp`, generated, not committed), runs the pytest tests of the
-measurement code, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+standard cells, written as a SPICE subcircuit (`build/logic/yucca_ctrl.sp`, with two copies whose
+flip-flops are preset by .ic) and as Verilog compiled by Icarus for d_cosim (`build/logic/yucca_ctrl.vvp`),
+all generated and not committed; it then runs the pytest tests of the measurement code, runs `signoff run`
+on each configuration in `signoff/`, and prints `signoff/pending`.
 
 The project needs `signoff`, the project's sign-off tool, installed on the machine. Its last line is its
 verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on
@@ -99,9 +102,9 @@ While designing, one bench at one corner: `make sim BENCH=thd CORNER=slow`.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file: yucca_ota, yucca_port, yucca_diff, yucca_bias, yucca_pd, yucca_emu, yucca_phase |
+| spice/ | one block a file: yucca_ota, yucca_port, yucca_diff, yucca_bias, yucca_pd, yucca_drv, yucca_emu, yucca_phase |
 | rtl/ | yucca_ctrl.sv, the sequencer |
-| benches/ | ngspice decks: zac, thd, stab, idd, pd, wake, func, blocks |
+| benches/ | ngspice decks: zac, thd, stab, idd, pd, wake, func, blocks; cosim/, the sequencer for d_cosim |
 | python/ | measurements (lock-in, THD, settling, phase margin) and the logic netlist writer |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, and the planted faults in tests/faults/ |

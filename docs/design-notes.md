@@ -71,18 +71,41 @@ the port: F's output current returns through the bench's 100 Ohm on N, and every
 N; with P's sense line closed the port loop runs through VH as well. Fix: the differentiator's loops are
 opened with P's sense line held in AC and N on the common-mode source, so each break opens one loop.
 
-**Transients with the sequencer stop with 'timestep too small' at clock edges (open).** Every transient that
-holds the gate netlist with its clock running stops somewhere from 6 to 217 us in (of those run for sign-off,
-only wake at tt finishes), most often 0.6 ns into a
-rising clock edge, naming whichever node comes first in the netlist (CLK, ALPHA1, RST_N, PD, P). A run with
-the clock gated (pd, after EN falls) finishes. The stop is not tied to one part of the sequencer or to its
-drive: twenty toggling flip-flops stopped once four inverters were added to them, and the sequencer stopped
-with every input driven through 1 Ohm, without its clock gate, without its tie cell and with a clock tree of
-buffers. Tolerances from 1e-4 to 5e-3, trap, backward Euler (maxord=1) at reltol 1e-4 (50 s per microsecond)
-and 1e-3, gmin, rshunt, vntol, abstol, chgtol, trtol, pivrel, the Sparse solver in place of KLU, cshunt (0.1 and 1 fF on every node), a smooth
-clock without breakpoints and 0.5 pF on each pin each moved the stop and none removed it in every run; the
-run is deterministic, so a configuration stops where it stopped before. Cause: not found; the runs point at
-the solver and the kit's MOS model in fast switching rather than at the circuit. Kept: 0.5 pF of route on
-each digital pin of the benches and an estimated wire load on every net of the gate netlist, which a real
-layout has; the benches use the project's solver settings. The rows that these benches judge (function_tt,
-function, function_alpha, budget, wake_bias, wake_port) stand in signoff/pending until the runs finish.
+**Transients with the sequencer stop with 'timestep too small' at clock edges.** Every transient that
+held the gate netlist as transistors with its clock running stopped somewhere from 6 to 217 us in (of those
+run for sign-off, only wake at tt finished), most often 0.6 ns into a rising clock edge, naming whichever
+node comes first in the netlist (CLK, ALPHA1, RST_N, PD, P). A run with the clock gated (pd, after EN falls)
+finished. The stop is not tied to one part of the sequencer or to its drive: twenty toggling flip-flops
+stopped once four inverters were added to them, and the sequencer stopped with every input driven through
+1 Ohm, without its clock gate, without its tie cell and with a clock tree of buffers. Tolerances from 1e-4
+to 5e-3, trap, backward Euler (maxord=1) at reltol 1e-4 (50 s per microsecond) and 1e-3, gmin, rshunt,
+vntol, abstol, chgtol, trtol, pivrel, the Sparse solver in place of KLU, cshunt (0.1 and 1 fF on every
+node), a smooth clock without breakpoints and 0.5 pF on each pin each moved the stop and none removed it in
+every run; the run is deterministic, so a configuration stops where it stopped before. Cause: not found;
+the runs point at the solver and the kit's MOS model in fast switching rather than at the circuit. Fix:
+func, wake and idd run the synthesised gate netlist in Icarus under d_cosim, from adc_bridges on the pin
+nets into dac_bridges that drive the macro's output drivers (`yucca_drv`, kit buffers on VDD), which stay
+transistors with the whole analog part. pd keeps the sequencer as transistors, since its leakage is the
+figure: adding the output drivers moved its stop to 9.25 us, inside the clocked wake, so pd now starts
+with every flip-flop preset by .ic in BOOST (count at 4) and drops EN before the first clock edge; CLK then
+runs through the whole power-down. idd takes the sequencer's own current from a transistor copy on its own
+supply, preset ready and clocked for three cycles.
+
+**The cosimulated benches spent three quarters of their time on the clock pin.** With d_cosim in the deck,
+ngspice sets trtol to 1 for the whole circuit, and the 1 kOhm and 0.5 pF route of the CLK pin cost about 60
+time points at every edge: 126 time points a microsecond against 36 without that route and 12 without a
+clock (func at tt, 30 us runs). func took 15 minutes a run. Fix: in the cosimulated benches CLK keeps its
+1 kOhm source and 2 ns edges but no capacitor, since only the bridge sees that net there; func now takes
+about 4.5 minutes. The other pins keep their route, and pd, whose sequencer is transistors, keeps it on CLK.
+
+**The sequencer's Verilog models did not compile in Icarus.** Icarus 13 refuses the kit's cell models
+(ifnone on edge-sensitive paths in every specify block), and those blocks also drive the models' delayed_*
+nets. Fix: the netlist writer compiles a copy without the specify blocks, each delayed net tied to its pin,
+so the cosimulated sequencer has zero delay; an input between the bridge's thresholds read as unknown and
+turned the clock gate's output unknown, so the bridges read every pin at the single threshold vdd/2.
+
+**READY came 334 us after the enable at fast (open).** The first cut's func at fast, with the sequencer as
+transistors, saw READY 334 us after the enable against 257 at the same run's clock, like one restart about
+77 cycles into the count with ALPHA static. The cosimulated sequencer, with zero delay, gives 257.25 us at
+every corner and cannot show a race or an upset, so the cause is still to be found at transistor level,
+with short runs preset by .ic just before the event.
