@@ -19,9 +19,10 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 vcm cm 0 {vdd/2}
 
-* The sequencer starts enabled, in BOOST with its count at 4, preset by .ic: clocked kit cells as transistors
-* stop ngspice at a clock edge (the first cut's pd stopped at 9.25 us, during its clocked wake). EN falls
-* at 1 us, before any clock edge, and CLK runs from 1.25 us on. Digital inputs through 1 kohm with 2 ns edges
+* The sequencer starts enabled, in BOOST with its count at 4, preset by .ic, with RST_N high: clocked kit cells
+* as transistors stop ngspice at a clock edge (this bench, clocked through its wake from reset, stopped at
+* 9.25 us). EN falls at 1 us, before any clock edge, and CLK runs from 1.25 us on. Digital inputs through
+* 1 kohm with 2 ns edges
 vclk clkin 0 pulse(0 {vdd} 1.25u 2n 2n 498n 1u)
 vrst rstin 0 {vdd}
 ven enin 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
