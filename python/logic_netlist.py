@@ -40,26 +40,19 @@ class NetlistError(Exception):
 
 
 def kit_paths():
+    """The kit's typical Liberty, cell SPICE, cell Verilog and its primitives, each checked to exist."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise NetlistError("PDK_ROOT is not set")
     cells = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
-    lib = cells / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
-    spice = cells / "spice" / "sg13g2_stdcell.spice"
-    for p in (lib, spice):
+    paths = (cells / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib",
+             cells / "spice" / "sg13g2_stdcell.spice",
+             cells / "verilog" / "sg13g2_stdcell.v",
+             cells / "verilog" / "sg13g2_udp.v")
+    for p in paths:
         if not p.is_file():
             raise NetlistError(f"missing kit file: {p}")
-    return lib, spice
-
-
-def kit_verilog():
-    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
-    models = cells / "sg13g2_stdcell.v"
-    udp = cells / "sg13g2_udp.v"
-    for p in (models, udp):
-        if not p.is_file():
-            raise NetlistError(f"missing kit file: {p}")
-    return models, udp
+    return paths
 
 
 def zero_delay_models(text):
@@ -77,13 +70,12 @@ def zero_delay_models(text):
     return out
 
 
-def compile_cosim(gates_v, vvp_out, tmp):
+def compile_cosim(gates_v, vvp_out, models, udp, tmp):
     iverilog = shutil.which("iverilog")
     if not iverilog:
         raise NetlistError("iverilog not found on PATH")
     if not COSIM_WRAPPER.is_file():
         raise NetlistError(f"missing cosimulation wrapper: {COSIM_WRAPPER}")
-    models, udp = kit_verilog()
     cells_v = Path(tmp) / "sg13g2_stdcell_zero_delay.v"
     cells_v.write_text(zero_delay_models(models.read_text()))
     res = subprocess.run([iverilog, "-g2012", "-s", COSIM_TOP, "-o", str(vvp_out),
@@ -245,9 +237,8 @@ PRESET_NODES = {"sg13g2_dfrbpq_1": ("net5", "net2")}
 STATE_BOOST = {"en_m": 1, "PDB": 1, "alpha_m": 0, "alpha_s": 0, "SEL3": 0, "sel5_n_q": 0, "SEL7": 0,
                "cnt": 4, "boost_done_q": 0, "READY": 0, "live_q": 1}
 
-# ready: the count wrapped to 0 at READY and holds there, order 0.5
-STATE_READY = {"en_m": 1, "PDB": 1, "alpha_m": 0, "alpha_s": 0, "SEL3": 0, "sel5_n_q": 0, "SEL7": 0,
-               "cnt": 0, "boost_done_q": 1, "READY": 1, "live_q": 1}
+# ready: BOOST over, and the count wrapped to 0 at READY and holds there
+STATE_READY = {**STATE_BOOST, "cnt": 0, "boost_done_q": 1, "READY": 1}
 
 
 def preset(netlist_json, insts, state):
@@ -291,7 +282,7 @@ def main(argv=None):
         rtl = Path(args.rtl)
         if not rtl.is_file():
             raise NetlistError(f"missing RTL file: {rtl}")
-        lib, spice = kit_paths()
+        lib, spice, models, udp = kit_paths()
         subckt_ports = read_subckt_ports(spice)
         out = Path(args.out)
         out.parent.mkdir(parents=True, exist_ok=True)
@@ -301,7 +292,7 @@ def main(argv=None):
             js = Path(args.json) if args.json else Path(tmp) / f"{TOP}.json"
             run_yosys(rtl, lib, js, gates_v)
             netlist = json.loads(js.read_text())
-            compile_cosim(gates_v, vvp, tmp)
+            compile_cosim(gates_v, vvp, models, udp, tmp)
         try:
             source = rtl.resolve().relative_to(REPO)
         except ValueError:
@@ -311,14 +302,14 @@ def main(argv=None):
         # the same netlist with its flip-flops preset, for runs that start in that state with CLK low: BOOST
         # for pd (as yucca_ctrl), ready for idd's copy of the sequencer (as yucca_ctrl_ready)
         presets = []
+        head, tail = text.rsplit(".ends", 1)
         for suffix, name, state, about in (("boost", TOP, STATE_BOOST, "enabled, BOOST high, count at 4"),
                                            ("ready", f"{TOP}_ready", STATE_READY, "enabled and ready")):
             ic = [f"* flip-flops preset: {about} (python/logic_netlist.py, STATE_{suffix.upper()})"]
             ic += preset(netlist, insts, state)
-            head, tail = text.rsplit(".ends", 1)
-            head = head.replace(f".subckt {TOP} ", f".subckt {name} ", 1)
+            renamed = head.replace(f".subckt {TOP} ", f".subckt {name} ", 1)
             path = out.with_name(f"{out.stem}_{suffix}.sp")
-            path.write_text(head + "\n".join(ic) + "\n.ends" + tail)
+            path.write_text(renamed + "\n".join(ic) + "\n.ends" + tail)
             presets.append(path.name)
     except NetlistError as e:
         print(f"logic_netlist: error: {e}", file=sys.stderr)
