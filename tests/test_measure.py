@@ -124,3 +124,49 @@ def test_minimum_phase_of_a_double_integrator_with_a_zero():
     loop = (W * 3e5 / S + (W * 1e5) ** 2 * 5 / S**2) / (1 + S / (W * 2e7))
     exact = np.degrees(np.unwrap(np.angle(loop)))
     assert np.max(np.abs(minimum_phase(FREQUENCY, loop) - exact)) < 2
+
+
+# the port loop's shape at alpha 0.7: below 1 at the lowest frequency, up through 1 above a zero, down through 1
+# again at megahertz (architecture, Benches: the port loop's gain at low frequency)
+def rising_loop(first_pole):
+    return 0.86 * (1 + S / (W * 2e3)) / (first_pole * (1 + S / (W * 1e6)) * (1 + S / (W * 2e7)))
+
+
+def test_phase_margin_of_a_loop_that_starts_below_one():
+    loop = rising_loop(1 + S / (W * 2e4))
+    margin, crossing = phase_margin(FREQUENCY, loop)
+    magnitude = np.abs(loop)
+    downward = FREQUENCY[np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0][0]]
+    assert crossing == pytest.approx(downward, rel=0.15)
+    phase = np.degrees(np.angle(0.86 * (1 + 1j * crossing / 2e3) / ((1 + 1j * crossing / 2e4) * (1 + 1j * crossing / 1e6) * (1 + 1j * crossing / 2e7))))
+    assert margin == pytest.approx(180 + phase, abs=0.3)
+    assert 45 < margin < 90
+
+
+def test_phase_margin_reads_the_upward_crossing():
+    # gain 0.2 at DC, up through 1 at 2 kHz on a double zero with 104 degrees of lead, down through 1 at 20 MHz with
+    # about 90 degrees of lag: the least margin, 76 degrees, lies at the upward crossing
+    def loop(s):
+        return 0.2 * (1 + s / (W * 1e3)) ** 2 / ((1 + s / (W * 1e4)) ** 2 * (1 + s / (W * 1e6)) * (1 + s / (W * 1e8)))
+
+    margin, crossing = phase_margin(FREQUENCY, loop(S))
+    assert crossing == pytest.approx(2.05e3, rel=0.02)
+    assert margin == pytest.approx(180 - np.degrees(np.angle(loop(2j * np.pi * crossing))), abs=0.3)
+    assert margin < 80
+
+
+def test_phase_margin_fails_on_a_right_half_plane_pole_below_one_at_dc():
+    # DC gain 0.86, the pole at 20 kHz in the right half-plane: its lead is 0.6 degrees at 100 Hz and grows above
+    with pytest.raises(MeasureError, match="not stable"):
+        phase_margin(FREQUENCY, rising_loop(1 - S / (W * 2e4)))
+
+
+def test_phase_margin_refuses_a_loop_that_never_reaches_one():
+    with pytest.raises(MeasureError, match="never reaches 1"):
+        phase_margin(FREQUENCY, 0.86 / ((1 + S / (W * 2e4)) * (1 + S / (W * 1e6))))
+
+
+def test_phase_margin_needs_a_decade_above_the_last_crossing():
+    loop = 1e7 / S / (1 + S / (W * 1e7))
+    with pytest.raises(MeasureError, match="short of a decade"):
+        phase_margin(FREQUENCY[FREQUENCY < 1e7], loop[FREQUENCY < 1e7])

@@ -113,8 +113,15 @@ def minimum_phase(frequency, gain):
 def phase_margin(frequency, loop_gain, lead_limit=30.0):
     """Phase margin in degrees of a negative-feedback loop gain T(jw) (T = -returned/injected), and its crossover.
 
-    The loop must be open-loop stable: a phase that leads the minimum-phase phase of its own magnitude by more than
-    lead_limit degrees means a pole in the right half-plane (or positive feedback), and then no margin is read.
+    The margin is read at every crossing of |T| = 1, downward and upward: a loop whose gain starts below 1 at the
+    lowest frequency and rises through 1 in band (the port loop at alpha 0.7) crosses twice. At each crossing it
+    is the phase's distance from -180 degrees, 180 - |phase|, with the phase unwrapped from the lowest frequency,
+    so a lag past -180 degrees gives a negative margin. The least margin and its crossing are returned.
+
+    The loop must be open-loop stable up to a decade above its last downward crossing: a phase that leads the
+    minimum-phase phase of its own magnitude by more than lead_limit degrees anywhere there means a pole in the
+    right half-plane (or positive feedback), and then no margin is read. A loop that never reaches 1 has no
+    margin to read and is refused, as is one still above 1 at the highest frequency swept.
     """
     f = np.asarray(frequency, float)
     gain = np.asarray(loop_gain, complex)
@@ -125,23 +132,30 @@ def phase_margin(frequency, loop_gain, lead_limit=30.0):
     if np.any(gain == 0):
         raise MeasureError("the loop gain is exactly zero somewhere")
     magnitude = np.abs(gain)
-    if magnitude[0] <= 1:
-        raise MeasureError("the loop gain is below 1 at the lowest frequency, so it has no crossover in the sweep")
+    if np.max(magnitude) <= 1:
+        raise MeasureError("the loop gain never reaches 1 in the sweep, so it has no crossover")
     if magnitude[-1] >= 1:
         raise MeasureError("the loop gain is still above 1 at the highest frequency swept")
+    above = magnitude >= 1
+    crossings_at = np.nonzero(above[:-1] != above[1:])[0]
+    last_down = max(k for k in crossings_at if above[k])
+    checked_to = f[last_down + 1] * 10
+    if checked_to > f[-1]:
+        raise MeasureError(f"the sweep ends at {f[-1]:.3g} Hz, short of a decade above the last crossing ({checked_to:.3g} Hz)")
     reference = minimum_phase(f, gain)
     phase = np.degrees(np.unwrap(np.angle(gain)))
     phase -= 360 * np.round((phase[0] - reference[0]) / 360)
     lead = phase - reference
-    below = f <= f[np.argmax(magnitude < 1)] * 10
     if abs(lead[0]) > lead_limit:
         raise MeasureError(f"the loop's sign is wrong at the lowest frequency: its phase is {lead[0]:.0f} degrees off the minimum-phase value")
-    if np.max(lead[below]) > lead_limit:
-        raise MeasureError(f"the open loop is not stable: its phase leads the minimum-phase value by {np.max(lead[below]):.0f} degrees")
+    checked = f <= checked_to
+    if np.max(lead[checked]) > lead_limit:
+        worst = int(np.argmax(np.where(checked, lead, -np.inf)))
+        raise MeasureError(f"the open loop is not stable: its phase leads the minimum-phase value by {lead[worst]:.0f} degrees at {f[worst]:.3g} Hz")
     margins, crossings = [], []
-    for k in np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]:
+    for k in crossings_at:
         weight = np.log(magnitude[k]) / (np.log(magnitude[k]) - np.log(magnitude[k + 1]))
         crossings.append(np.exp(np.log(f[k]) + weight * (np.log(f[k + 1]) - np.log(f[k]))))
-        margins.append(180 + phase[k] + weight * (phase[k + 1] - phase[k]))
+        margins.append(180 - abs(phase[k] + weight * (phase[k + 1] - phase[k])))
     worst = int(np.argmin(margins))
     return margins[worst], crossings[worst]
