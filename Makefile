@@ -5,6 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/yucca_phase.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= zac
+PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 LOGIC := build/logic/yucca_ctrl.sp
 
@@ -17,9 +18,15 @@ build: $(LOGIC)
 $(LOGIC): rtl/yucca_ctrl.sv python/logic_netlist.py benches/cosim/yucca_ctrl_cosim.v
 	TMPDIR=/tmp $(PYTHON) python/logic_netlist.py rtl/yucca_ctrl.sv $@
 
-# the main job: the emulator's impedance at typical
-impedance: build
-	$(SIGNOFF) sim $(CONFIG) zac --corner tt
+# the main job: the emulator's impedance at typical, the zac deck run by ngspice with the kit's settings, one thread;
+# it prints |Z| and phase against frequency and fails only if the run does; the rows are judged by `make check`
+RUN := build/impedance
+impedance:
+	rm -rf $(RUN) && mkdir -p $(RUN)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(RUN)/.spiceinit
+	echo "set num_threads=1" >> $(RUN)/.spiceinit
+	cd $(RUN) && PDK=ihp-sg13g2 ngspice -b ../../benches/zac.sp > run.log 2>&1 || { tail -n 20 run.log; exit 1; }
+	PYTHONPATH=python $(PYTHON) -m yucca.impedance $(RUN)
 
 # one bench at one corner while designing: make sim BENCH=thd CORNER=slow
 sim: build

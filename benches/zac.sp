@@ -58,5 +58,8 @@ meas ac phase_10k_deg find ph at=10k
 meas ac phase_31k6_deg find ph at=31.6k
 meas ac phase_100k_deg find ph at=100k
 meas ac float_err_pct max floatpct from=10k to=100k
+* |Z| and its phase against frequency, for the main job's table
+set wr_singlescale wr_vecnames
+wrdata impedance.txt zk ph
 .endc
 .end

@@ -70,8 +70,12 @@ Rows not met yet, and parts not built yet, are listed in `signoff/pending` with 
 
 Two commands, from a fresh clone on a machine with the kit and tools installed:
 
-    make impedance    # the main job: the emulator's impedance at typical (zac)
+    make impedance    # the main job: the emulator's impedance at typical, |Z| and phase against frequency
     make check        # builds everything, runs the tests and signoff run on every configuration
+
+`make impedance` runs the zac deck once with ngspice at typical (tt, 1.2 V, 27 C, alpha 0.5) in
+`build/impedance`, prints |Z| and phase from 1 kHz to 10 MHz and the deck's figures, and exits 0 when the
+run finishes; it judges no row. `make check` judges the rows.
 
 `make check` is what CI runs (`.ci/run`). It synthesises the sequencer with Yosys into a netlist of kit
 standard cells, written as a SPICE subcircuit (`build/logic/yucca_ctrl.sp`, with two copies whose
