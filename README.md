@@ -112,5 +112,4 @@ While designing, one bench at one corner: `make sim BENCH=thd CORNER=slow`.
 | python/ | measurements (lock-in, THD, settling, phase margin) and the logic netlist writer |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, and the planted faults in tests/faults/ |
-| docs/ | design notes and the review table |
-| doc/ | the design review |
+| doc/ | the design review with each case's result, and the design notes |
