@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 LOGIC := build/logic/yucca_ctrl.sp
 
-.PHONY: all build impedance sim test signoff pending check clean
+.PHONY: all build impedance sim test signoff pending check clean crossings
 
 all: build
 
@@ -31,6 +31,20 @@ impedance:
 # one bench at one corner while designing: make sim BENCH=thd CORNER=slow
 sim: build
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# outside CI: each block's shortest benches once at every crossing of benches/crossings.toml; the table, misses
+# included, goes to doc/crossings.md with the command that made it
+CROSSINGS := ss_hot,ff_lowv_hot,ff_cold,ss_cold_rc_bcs,ff_hot_rc_wcs,tt_rc_bcs,tt_rc_wcs
+CROSSING_BENCHES := zac blocks stab thd
+crossings: build
+	rm -rf build/crossings
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 \
+	  --out build/crossings > build/crossings.log 2>&1; \
+	status=$$?; { echo "# Crossings"; echo; \
+	  echo "Made by \`make crossings\` on $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD): \`$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0\`, schematic unless the table says otherwise. signoff sim exited $$status (1: a row missed somewhere). Generated file: rerun the command to renew it."; \
+	  echo; echo "## Figures"; echo; echo '```'; grep -E '^[a-z]+ [a-z_]+(:| alpha)' build/crossings.log; echo '```'; \
+	  echo; echo "## Rows"; echo; cat build/crossings/spec/table.md; } > doc/crossings.md
+	@tail -n 3 build/crossings.log
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider
