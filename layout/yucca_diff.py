@@ -1,0 +1,420 @@
+"""yucca_diff: the differentiator core drawn with the kit's PCells (klayout.db).
+
+Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $PYTHON_EXE layout/yucca_diff.py build/layout/yucca_diff.gds
+
+One OTA unit (spice/yucca_ota.sp) is drawn once as cell yucca_ota and placed 27 times; C1 and C2
+(spice/yucca_diff.sp) are arrays of unit cap_cmim. Every device size is in the tables below: a resize of
+the schematic is an edit of these tables and a rerun.
+
+Drawing style. A device is one PCell; its sources join on a Metal1 bus on one side of the active, its
+gate fingers on a poly strap on the other side with a contact at the strap's end, its drains on a Metal1
+bus beyond the strap. Each terminal drops one Via1 and a straight Metal2 stub to its net's Metal3 track
+in the routing channel next to the row. A unit has three rows: PMOS (in one n-well, VDD tap along the
+top), input pair and small NMOS, tail NMOS (VSS tap along the bottom), and two channels between them.
+"""
+import os
+import sys
+
+# ---------------------------------------------------------------------------------------------------
+# Device tables (schematic sizes; w and l in um).  name: (type, w, l, ng, D, G, S)
+# ---------------------------------------------------------------------------------------------------
+OTA = {
+    # power down
+    "xhd":   ("p", 1.0, 0.5, 1, "vdi", "PD", "VDD"),
+    "xivp":  ("p", 0.15, 1.0, 1, "pdb", "PD", "VDD"),
+    "xivn":  ("n", 0.15, 0.13, 1, "pdb", "PD", "VSS"),
+    "xpd":   ("n", 0.15, 0.13, 1, "IB", "PD", "VSS"),
+    "xpdm":  ("n", 0.15, 0.13, 1, "tg", "PD", "VSS"),
+    "xpu":   ("p", 0.15, 0.5, 1, "vbp", "pdb", "vdi"),
+    # bias
+    "xbc":   ("n", 8.0, 4.0, 2, "IB", "IB", "tg"),
+    "xb":    ("n", 1.4, 4.0, 2, "tg", "tg", "VSS"),
+    "xt1":   ("n", 0.7, 4.0, 1, "m1", "tg", "VSS"),
+    "xt1c":  ("n", 4.0, 4.0, 1, "s1", "IB", "m1"),
+    "xt2":   ("n", 0.7, 4.0, 1, "m2", "tg", "VSS"),
+    "xt2c":  ("n", 4.0, 4.0, 1, "s2", "IB", "m2"),
+    "xkb":   ("n", 0.175, 4.0, 1, "kd", "tg", "VSS"),
+    "xkbs":  ("n", 0.15, 0.13, 1, "vbp", "pdb", "ke"),
+    "xkbs2": ("n", 0.15, 0.13, 1, "ke", "pdb", "kd"),
+    "xbp":   ("p", 0.4, 10.0, 1, "vbp", "vbp", "vdi"),
+    # input pair, split tails, degeneration; x1 and x2 are drawn as two halves each, common centroid
+    "x1":    ("n", 8.0, 0.5, 4, "g1", "INP", "s1"),
+    "x2":    ("n", 8.0, 0.5, 4, "g2", "INM", "s2"),
+    "xd1":   ("n", 6.0, 0.5, 3, "s1", "INP", "s2"),
+    "xd2":   ("n", 6.0, 0.5, 3, "s2", "INM", "s1"),
+    # pmos mirrors and cascodes
+    "xp1":   ("p", 2.0, 0.5, 1, "y1", "g1", "vdi"),
+    "xp1c":  ("p", 4.0, 0.5, 1, "g1", "vbp", "y1"),
+    "xp2":   ("p", 2.0, 0.5, 1, "y2", "g2", "vdi"),
+    "xp2c":  ("p", 4.0, 0.5, 1, "g2", "vbp", "y2"),
+    # output
+    "xpa":   ("p", 2.0, 0.5, 1, "ya", "g2", "vdi"),
+    "xpac":  ("p", 4.0, 0.5, 1, "gc", "vbp", "ya"),
+    "xnac":  ("n", 0.5, 1.0, 1, "gc", "gc", "ga"),
+    "xna":   ("n", 1.0, 0.5, 1, "ga", "ga", "VSS"),
+    "xpo":   ("p", 4.0, 0.5, 2, "yo", "g1", "vdi"),
+    "xpoc":  ("p", 8.0, 0.5, 2, "OUT", "vbp", "yo"),
+    "xno":   ("n", 2.0, 0.5, 2, "xo", "ga", "VSS"),
+    "xnoc":  ("n", 1.0, 1.0, 2, "OUT", "gc", "xo"),
+}
+OTA_PORTS = ["INP", "INM", "OUT", "IB", "PD", "VDD", "VSS"]
+
+# Placement of the unit, left to right.  "x1/2" is half of x1 (ng/2 fingers, w/2): x1 and x2 as ABBA.
+ROW_P = ["xbp", "xhd", "xivp", "xpu", "xpac", "xpa", "xp1c", "xp1", "xpo", "xp2", "xp2c", "xpoc"]
+ROW_N1 = ["xpd", "xpdm", "xivn", "xkbs", "xkbs2", "xkb",
+          "x1/2", "x2/2", "xd1", "xd2", "x2/2", "x1/2", "xnac", "xna", "xno", "xnoc"]
+ROW_N2 = ["xbc", "xt1c", "xt1", "xb", "xt2", "xt2c"]
+
+# The core: which net of yucca_diff each unit's INP INM OUT IB takes (spice/yucca_diff.sp)
+DIFF_PORTS = ["P", "N", "VH", "VHI", "VHR", "VBP", "VLP", "IBH", "IBIN", "IBL", "IBB", "IBI1", "IBI2",
+              "IBBETA", "IBGAM", "PD", "VDD", "VSS"]
+UNITS = ([("xh", "N", "VHR", "VH", "IBH")]
+         + [("xin%d" % i, "P", "N", "VH", "IBIN") for i in range(1, 7)]
+         + [("xb%d" % i, "N", "VBP", "VH", "IBB") for i in range(1, 10)]
+         + [("xl%d" % i, "N", "VLP", "VH", "IBL") for i in range(1, 7)]
+         + [("xi1", "VHI", "N", "VBP", "IBI1"), ("xbeta", "N", "P", "VBP", "IBBETA"),
+            ("xi2", "VBP", "N", "VLP", "IBI2"), ("xgam", "N", "P", "VLP", "IBGAM")])
+# C1 (VBP to VSS) and C2 (VLP to VSS): w = l = 57.68 um each, drawn as CAP_UNITS units of CAP_UNIT_UM
+CAPS = [("xc1", "VBP"), ("xc2", "VLP")]
+CAP_UM = 57.68
+CAP_UNITS = 4
+
+# ---------------------------------------------------------------------------------------------------
+import klayout.db as db  # noqa: E402
+
+TECH = os.environ.get("KLAYOUT_PATH", "")
+sys.path.insert(0, os.path.join(TECH, "python"))
+sys.path.insert(0, os.path.join(TECH, "python", "pycell4klayout-api", "source", "python"))
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCells)
+
+LY = db.Layout()
+LY.dbu = 0.001
+L = {name: LY.layer(ln, dt) for name, (ln, dt) in {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "NWell": (31, 0), "pSD": (14, 0),
+    "Metal1.label": (8, 25), "Metal2.label": (10, 25), "Metal3.label": (30, 25),
+    "Metal4.label": (50, 25), "Metal5.label": (67, 25), "TopMetal1.label": (126, 25),
+    "Metal4.pin": (50, 2), "Metal3.pin": (30, 2),
+}.items()}
+
+
+def um(x):
+    return int(round(x * 1000))
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(L[layer]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+_pcells = {}
+
+
+def pcell(kind, **params):
+    """One kit PCell variant, loaded once (PCells are created one at a time)."""
+    key = (kind, tuple(sorted(params.items())))
+    if key not in _pcells:
+        _pcells[key] = LY.create_cell(kind, "SG13_dev", {k: str(v) for k, v in params.items()})
+        if _pcells[key] is None:
+            raise SystemExit("PCell %s %s did not load" % (kind, params))
+    return _pcells[key]
+
+
+def shapes_of(cell, layer):
+    out = []
+    it = cell.begin_shapes_rec(L[layer])
+    while not it.at_end():
+        out.append(it.shape().bbox().transformed(it.trans()))
+        it.next()
+    return sorted(set((b.left, b.bottom, b.right, b.top) for b in out))
+
+
+# ---- rules used (um): Metal1 0.16 wide / 0.18 space, Metal2..4 0.2 / 0.21, vias 0.19, Cont 0.16
+V = 190           # via size
+TRACK = 440       # Metal3 track pitch in the channels
+GAP = 900         # active-to-active gap between devices in a row (gate tab + Metal1 space)
+TAB = 570         # gate tab to the left of the active
+MARGIN = 700      # left of the rows: the VSS drop from channel B to the tap
+
+
+class Device:
+    """A PCell with its source bus, gate strap and drain bus, drawn into a row cell at (x0, 0).
+
+    In the row's own frame the active starts at y = 0 and the channel lies above (gate and drain side);
+    the source bus lies below.  A row for the other side is the same cell mirrored.
+    """
+
+    def __init__(self, name, typ, w, l, ng, d, g, s):
+        self.name, self.typ, self.d, self.g, self.s = name, typ, d, g, s
+        wf = round(w / ng, 4)
+        self.cell = pcell("nmos" if typ == "n" else "pmos", w="%gu" % w, l="%gu" % l, ng=ng)
+        act = shapes_of(self.cell, "Activ")
+        self.x_lo = min(a[0] for a in act)
+        self.x_hi = max(a[2] for a in act)
+        self.y_act = max(a[3] for a in act)
+        self.stripes = [s for s in shapes_of(self.cell, "Metal1")]
+        self.gates = shapes_of(self.cell, "GatPoly")
+        self.needs_cont = len(shapes_of(self.cell, "Cont")) == 0  # a finger the PCell leaves uncontacted
+        self.width = self.x_hi - self.x_lo
+        self.wf = wf
+
+    def draw(self, row, x0, ytop):
+        """Draw at x offset x0; ytop is the row's highest active edge. Returns the terminal landings."""
+        row.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(x0, 0)))
+        if self.needs_cont:  # the PCell draws the 0.3 um end pads and Metal1 but no contacts
+            for s in self.stripes:
+                cx = (s[0] + s[2]) // 2
+                box(row, "Cont", x0 + cx - 80, 70, x0 + cx + 80, 230)
+                box(row, "Metal1", x0 + cx - 80, 15, x0 + cx + 80, 285)
+        gl = min(g[0] for g in self.gates)
+        gr = max(g[2] for g in self.gates)
+        # gate fingers up to the strap, the strap, the tab with its contact, Metal1 pad and Via1
+        for g in self.gates:
+            box(row, "GatPoly", x0 + g[0], g[3] - 10, x0 + g[2], ytop + 440)
+        box(row, "GatPoly", x0 - 520, ytop + 140, x0 + gr, ytop + 440)
+        box(row, "Cont", x0 - 450, ytop + 210, x0 - 290, ytop + 370)
+        box(row, "Metal1", x0 - 570, ytop + 160, x0 - 170, ytop + 420)
+        land = {"G": [(x0 - 370, ytop + 290), (x0 - 420, ytop + 290), (x0 - 320, ytop + 290)]}
+        # sources (even stripes) down to the source bus, drains (odd) up over the strap to the drain bus
+        src = self.stripes[0::2]
+        drn = self.stripes[1::2]
+        for s in src:
+            box(row, "Metal1", x0 + s[0], -420, x0 + s[2], s[1] + 10)
+        box(row, "Metal1", x0 + src[0][0] - 100, -420, x0 + src[-1][2] + 100, -180)
+        for d in drn:
+            box(row, "Metal1", x0 + d[0], d[3] - 10, x0 + d[2], ytop + 860)
+        box(row, "Metal1", x0 + drn[0][0] - 100, ytop + 620, x0 + drn[-1][2] + 100, ytop + 860)
+        # landing columns: the stripes first, then anywhere along the bus in 50 nm steps
+        for key, st, yl in (("S", src, -300), ("D", drn, ytop + 740)):
+            lo, hi = x0 + st[0][0] - 100 + 145, x0 + st[-1][2] + 100 - 145
+            first = [x0 + (t[0] + t[2]) // 2 for t in st]
+            more = sorted(range(lo, hi + 1, 50), key=lambda x: min(abs(x - f) for f in first))
+            land[key] = [(x, yl) for x in first + [m for m in more if m not in first]]
+        return land
+
+
+def via(cell, layer, x, y, lo, hi, lo_ext=(5, 50), hi_ext=(5, 50)):
+    """A via of `layer` at (x, y) with its enclosures on the metals below and above."""
+    h = V // 2
+    box(cell, layer, x - h, y - h, x + h, y + h)
+
+
+def draw_ota():
+    """The OTA unit cell. Returns the cell and its port points {net: (layer, x, y)} and its size."""
+    cell = LY.create_cell("yucca_ota")
+    rows = {"P": ROW_P, "N1": ROW_N1, "N2": ROW_N2}
+    devs = {}
+    for rname, names in rows.items():
+        for n in names:
+            if n.endswith("/2"):
+                base = n[:-2]
+                t, w, l, ng, d, g, s = OTA[base]
+                devs[(rname, n, len([k for k in devs if k[1] == n]))] = Device(base, t, w / 2, l, ng // 2, d, g, s)
+            else:
+                devs[(rname, n, 0)] = Device(n, *OTA[n])
+    margin = 1400  # left margin: room for the VSS drop and the well edge
+    # each row as its own cell
+    row_cells = {}
+    row_land = {}
+    row_w = {}
+    row_h = {}
+    for rname in rows:
+        rc = LY.create_cell("yucca_ota_row_" + rname)
+        keys = [k for k in devs if k[0] == rname]
+        ytop = max(devs[k].y_act for k in keys)
+        x = TAB + MARGIN
+        lands = []
+        for k in keys:
+            dv = devs[k]
+            lands.append((dv, dv.draw(rc, x - dv.x_lo, ytop)))
+            x += dv.width + GAP
+        row_cells[rname] = rc
+        row_land[rname] = lands
+        row_w[rname] = x
+        row_h[rname] = (ytop, -420, ytop + 860)
+    return cell, devs, row_cells, row_land, row_w, row_h
+
+
+def assign_channels(row_land):
+    """Each net's channel: A between the PMOS row and N1, B between N1 and N2."""
+    chan = {}
+    for rname, lands in row_land.items():
+        for dv, land in lands:
+            for term, net in (("D", dv.d), ("G", dv.g), ("S", dv.s)):
+                if (net == "VDD" and rname == "P") or (net == "VSS" and rname == "N2"):
+                    continue
+                if rname == "P":
+                    chan.setdefault(net, set()).add("A")
+                elif rname == "N2":
+                    chan.setdefault(net, set()).add("B")
+    for rname, lands in row_land.items():
+        if rname != "N1":
+            continue
+        for dv, land in lands:
+            for term, net in (("D", dv.d), ("G", dv.g), ("S", dv.s)):
+                if net not in chan:
+                    chan[net] = {"B"} if term == "S" else {"A"}
+    return chan
+
+
+def build_ota():
+    cell, devs, row_cells, row_land, row_w, row_h = draw_ota()
+    # the rows' x offsets: the first pair (in 0.1 um steps) that gives every terminal a free column
+    for step in range(0, 1600):
+        ox = {"N1": 0, "P": 100 * (step % 40), "N2": 100 * (step // 40)}
+        try:
+            return place_ota(cell, devs, row_cells, row_land, row_w, row_h, ox)
+        except Blocked:
+            pass
+    raise SystemExit("no row offsets give every terminal a free column")
+
+
+class Blocked(Exception):
+    pass
+
+
+def place_ota(cell, devs, row_cells, row_land, row_w, row_h, ox):
+    chan = assign_channels(row_land)
+    both = [n for n, c in chan.items() if len(c) > 1 and n != "VSS"]
+    if both:
+        raise SystemExit("nets in both channels need a trunk: %s" % both)
+    width = max(row_w[r] + ox[r] for r in row_w) + 600
+    users = {}
+    for rname, lands in row_land.items():
+        for dv, land in lands:
+            for net in (dv.d, dv.g, dv.s):
+                if (net, rname) not in (("VDD", "P"), ("VSS", "N2")):
+                    users.setdefault(net, set()).add(rname)
+
+    def order(lower, upper):
+        # the lower row's own nets lowest, the upper row's own nets highest: stubs from the two sides
+        # then meet only on the nets that they share
+        return lambda n: ((upper in users[n]) - (lower in users[n]), n)
+    nets_a = sorted([n for n, c in chan.items() if "A" in c], key=order("N1", "P"))
+    nets_b = sorted([n for n, c in chan.items() if "B" in c], key=order("N2", "N1"))
+    # vertical stack (y up): VSS tap, N2 (channel side up), B, N1 (channel side up), A, P (mirrored)
+    y = 0
+    tap_h = 1000
+    y_vss_tap = y
+    y += tap_h + 600
+    # N2 row: its source bus bottom at -400 relative to the row origin
+    oy = {}
+    oy["N2"] = y + 400
+    y = oy["N2"] + row_h["N2"][2]
+    y_b0 = y + 400
+    tracks_b = {n: y_b0 + i * TRACK for i, n in enumerate(nets_b)}
+    y = y_b0 + len(nets_b) * TRACK + 200
+    oy["N1"] = y + 400
+    y = oy["N1"] + row_h["N1"][2]
+    y_a0 = y + 400
+    tracks_a = {n: y_a0 + i * TRACK for i, n in enumerate(nets_a)}
+    y = y_a0 + len(nets_a) * TRACK + 200
+    # P row mirrored: its drain bus (row y = ytop+860) faces down to channel A
+    oy["P"] = y + row_h["P"][2]
+    y = oy["P"] + 400  # source bus top
+    y_vdd_tap = y + 600
+    height = y_vdd_tap + tap_h
+    mirror = {"N2": False, "N1": False, "P": True}
+    insts = []
+    for rname, rc in row_cells.items():
+        t = db.Trans(0, mirror[rname], ox[rname], oy[rname])
+        insts.append(db.CellInstArray(rc.cell_index(), t))
+
+    def to_cell(rname, p):
+        x, yy = p
+        return (x + ox[rname], oy[rname] - yy) if mirror[rname] else (x + ox[rname], oy[rname] + yy)
+
+    # stubs: one per terminal, first landing whose column is free
+    m2 = []  # (x, ylo, yhi, net)
+
+    def free(x, ylo, yhi, net):
+        for (x2, a, b, n2) in m2:
+            if n2 == net and x2 == x:
+                continue
+            if abs(x2 - x) < 200 + 210 and not (yhi + 300 + 210 <= a or b + 300 + 210 <= ylo):
+                return False
+        return True
+
+    stubs = []
+    terms = []
+    for rname in ("P", "N1", "N2"):
+        for dv, land in row_land[rname]:
+            for term, net in (("G", dv.g), ("D", dv.d), ("S", dv.s)):
+                if (rname == "P" and net == "VDD") or (rname == "N2" and net == "VSS"):
+                    continue  # joined to the tap strip below or above the row
+                terms.append((len(land[term]), rname, dv, land, term, net))
+    # the terminals with the fewest columns (gates: one) first
+    for _, rname, dv, land, term, net in sorted(terms, key=lambda t: t[0]):
+        if True:
+            if True:
+                ch = "B" if rname == "N2" else "A"
+                if rname == "N1":
+                    ch = sorted(chan[net])[0] if net != "VSS" else "B"
+                ty = (tracks_a if ch == "A" else tracks_b)[net]
+                done = False
+                for p in land[term]:
+                    x, yl = to_cell(rname, p)
+                    lo, hi = min(yl, ty), max(yl, ty)
+                    if free(x, lo, hi, net):
+                        m2.append((x, lo, hi, net))
+                        stubs.append((x, yl, ty, net))
+                        done = True
+                        break
+                if not done:
+                    if os.environ.get("LAYOUT_DEBUG"):
+                        print("blocked", ox, dv.name, term, net)
+                    raise Blocked()
+                    raise SystemExit("no free column for %s.%s (%s) %s %s" % (dv.name, term, net, [to_cell(rname, p) for p in land[term]], [s for s in m2 if any(abs(s[0]-to_cell(rname, q)[0])<500 for q in land[term])]))
+    # VSS of channel B down to the tap strip at the left margin
+    stubs.append((450, y_vss_tap + 500, tracks_b["VSS"], "VSS"))
+    for i in insts:
+        cell.insert(i)
+    for x, yl, ty, net in stubs:
+        lo, hi = min(yl, ty), max(yl, ty)
+        box(cell, "Metal2", x - 100, lo - 150, x + 100, hi + 150)
+        via(cell, "Via1", x, yl, "Metal1", "Metal2")
+        via(cell, "Via2", x, ty, "Metal2", "Metal3")
+    # tracks
+    ports = {}
+    for tracks in (tracks_a, tracks_b):
+        for net, ty in tracks.items():
+            xs = [s[0] for s in stubs if s[3] == net and s[2] == ty]
+            x1, x2 = min(xs) - 150, max(xs) + 150
+            if net in OTA_PORTS:
+                x2 = width
+                ports[net] = ty
+            box(cell, "Metal3", x1, ty - 100, x2, ty + 100)
+    # sources on VSS in N2 and on VDD in the PMOS row join the tap strips on Metal1
+    for rname, net, strip in (("N2", "VSS", y_vss_tap + 500), ("P", "VDD", y_vdd_tap + 500)):
+        for dv, land in row_land[rname]:
+            if dv.s == net:
+                xs = [to_cell(rname, p)[0] for p in land["S"]]
+                yb = to_cell(rname, land["S"][0])[1]
+                box(cell, "Metal1", min(xs) - 180, strip, max(xs) + 180, yb)
+    # n-well over the PMOS row and the VDD tap
+    ytop_p = row_h["P"][0]
+    box(cell, "NWell", 0, oy["P"] - ytop_p - 310, width, height)
+    # taps: VSS along the bottom, VDD along the top (1 um wide, NBL.a); n-well over the PMOS row
+    ptap = pcell("ptap1", l="1u", w="%gu" % ((width - 200) / 1000.0))
+    ntap = pcell("ntap1", l="1u", w="%gu" % ((width - 200) / 1000.0))
+    for c, yy in ((ptap, y_vss_tap), (ntap, y_vdd_tap)):
+        bb = c.bbox()
+        cell.insert(db.CellInstArray(c.cell_index(), db.Trans(100 - bb.left, yy)))
+    if "--unit" in sys.argv:  # the unit alone, for its own match: its ports labelled
+        for net, ty in ports.items():
+            cell.shapes(L["Metal3.label"]).insert(db.Text(net, db.Trans(width - 200, ty)))
+        cell.shapes(L["Metal1.label"]).insert(db.Text("VSS", db.Trans(1000, y_vss_tap + 500)))
+        cell.shapes(L["Metal1.label"]).insert(db.Text("VDD", db.Trans(1000, y_vdd_tap + 500)))
+    return cell, dict(width=width, height=height, oy=oy, row_h=row_h, ports=ports, y_vss=y_vss_tap,
+                      y_vdd=y_vdd_tap, tracks_a=tracks_a, tracks_b=tracks_b, row_land=row_land,
+                      stubs=stubs, to_cell=to_cell)
+
+
+if __name__ == "__main__":
+    args = [a for a in sys.argv[1:] if not a.startswith("--")]
+    out = args[0] if args else "build/layout/yucca_diff.gds"
+    ota, info = build_ota()
+    print("unit", info["width"] / 1000, "x", info["height"] / 1000, "um")
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    LY.write(out)
