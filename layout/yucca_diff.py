@@ -132,7 +132,7 @@ def shapes_of(cell, layer):
 
 # ---- rules used (um): Metal1 0.16 wide / 0.18 space, Metal2..4 0.2 / 0.21, vias 0.19, Cont 0.16
 V = 190           # via size
-TRACK = 440       # Metal3 track pitch in the channels
+TRACK = 520       # Metal3 track pitch: two stubs meeting a column from both sides clear each other
 GAP = 900         # active-to-active gap between devices in a row (gate tab + Metal1 space)
 TAB = 570         # gate tab to the left of the active
 MARGIN = 700      # left of the rows: the VSS drop from channel B to the tap
@@ -169,28 +169,31 @@ class Device:
                 box(row, "Metal1", x0 + cx - 80, 15, x0 + cx + 80, 285)
         gl = min(g[0] for g in self.gates)
         gr = max(g[2] for g in self.gates)
-        # gate fingers up to the strap, the strap, the tab with its contact, Metal1 pad and Via1
+        # gate fingers up to the strap; the strap runs from the tab left of the active to the last finger
         for g in self.gates:
             box(row, "GatPoly", x0 + g[0], g[3] - 10, x0 + g[2], ytop + 440)
-        box(row, "GatPoly", x0 - 520, ytop + 140, x0 + gr, ytop + 440)
-        box(row, "Cont", x0 - 450, ytop + 210, x0 - 290, ytop + 370)
-        box(row, "Metal1", x0 - 570, ytop + 160, x0 - 170, ytop + 420)
-        land = {"G": [(x0 - 370, ytop + 290), (x0 - 420, ytop + 290), (x0 - 320, ytop + 290)]}
-        # sources (even stripes) down to the source bus, drains (odd) up over the strap to the drain bus
+        box(row, "GatPoly", x0 - 520, ytop + 160, x0 + gr, ytop + 460)
         src = self.stripes[0::2]
         drn = self.stripes[1::2]
-        for s in src:
-            box(row, "Metal1", x0 + s[0], -420, x0 + s[2], s[1] + 10)
-        box(row, "Metal1", x0 + src[0][0] - 100, -420, x0 + src[-1][2] + 100, -180)
+        # sources (even stripes) down to the source bus, drains (odd) up over the strap to the drain bus;
+        # both buses run the device's whole width
+        for t in src:
+            box(row, "Metal1", x0 + t[0], -420, x0 + t[2], t[1] + 10)
+        box(row, "Metal1", x0 - 570, -420, x0 + self.x_hi + 30, -180)
         for d in drn:
             box(row, "Metal1", x0 + d[0], d[3] - 10, x0 + d[2], ytop + 860)
-        box(row, "Metal1", x0 + drn[0][0] - 100, ytop + 620, x0 + drn[-1][2] + 100, ytop + 860)
-        # landing columns: the stripes first, then anywhere along the bus in 50 nm steps
-        for key, st, yl in (("S", src, -300), ("D", drn, ytop + 740)):
-            lo, hi = x0 + st[0][0] - 100 + 145, x0 + st[-1][2] + 100 - 145
-            first = [x0 + (t[0] + t[2]) // 2 for t in st]
-            more = sorted(range(lo, hi + 1, 50), key=lambda x: min(abs(x - f) for f in first))
-            land[key] = [(x, yl) for x in first + [m for m in more if m not in first]]
+        box(row, "Metal1", x0 - 570, ytop + 620, x0 + max(d[2] for d in drn) + 100, ytop + 860)
+        # landing columns in 50 nm steps: source and drain anywhere along their buses (stripes first);
+        # the gate anywhere on the strap where its contact pad clears the drain stripes (tab first)
+        land = {}
+        for key, st, yl, lo, hi in (("S", src, -300, -570, self.x_hi + 30),
+                                    ("D", drn, ytop + 740, -570, max(d[2] for d in drn) + 100)):
+            first = [(t[0] + t[2]) // 2 for t in st]
+            more = sorted(range(lo + 145, hi - 145 + 1, 50), key=lambda x: min(abs(x - f) for f in first))
+            land[key] = [(x0 + x, yl) for x in first + [m for m in more if m not in first]]
+        gx = [cx for cx in range(-370, gr - 150 + 1, 50)
+              if all(cx + 360 <= d[0] or cx - 360 >= d[2] for d in drn)]
+        land["G"] = [(x0 + cx, ytop + 310) for cx in gx]
         return land
 
 
@@ -236,166 +239,139 @@ def draw_ota():
     return cell, devs, row_cells, row_land, row_w, row_h
 
 
-def assign_channels(row_land):
-    """Each net's channel: A between the PMOS row and N1, B between N1 and N2."""
-    chan = {}
-    for rname, lands in row_land.items():
-        for dv, land in lands:
-            for term, net in (("D", dv.d), ("G", dv.g), ("S", dv.s)):
-                if (net == "VDD" and rname == "P") or (net == "VSS" and rname == "N2"):
-                    continue
-                if rname == "P":
-                    chan.setdefault(net, set()).add("A")
-                elif rname == "N2":
-                    chan.setdefault(net, set()).add("B")
-    for rname, lands in row_land.items():
-        if rname != "N1":
-            continue
-        for dv, land in lands:
-            for term, net in (("D", dv.d), ("G", dv.g), ("S", dv.s)):
-                if net not in chan:
-                    chan[net] = {"B"} if term == "S" else {"A"}
-    return chan
-
-
 def build_ota():
     cell, devs, row_cells, row_land, row_w, row_h = draw_ota()
     # the rows' x offsets: the first pair (in 0.1 um steps) that gives every terminal a free column
-    for step in range(0, 1600):
-        ox = {"N1": 0, "P": 100 * (step % 40), "N2": 100 * (step // 40)}
+    import random
+    for trial in range(0, 3000):
+        rng = random.Random(trial)  # fixed seeds: the same search, and the same drawing, every run
+        ox = {"N1": 0, "P": 100 * rng.randrange(40), "N2": 100 * rng.randrange(30)}
         try:
-            return place_ota(cell, devs, row_cells, row_land, row_w, row_h, ox)
-        except Blocked:
-            pass
+            return place_ota(cell, row_cells, row_land, row_w, row_h, ox, rng)
+        except Blocked as e:
+            if os.environ.get("LAYOUT_DEBUG"):
+                print("blocked", ox, e)
     raise SystemExit("no row offsets give every terminal a free column")
+
+
+def stub_span(lo, hi):
+    """A Metal2 stub's extent: 0.05 um beyond its vias, and at least 0.144 um2 (M2.d)."""
+    a, b = lo - 150, hi + 150
+    if b - a < 740:
+        a, b = (a + b) // 2 - 370, (a + b) // 2 + 370
+    return a, b
 
 
 class Blocked(Exception):
     pass
 
 
-def place_ota(cell, devs, row_cells, row_land, row_w, row_h, ox):
-    chan = assign_channels(row_land)
-    both = [n for n, c in chan.items() if len(c) > 1 and n != "VSS"]
-    if both:
-        raise SystemExit("nets in both channels need a trunk: %s" % both)
+def place_ota(cell, row_cells, row_land, row_w, row_h, ox, rng):
+    """Rows stacked from the VSS tap up: N2, N1 (both with sources down), the PMOS row mirrored
+    (sources up), the VDD tap. Each net's Metal3 track runs over the rows near its terminals; the
+    tap strips serve VSS and VDD as tracks on Metal1."""
     width = max(row_w[r] + ox[r] for r in row_w) + 600
-    users = {}
-    for rname, lands in row_land.items():
-        for dv, land in lands:
-            for net in (dv.d, dv.g, dv.s):
-                if (net, rname) not in (("VDD", "P"), ("VSS", "N2")):
-                    users.setdefault(net, set()).add(rname)
-
-    def order(lower, upper):
-        # the lower row's own nets lowest, the upper row's own nets highest: stubs from the two sides
-        # then meet only on the nets that they share
-        return lambda n: ((upper in users[n]) - (lower in users[n]), n)
-    nets_a = sorted([n for n, c in chan.items() if "A" in c], key=order("N1", "P"))
-    nets_b = sorted([n for n, c in chan.items() if "B" in c], key=order("N2", "N1"))
-    # vertical stack (y up): VSS tap, N2 (channel side up), B, N1 (channel side up), A, P (mirrored)
-    y = 0
     tap_h = 1000
-    y_vss_tap = y
-    y += tap_h + 600
-    # N2 row: its source bus bottom at -400 relative to the row origin
+    y_vss_tap = 0
     oy = {}
-    oy["N2"] = y + 400
-    y = oy["N2"] + row_h["N2"][2]
-    y_b0 = y + 400
-    tracks_b = {n: y_b0 + i * TRACK for i, n in enumerate(nets_b)}
-    y = y_b0 + len(nets_b) * TRACK + 200
-    oy["N1"] = y + 400
-    y = oy["N1"] + row_h["N1"][2]
-    y_a0 = y + 400
-    tracks_a = {n: y_a0 + i * TRACK for i, n in enumerate(nets_a)}
-    y = y_a0 + len(nets_a) * TRACK + 200
-    # P row mirrored: its drain bus (row y = ytop+860) faces down to channel A
-    oy["P"] = y + row_h["P"][2]
-    y = oy["P"] + 400  # source bus top
-    y_vdd_tap = y + 600
+    oy["N2"] = y_vss_tap + tap_h + 500 + 420
+    oy["N1"] = oy["N2"] + row_h["N2"][2] + 300 + 420
+    oy["P"] = oy["N1"] + row_h["N1"][2] + 300 + row_h["P"][2]   # mirrored: the drain bus faces down
+    y_vdd_tap = oy["P"] + 420 + 500
     height = y_vdd_tap + tap_h
     mirror = {"N2": False, "N1": False, "P": True}
-    insts = []
-    for rname, rc in row_cells.items():
-        t = db.Trans(0, mirror[rname], ox[rname], oy[rname])
-        insts.append(db.CellInstArray(rc.cell_index(), t))
 
     def to_cell(rname, p):
         x, yy = p
         return (x + ox[rname], oy[rname] - yy) if mirror[rname] else (x + ox[rname], oy[rname] + yy)
 
-    # stubs: one per terminal, first landing whose column is free
-    m2 = []  # (x, ylo, yhi, net)
-
-    def free(x, ylo, yhi, net):
-        for (x2, a, b, n2) in m2:
-            if n2 == net and x2 == x:
-                continue
-            if abs(x2 - x) < 200 + 210 and not (yhi + 300 + 210 <= a or b + 300 + 210 <= ylo):
-                return False
-        return True
-
-    stubs = []
+    # terminals: (candidate landings in cell coordinates, net)
     terms = []
     for rname in ("P", "N1", "N2"):
         for dv, land in row_land[rname]:
             for term, net in (("G", dv.g), ("D", dv.d), ("S", dv.s)):
                 if (rname == "P" and net == "VDD") or (rname == "N2" and net == "VSS"):
-                    continue  # joined to the tap strip below or above the row
-                terms.append((len(land[term]), rname, dv, land, term, net))
-    # the terminals with the fewest columns (gates: one) first
-    for _, rname, dv, land, term, net in sorted(terms, key=lambda t: t[0]):
-        if True:
-            if True:
-                ch = "B" if rname == "N2" else "A"
-                if rname == "N1":
-                    ch = sorted(chan[net])[0] if net != "VSS" else "B"
-                ty = (tracks_a if ch == "A" else tracks_b)[net]
-                done = False
-                for p in land[term]:
-                    x, yl = to_cell(rname, p)
-                    lo, hi = min(yl, ty), max(yl, ty)
-                    if free(x, lo, hi, net):
-                        m2.append((x, lo, hi, net))
-                        stubs.append((x, yl, ty, net))
-                        done = True
-                        break
-                if not done:
-                    if os.environ.get("LAYOUT_DEBUG"):
-                        print("blocked", ox, dv.name, term, net)
-                    raise Blocked()
-                    raise SystemExit("no free column for %s.%s (%s) %s %s" % (dv.name, term, net, [to_cell(rname, p) for p in land[term]], [s for s in m2 if any(abs(s[0]-to_cell(rname, q)[0])<500 for q in land[term])]))
-    # VSS of channel B down to the tap strip at the left margin
-    stubs.append((450, y_vss_tap + 500, tracks_b["VSS"], "VSS"))
-    for i in insts:
-        cell.insert(i)
+                    continue  # joined to the tap strip next to the row
+                terms.append(([to_cell(rname, p) for p in land[term]], net, dv.name + "." + term))
+    # tracks: a Metal3 slot each, nearest the mean height of the net's terminals
+    slots = list(range(y_vss_tap + tap_h + 300, y_vdd_tap - 300, TRACK))
+    fixed = {"VSS": ("Metal1", y_vss_tap + 500), "VDD": ("Metal1", y_vdd_tap + 500)}
+    nets = {}
+    for cands, net, _ in terms:
+        nets.setdefault(net, []).append(cands[0][1])
+    tracks = dict(fixed)
+    used = set()
+    order = sorted((n for n in nets if n not in fixed), key=lambda n: (-len(nets[n]) + 2 * rng.random(), n))
+    for net in order:
+        yc = sum(nets[net]) / len(nets[net]) + rng.uniform(-1000, 1000)
+        lo, hi = min(nets[net]), max(nets[net])
+        slot = min((y for y in slots if y not in used),
+                   key=lambda y: (not lo - 300 <= y <= hi + 300, abs(y - yc)))
+        used.add(slot)
+        tracks[net] = ("Metal3", slot)
+    # stubs: one Metal2 column per terminal, the first free landing; fewest candidates first
+    m2 = []
+
+    def free(x, ylo, yhi, net):
+        a1, b1 = stub_span(ylo, yhi)
+        for (x2, a, b, n2) in m2:
+            if n2 == net and x2 == x:
+                continue
+            a2, b2 = stub_span(a, b)
+            if abs(x2 - x) < 200 + 210 and not (b1 + 210 <= a2 or b2 + 210 <= a1):
+                return False
+        return True
+
+    stubs = []
+    gate_pads = []
+    for cands, net, what in sorted(terms, key=lambda t: len(t[0])):
+        ty = tracks[net][1]
+        for x, yl in cands:
+            lo, hi = min(yl, ty), max(yl, ty)
+            if free(x, lo, hi, net):
+                m2.append((x, lo, hi, net))
+                stubs.append((x, yl, ty, net))
+                if what.endswith(".G"):
+                    gate_pads.append(((x, yl), what))
+                break
+        else:
+            if os.environ.get("LAYOUT_DEBUG") == "2":
+                print(what, net, ty, cands[:4], [(m, tracks[m[3]]) for m in m2 if any(abs(m[0] - c[0]) < 410 for c in cands)])
+                raise SystemExit()
+            raise Blocked(what)
+    for rname, rc in row_cells.items():
+        cell.insert(db.CellInstArray(rc.cell_index(), db.Trans(0, mirror[rname], ox[rname], oy[rname])))
+    for (x, yl), what in gate_pads:  # the gate's contact and Metal1 pad where its stub lands
+        box(cell, "Cont", x - 80, yl - 80, x + 80, yl + 80)
+        box(cell, "Metal1", x - 180, yl - 130, x + 180, yl + 130)  # 0.094 um2 (M1.d)
     for x, yl, ty, net in stubs:
         lo, hi = min(yl, ty), max(yl, ty)
-        box(cell, "Metal2", x - 100, lo - 150, x + 100, hi + 150)
+        box(cell, "Metal2", x - 100, stub_span(lo, hi)[0], x + 100, stub_span(lo, hi)[1])
         via(cell, "Via1", x, yl, "Metal1", "Metal2")
-        via(cell, "Via2", x, ty, "Metal2", "Metal3")
-    # tracks
+        if tracks[net][0] == "Metal3":
+            via(cell, "Via2", x, ty, "Metal2", "Metal3")
+        else:
+            via(cell, "Via1", x, ty, "Metal1", "Metal2")
     ports = {}
-    for tracks in (tracks_a, tracks_b):
-        for net, ty in tracks.items():
-            xs = [s[0] for s in stubs if s[3] == net and s[2] == ty]
-            x1, x2 = min(xs) - 150, max(xs) + 150
-            if net in OTA_PORTS:
-                x2 = width
-                ports[net] = ty
-            box(cell, "Metal3", x1, ty - 100, x2, ty + 100)
+    for net, (layer, ty) in tracks.items():
+        if layer != "Metal3":
+            continue
+        xs = [s[0] for s in stubs if s[3] == net]
+        x1, x2 = min(xs) - 150, max(xs) + 150
+        if net in OTA_PORTS:
+            x2 = width
+            ports[net] = ty
+        box(cell, "Metal3", x1, ty - 100, x2, ty + 100)
     # sources on VSS in N2 and on VDD in the PMOS row join the tap strips on Metal1
     for rname, net, strip in (("N2", "VSS", y_vss_tap + 500), ("P", "VDD", y_vdd_tap + 500)):
         for dv, land in row_land[rname]:
             if dv.s == net:
-                xs = [to_cell(rname, p)[0] for p in land["S"]]
+                xs = [to_cell(rname, p)[0] for p in land["S"][:(len(dv.stripes) + 1) // 2]]
                 yb = to_cell(rname, land["S"][0])[1]
                 box(cell, "Metal1", min(xs) - 180, strip, max(xs) + 180, yb)
     # n-well over the PMOS row and the VDD tap
-    ytop_p = row_h["P"][0]
-    box(cell, "NWell", 0, oy["P"] - ytop_p - 310, width, height)
-    # taps: VSS along the bottom, VDD along the top (1 um wide, NBL.a); n-well over the PMOS row
+    box(cell, "NWell", 0, oy["P"] - row_h["P"][0] - 310, width, height)
+    # taps: VSS along the bottom, VDD along the top (1 um high, NBL.a)
     ptap = pcell("ptap1", l="1u", w="%gu" % ((width - 200) / 1000.0))
     ntap = pcell("ntap1", l="1u", w="%gu" % ((width - 200) / 1000.0))
     for c, yy in ((ptap, y_vss_tap), (ntap, y_vdd_tap)):
@@ -406,9 +382,8 @@ def place_ota(cell, devs, row_cells, row_land, row_w, row_h, ox):
             cell.shapes(L["Metal3.label"]).insert(db.Text(net, db.Trans(width - 200, ty)))
         cell.shapes(L["Metal1.label"]).insert(db.Text("VSS", db.Trans(1000, y_vss_tap + 500)))
         cell.shapes(L["Metal1.label"]).insert(db.Text("VDD", db.Trans(1000, y_vdd_tap + 500)))
-    return cell, dict(width=width, height=height, oy=oy, row_h=row_h, ports=ports, y_vss=y_vss_tap,
-                      y_vdd=y_vdd_tap, tracks_a=tracks_a, tracks_b=tracks_b, row_land=row_land,
-                      stubs=stubs, to_cell=to_cell)
+    return cell, dict(width=width, height=height, ports=ports, y_vss=y_vss_tap + 500,
+                      y_vdd=y_vdd_tap + 500, stubs=stubs, tracks=tracks)
 
 
 if __name__ == "__main__":
