@@ -133,8 +133,9 @@ def shapes_of(cell, layer):
 # ---- rules used (um): Metal1 0.16 wide / 0.18 space, Metal2..4 0.2 / 0.21, vias 0.19, Cont 0.16
 V = 190           # via size
 TRACK = 520       # Metal3 track pitch: two stubs meeting a column from both sides clear each other
-GAP = 900         # active-to-active gap between devices in a row (gate tab + Metal1 space)
+GAP = 800         # active-to-active gap between devices in a row: the buses run 0.57 um left of the active
 TAB = 570         # gate tab to the left of the active
+TAP = 1000        # tap strips 1 um high (NBL.a)
 MARGIN = 700      # left of the rows: the VSS drop from channel B to the tap
 
 
@@ -271,7 +272,7 @@ def place_ota(cell, row_cells, row_land, row_w, row_h, ox, rng):
     (sources up), the VDD tap. Each net's Metal3 track runs over the rows near its terminals; the
     tap strips serve VSS and VDD as tracks on Metal1."""
     width = max(row_w[r] + ox[r] for r in row_w) + 600
-    tap_h = 1000
+    tap_h = TAP
     y_vss_tap = 0
     oy = {}
     oy["N2"] = y_vss_tap + tap_h + 500 + 420
@@ -372,8 +373,9 @@ def place_ota(cell, row_cells, row_land, row_w, row_h, ox, rng):
     # n-well over the PMOS row and the VDD tap
     box(cell, "NWell", 0, oy["P"] - row_h["P"][0] - 310, width, height)
     # taps: VSS along the bottom, VDD along the top (1 um high, NBL.a)
-    ptap = pcell("ptap1", l="1u", w="%gu" % ((width - 200) / 1000.0))
-    ntap = pcell("ntap1", l="1u", w="%gu" % ((width - 200) / 1000.0))
+    # both strips stay 0.1 um inside the unit, their implant and buried-layer margins included
+    ptap = pcell("ptap1", l="1u", w="%gu" % ((width - 260) / 1000.0))
+    ntap = pcell("ntap1", l="1u", w="%gu" % ((width - 680) / 1000.0))
     for c, yy in ((ptap, y_vss_tap), (ntap, y_vdd_tap)):
         bb = c.bbox()
         cell.insert(db.CellInstArray(c.cell_index(), db.Trans(100 - bb.left, yy)))
@@ -386,10 +388,145 @@ def place_ota(cell, row_cells, row_land, row_w, row_h, ox, rng):
                       y_vdd=y_vdd_tap + 500, stubs=stubs, tracks=tracks)
 
 
+# ---- the core -------------------------------------------------------------------------------------
+COLS = 3            # unit columns; each carries every core net on a vertical Metal4 bus over its right side
+BUS_PITCH = 600     # Metal4 bus: 0.3 um lines at 0.6 um; VSS and VDD 1.2 um
+JOIN_PITCH = 800    # Metal5 lines joining the columns' buses: 0.4 um at 0.8 um; VSS and VDD 1.2 um
+CAP_ORDER = [["xc1", "xc2", "xc2", "xc1"],   # unit capacitors, common centroid: C1 ABBA over C2 BAAB
+             ["xc2", "xc1", "xc1", "xc2"]]
+
+
+def bus_x(width):
+    """x of each core net's Metal4 line within a unit column (unit coordinates)."""
+    xs = {"VSS": width - 1000, "VDD": width - 2600}
+    sig = [n for n in DIFF_PORTS if n not in ("VSS", "VDD")]
+    for k, n in enumerate(sig):
+        xs[n] = width - 3600 - k * BUS_PITCH
+    return xs
+
+
+def bus_w(net):
+    return 1200 if net in ("VSS", "VDD") else 300
+
+
+def stack(cell, x, y, top):
+    """Vias from Metal1 up to `top` at (x, y), with 0.3 x 0.5 um pads between."""
+    order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+    vias = ["Via1", "Via2", "Via3", "Via4"]
+    for k in range(order.index(top)):
+        via(cell, vias[k], x, y, order[k], order[k + 1])
+        if 0 < k + 1 < order.index(top):
+            box(cell, order[k + 1], x - 150, y - 250, x + 150, y + 250)
+
+
+def build_core(ota, info):
+    top = LY.create_cell("yucca_diff")
+    W, H = info["width"], info["height"]
+    rows = -(-len(UNITS) // COLS)
+    colx = [c * (W + 1400) for c in range(COLS)]   # the taps' buried layers 1.5 um apart (NBL.b)
+    bx = bus_x(W)
+    harr = (rows // 2) * (2 * H - 2 * TAP) + (H if rows % 2 else 0)
+    placed = []
+    for k, (name, inp, inm, out, ib) in enumerate(UNITS):
+        c, r = k // rows, k % rows
+        # every other row mirrored; neighbouring rows share one tap strip (drawn twice, exactly
+        # on top of itself)
+        mir = r % 2 == 1
+        yoff = (r // 2) * (2 * H - 2 * TAP) + (2 * H - TAP if mir else 0)
+        t = db.Trans(0, mir, colx[c], yoff)
+        top.insert(db.CellInstArray(ota.cell_index(), t))
+        ymap = (lambda y, yoff=yoff, mir=mir: yoff - y if mir else yoff + y)
+        conn = {"INP": inp, "INM": inm, "OUT": out, "IB": ib, "PD": "PD"}
+        for port, ty in info["ports"].items():
+            net = conn[port]
+            x = colx[c] + bx[net]
+            y = ymap(ty)
+            box(top, "Metal3", x - 150, y - 100, colx[c] + W, y + 100)
+            via(top, "Via3", x, y, "Metal3", "Metal4")
+        for net, ys in (("VSS", info["y_vss"]), ("VDD", info["y_vdd"])):
+            for dx in (-300, 300):
+                stack(top, colx[c] + bx[net] + dx, ymap(ys), "Metal4")
+        placed.append((name, c, r))
+    # column buses
+    for c in range(COLS):
+        for net, x in bx.items():
+            hw = bus_w(net) // 2
+            box(top, "Metal4", colx[c] + x - hw, 0, colx[c] + x + hw, harr)
+    width = colx[-1] + W
+    # Metal5 lines across the columns near the top: every core net, labelled as the core's ports
+    yj = harr - 800
+    joins = {}
+    for net in DIFF_PORTS:
+        hw = 600 if net in ("VSS", "VDD") else 200
+        yj -= hw
+        joins[net] = yj
+        box(top, "Metal5", 0, yj - hw, width, yj + hw)
+        top.shapes(L["Metal5.label"]).insert(db.Text(net, db.Trans(1000, yj)))
+        for c in range(COLS):
+            for dy in ((-300, 300) if hw > 200 else (0,)):
+                via(top, "Via4", colx[c] + bx[net], yj + dy, "Metal4", "Metal5")
+        yj -= hw + (600 if hw > 200 else JOIN_PITCH - 2 * hw)
+    y_join_lo = yj
+    # unit capacitors over the units: Metal5 bottom plates (VSS) joined in one sheet per row; each top
+    # plate leaves on TopMetal1 to its net's Metal5 line outside the sheet, which drops on the buses
+    unit_um = CAP_UM / (CAP_UNITS ** 0.5)
+    cc = pcell("cmim", w="%gu" % unit_um, l="%gu" % unit_um)
+    bb = cc.bbox()       # the Metal5 plate, 0.6 um around the MIM
+    pitch = bb.width()
+    x0 = 1000
+    y0 = 4600
+    rows_c = len(CAP_ORDER)
+    caps = []
+    for rr, line in enumerate(CAP_ORDER):
+        yb = y0 + rr * (pitch + 0)
+        for cc_i, name in enumerate(line):
+            x = x0 + cc_i * pitch - bb.left
+            y = yb - bb.bottom
+            top.insert(db.CellInstArray(cc.cell_index(), db.Trans(x, y)))
+            caps.append((name, rr, x, y))
+    cap_net = dict(CAPS)
+    sheet = (x0, y0, x0 + len(CAP_ORDER[0]) * pitch, y0 + rows_c * pitch)
+    box(top, "Metal5", *sheet)
+    if sheet[3] + 5000 > y_join_lo:
+        raise SystemExit("the capacitors reach the joining lines")
+    # VSS: the sheet onto every VSS bus line under it, a via every 2 um
+    for c in range(COLS):
+        xv = colx[c] + bx["VSS"]
+        if sheet[0] + 500 < xv < sheet[2] - 500:
+            for yv in range(sheet[1] + 1000, sheet[3] - 1000, 2000):
+                for dx in (-300, 300):
+                    via(top, "Via4", xv + dx, yv, "Metal4", "Metal5")
+    # the top-plate lines: below the sheet for the lower row, above it for the upper row
+    lines = {}
+    for rr, sgn, edge in ((0, -1, sheet[1]), (rows_c - 1, 1, sheet[3])):
+        for k, (name, net) in enumerate(CAPS):
+            yc = edge + sgn * (1300 + k * 1800)
+            lines[(rr, net)] = yc
+            box(top, "Metal5", sheet[0], yc - 500, sheet[2], yc + 500)
+            for c in range(COLS):
+                xb_ = colx[c] + bx[net]
+                if sheet[0] < xb_ < sheet[2]:
+                    via(top, "Via4", xb_, yc, "Metal4", "Metal5")
+    for name, rr, x, y in caps:
+        net = cap_net[name]
+        ycap = y + (bb.bottom if rr == 0 else bb.top)
+        yc = lines[(rr, net)]
+        xc = x + bb.left + pitch // 2
+        # TopMetal1 from the plate's own TopMetal1 (0.56 um inside the MIM) out to the line
+        tm_in = y + (560 if rr == 0 else int(unit_um * 1000) - 560)
+        box(top, "TopMetal1", xc - 1000, min(tm_in, yc - 630), xc + 1000, max(tm_in, yc + 630))
+        box(top, "TopVia1", xc - 210, yc - 210, xc + 210, yc + 210)
+    return top, dict(width=width, height=harr, joins=joins, placed=placed)
+
+
 if __name__ == "__main__":
     args = [a for a in sys.argv[1:] if not a.startswith("--")]
     out = args[0] if args else "build/layout/yucca_diff.gds"
     ota, info = build_ota()
     print("unit", info["width"] / 1000, "x", info["height"] / 1000, "um")
+    if "--unit" not in sys.argv:
+        core, cinfo = build_core(ota, info)
+        print("core", cinfo["width"] / 1000, "x", cinfo["height"] / 1000, "um =",
+              round(cinfo["width"] * cinfo["height"] / 1e12, 5), "mm2")
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     LY.write(out)
