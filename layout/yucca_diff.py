@@ -389,20 +389,32 @@ def place_ota(cell, row_cells, row_land, row_w, row_h, ox, rng):
 
 
 # ---- the core -------------------------------------------------------------------------------------
-COLS = 3            # unit columns; each carries every core net on a vertical Metal4 bus over its right side
-BUS_PITCH = 600     # Metal4 bus: 0.3 um lines at 0.6 um; VSS and VDD 1.2 um
-JOIN_PITCH = 800    # Metal5 lines joining the columns' buses: 0.4 um at 0.8 um; VSS and VDD 1.2 um
+# Units by column, bottom to top.  A column's bus carries only its own nets; the units whose nets are
+# their own (VHR, VHI and the single-unit bias lines) sit at the top, next to the core's pins.
+COLUMNS = [["xb%d" % i for i in range(1, 10)],
+           ["xin%d" % i for i in range(1, 7)] + ["xbeta", "xi1", "xh"],
+           ["xl%d" % i for i in range(1, 7)] + ["xgam", "xi2"]]
+# Metal4 bus lines left to right over the units' right side, 2.4 um apart: VH and its sense taps
+# between the supplies, the integrating nodes far from them (coupling into VH bends H's phase)
+BUS_ORDER = ["VBP", "VLP", "IBB", "IBIN", "IBL", "IBH", "IBI1", "IBI2", "IBBETA", "IBGAM", "P", "PD",
+             "N", "VDD", "VHI", "VHR", "VH", "VSS"]
+BUS_PITCH = 2400
+JOIN_PITCH = 2000   # Metal5 lines joining the columns' buses: 0.4 um wide (VSS, VDD 1.2 um)
 CAP_ORDER = [["xc1", "xc2", "xc2", "xc1"],   # unit capacitors, common centroid: C1 ABBA over C2 BAAB
              ["xc2", "xc1", "xc1", "xc2"]]
 
 
-def bus_x(width):
-    """x of each core net's Metal4 line within a unit column (unit coordinates)."""
-    xs = {"VSS": width - 1000, "VDD": width - 2600}
-    sig = [n for n in DIFF_PORTS if n not in ("VSS", "VDD")]
-    for k, n in enumerate(sig):
-        xs[n] = width - 3600 - k * BUS_PITCH
-    return xs
+def column_nets(names):
+    conn = {u[0]: u[1:] for u in UNITS}
+    nets = {"PD", "VDD", "VSS"}
+    for n in names:
+        nets |= set(conn[n])
+    return [n for n in BUS_ORDER if n in nets]
+
+
+def bus_x(width, nets):
+    """x of each of a column's Metal4 lines (unit coordinates), the last 1.1 um from the right edge."""
+    return {n: width - 1100 - (len(nets) - 1 - k) * BUS_PITCH for k, n in enumerate(nets)}
 
 
 def bus_w(net):
@@ -422,51 +434,69 @@ def stack(cell, x, y, top):
 def build_core(ota, info):
     top = LY.create_cell("yucca_diff")
     W, H = info["width"], info["height"]
-    rows = -(-len(UNITS) // COLS)
-    colx = [c * (W + 1400) for c in range(COLS)]   # the taps' buried layers 1.5 um apart (NBL.b)
-    bx = bus_x(W)
+    conn_of = {u[0]: u[1:] for u in UNITS}
+    assert sorted(sum(COLUMNS, [])) == sorted(conn_of), "every unit in one column"
+    rows = max(len(c) for c in COLUMNS)
+    colx = [c * (W + 1400) for c in range(len(COLUMNS))]   # the taps' buried layers 1.5 um apart (NBL.b)
+    cnets = [column_nets(names) for names in COLUMNS]
+    bxs = [bus_x(W, n) for n in cnets]
     harr = (rows // 2) * (2 * H - 2 * TAP) + (H if rows % 2 else 0)
+    low = [dict() for _ in COLUMNS]   # the lowest and highest points that each line must reach
+    high = [dict() for _ in COLUMNS]
     placed = []
-    for k, (name, inp, inm, out, ib) in enumerate(UNITS):
-        c, r = k // rows, k % rows
-        # every other row mirrored; neighbouring rows share one tap strip (drawn twice, exactly
-        # on top of itself)
-        mir = r % 2 == 1
-        yoff = (r // 2) * (2 * H - 2 * TAP) + (2 * H - TAP if mir else 0)
-        t = db.Trans(0, mir, colx[c], yoff)
-        top.insert(db.CellInstArray(ota.cell_index(), t))
-        ymap = (lambda y, yoff=yoff, mir=mir: yoff - y if mir else yoff + y)
-        conn = {"INP": inp, "INM": inm, "OUT": out, "IB": ib, "PD": "PD"}
-        for port, ty in info["ports"].items():
-            net = conn[port]
-            x = colx[c] + bx[net]
-            y = ymap(ty)
-            box(top, "Metal3", x - 150, y - 100, colx[c] + W, y + 100)
-            via(top, "Via3", x, y, "Metal3", "Metal4")
-        for net, ys in (("VSS", info["y_vss"]), ("VDD", info["y_vdd"])):
-            for dx in (-300, 300):
-                stack(top, colx[c] + bx[net] + dx, ymap(ys), "Metal4")
-        placed.append((name, c, r))
-    # column buses
-    for c in range(COLS):
-        for net, x in bx.items():
-            hw = bus_w(net) // 2
-            box(top, "Metal4", colx[c] + x - hw, 0, colx[c] + x + hw, harr)
+    for c, names in enumerate(COLUMNS):
+        bx = bxs[c]
+        for r, name in enumerate(names):
+            inp, inm, out, ib = conn_of[name]
+            # every other row mirrored; neighbouring rows share one tap strip (drawn twice, exactly
+            # on top of itself)
+            mir = r % 2 == 1
+            yoff = (r // 2) * (2 * H - 2 * TAP) + (2 * H - TAP if mir else 0)
+            top.insert(db.CellInstArray(ota.cell_index(), db.Trans(0, mir, colx[c], yoff)))
+            ymap = (lambda y, yoff=yoff, mir=mir: yoff - y if mir else yoff + y)
+            conn = {"INP": inp, "INM": inm, "OUT": out, "IB": ib, "PD": "PD"}
+            for port, ty in info["ports"].items():
+                net = conn[port]
+                x = colx[c] + bx[net]
+                y = ymap(ty)
+                box(top, "Metal3", x - 150, y - 100, colx[c] + W, y + 100)
+                via(top, "Via3", x, y, "Metal3", "Metal4")
+                low[c][net] = min(low[c].get(net, y), y - 300)
+                high[c][net] = max(high[c].get(net, y), y + 300)
+            for net, ys in (("VSS", info["y_vss"]), ("VDD", info["y_vdd"])):
+                for dx in (-300, 300):
+                    stack(top, colx[c] + bx[net] + dx, ymap(ys), "Metal4")
+                low[c][net] = min(low[c].get(net, ymap(ys)), ymap(ys) - 600)
+                high[c][net] = max(high[c].get(net, ymap(ys)), ymap(ys) + 600)
+            placed.append((name, c, r))
     width = colx[-1] + W
-    # Metal5 lines across the columns near the top: every core net, labelled as the core's ports
-    yj = harr - 800
+    # which nets the capacitor lines reach: their lines are drawn later, each line's bus drop must exist
+    for c, net in ((0, "VBP"), (2, "VLP")):
+        low[c][net] = 0
+    # Metal5 lines across the columns at the top, for the nets of more than one column; every core net
+    # is labelled at the top: on its Metal5 line, or on its one column's Metal4 line
+    multi = [n for n in DIFF_PORTS if sum(n in b for b in bxs) > 1]
+    yj = harr - 300 - sum(2800 if n in ("VSS", "VDD") else JOIN_PITCH for n in multi)  # over the top row
     joins = {}
-    for net in DIFF_PORTS:
+    for net in multi:
         hw = 600 if net in ("VSS", "VDD") else 200
-        yj -= hw
+        yj += hw
         joins[net] = yj
         box(top, "Metal5", 0, yj - hw, width, yj + hw)
         top.shapes(L["Metal5.label"]).insert(db.Text(net, db.Trans(1000, yj)))
-        for c in range(COLS):
-            for dy in ((-300, 300) if hw > 200 else (0,)):
-                via(top, "Via4", colx[c] + bx[net], yj + dy, "Metal4", "Metal5")
-        yj -= hw + (600 if hw > 200 else JOIN_PITCH - 2 * hw)
-    y_join_lo = yj
+        for c in range(len(COLUMNS)):
+            if net in bxs[c]:
+                for dy in ((-300, 300) if hw > 200 else (0,)):
+                    via(top, "Via4", colx[c] + bxs[c][net], yj + dy, "Metal4", "Metal5")
+        yj += hw + JOIN_PITCH - 2 * 200
+    y_top = harr
+    for c in range(len(COLUMNS)):
+        for net, x in bxs[c].items():
+            hw = bus_w(net) // 2
+            ytop_line = max(joins[net] + 600, high[c][net]) if net in joins else y_top
+            box(top, "Metal4", colx[c] + x - hw, low[c][net], colx[c] + x + hw, ytop_line)
+            if net not in joins:
+                top.shapes(L["Metal4.label"]).insert(db.Text(net, db.Trans(colx[c] + x, y_top - 500)))
     # unit capacitors over the units: Metal5 bottom plates (VSS) joined in one sheet per row; each top
     # plate leaves on TopMetal1 to its net's Metal5 line outside the sheet, which drops on the buses
     unit_um = CAP_UM / (CAP_UNITS ** 0.5)
@@ -487,12 +517,12 @@ def build_core(ota, info):
     cap_net = dict(CAPS)
     sheet = (x0, y0, x0 + len(CAP_ORDER[0]) * pitch, y0 + rows_c * pitch)
     box(top, "Metal5", *sheet)
-    if sheet[3] + 5000 > y_join_lo:
-        raise SystemExit("the capacitors reach the joining lines")
+    if sheet[3] + 5000 > harr:
+        raise SystemExit("the capacitors reach beyond the units")
     # VSS: the sheet onto every VSS bus line under it, a via every 2 um
-    for c in range(COLS):
-        xv = colx[c] + bx["VSS"]
-        if sheet[0] + 500 < xv < sheet[2] - 500:
+    for c in range(len(COLUMNS)):
+        xv = colx[c] + bxs[c]["VSS"]
+        if sheet[0] + 500 < xv < sheet[2] - 500 and low[c]["VSS"] <= sheet[1]:
             for yv in range(sheet[1] + 1000, sheet[3] - 1000, 2000):
                 for dx in (-300, 300):
                     via(top, "Via4", xv + dx, yv, "Metal4", "Metal5")
@@ -503,9 +533,11 @@ def build_core(ota, info):
             yc = edge + sgn * (1300 + k * 1800)
             lines[(rr, net)] = yc
             box(top, "Metal5", sheet[0], yc - 500, sheet[2], yc + 500)
-            for c in range(COLS):
-                xb_ = colx[c] + bx[net]
-                if sheet[0] < xb_ < sheet[2]:
+            for c in range(len(COLUMNS)):
+                if net not in bxs[c]:
+                    continue
+                xb_ = colx[c] + bxs[c][net]
+                if sheet[0] < xb_ < sheet[2] and low[c][net] <= yc - 300:
                     via(top, "Via4", xb_, yc, "Metal4", "Metal5")
     for name, rr, x, y in caps:
         net = cap_net[name]
@@ -516,7 +548,7 @@ def build_core(ota, info):
         tm_in = y + (560 if rr == 0 else int(unit_um * 1000) - 560)
         box(top, "TopMetal1", xc - 1000, min(tm_in, yc - 630), xc + 1000, max(tm_in, yc + 630))
         box(top, "TopVia1", xc - 210, yc - 210, xc + 210, yc + 210)
-    return top, dict(width=width, height=harr, joins=joins, placed=placed)
+    return top, dict(width=width, height=y_top, joins=joins, placed=placed)
 
 
 if __name__ == "__main__":
