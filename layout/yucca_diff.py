@@ -396,7 +396,7 @@ COLUMNS = [["xb%d" % i for i in range(1, 10)],
            ["xl%d" % i for i in range(1, 7)] + ["xgam", "xi2"]]
 # Metal4 bus lines left to right over the units' right side, 2.4 um apart: VH and its sense taps
 # between the supplies, the integrating nodes far from them (coupling into VH bends H's phase)
-BUS_ORDER = ["VBP", "VLP", "IBB", "IBIN", "IBL", "IBH", "IBI1", "IBI2", "IBBETA", "IBGAM", "P", "PD",
+BUS_ORDER = ["VLP", "IBGAM", "IBI2", "IBL", "IBB", "IBIN", "IBH", "IBI1", "IBBETA", "VBP", "PD", "P",
              "N", "VDD", "VHI", "VHR", "VH", "VSS"]
 BUS_PITCH = 2400
 JOIN_PITCH = 2000   # Metal5 lines joining the columns' buses: 0.4 um wide (VSS, VDD 1.2 um)
@@ -504,7 +504,7 @@ def build_core(ota, info):
     bb = cc.bbox()       # the Metal5 plate, 0.6 um around the MIM
     pitch = bb.width()
     x0 = 1000
-    y0 = 4600
+    y0 = 6000
     rows_c = len(CAP_ORDER)
     caps = []
     for rr, line in enumerate(CAP_ORDER):
@@ -530,7 +530,7 @@ def build_core(ota, info):
     lines = {}
     for rr, sgn, edge in ((0, -1, sheet[1]), (rows_c - 1, 1, sheet[3])):
         for k, (name, net) in enumerate(CAPS):
-            yc = edge + sgn * (1300 + k * 1800)
+            yc = edge + sgn * (1300 + k * 3000)
             lines[(rr, net)] = yc
             box(top, "Metal5", sheet[0], yc - 500, sheet[2], yc + 500)
             for c in range(len(COLUMNS)):
