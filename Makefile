@@ -8,7 +8,7 @@ BENCH ?= zac
 CORNER ?= tt
 LOGIC := build/logic/yucca_ctrl.sp
 
-.PHONY: all build impedance sim test signoff pending check clean
+.PHONY: all build impedance sim test signoff pending check clean layout layout-png
 
 all: build
 
@@ -16,6 +16,18 @@ build: $(LOGIC)
 
 $(LOGIC): rtl/yucca_ctrl.sv python/logic_netlist.py benches/cosim/yucca_ctrl_cosim.v
 	TMPDIR=/tmp $(PYTHON) python/logic_netlist.py rtl/yucca_ctrl.sv $@
+
+# the differentiator core drawn with the kit's PCells (signoff/yucca_diff.toml reads the GDS), and its picture
+LAYOUT := build/layout/yucca_diff.gds
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/yucca_diff.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/yucca_diff.py $@
+
+layout-png: $(LAYOUT)
+	$(KLAYOUT_PYTHON) layout/yucca_diff_png.py $(LAYOUT) layout/yucca_diff.png
 
 # the main job: the emulator's impedance at typical
 impedance: build
