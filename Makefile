@@ -19,7 +19,7 @@ $(LOGIC): rtl/yucca_ctrl.sv python/logic_netlist.py benches/cosim/yucca_ctrl_cos
 
 # the differentiator core drawn with the kit's PCells (signoff/yucca_diff.toml reads the GDS), and its picture
 LAYOUT := build/layout/yucca_diff.gds
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout: $(LAYOUT)
 

@@ -60,10 +60,13 @@ OTA = {
 OTA_PORTS = ["INP", "INM", "OUT", "IB", "PD", "VDD", "VSS"]
 
 # Placement of the unit, left to right.  "x1/2" is half of x1 (ng/2 fingers, w/2): x1 and x2 as ABBA.
-ROW_P = ["xbp", "xhd", "xivp", "xpu", "xpac", "xpa", "xp1c", "xp1", "xpo", "xp2", "xp2c", "xpoc"]
-ROW_N1 = ["xpd", "xpdm", "xivn", "xkbs", "xkbs2", "xkb",
-          "x1/2", "x2/2", "xd1", "xd2", "x2/2", "x1/2", "xnac", "xna", "xno", "xnoc"]
-ROW_N2 = ["xbc", "xt1c", "xt1", "xb", "xt2", "xt2c"]
+# "dn" and "dp" are dummies (gate, source and drain on the rail): the pmos mirror units and the input
+# pair have a device of their own length on either side.
+ROW_P = ["xbp", "xhd", "xivp", "xpu", "xpac", "xp1c", "dp", "xpa", "xp1", "xpo", "xp2", "dp", "xp2c", "xpoc"]
+ROW_N1 = ["xivn", "xkbs", "xkbs2", "xkb", "dn", "x1/2", "x2/2", "xd1", "xd2", "x2/2", "x1/2", "dn",
+          "xnac", "xna", "xno", "xnoc"]
+ROW_N2 = ["xpd", "xpdm", "xbc", "xt1c", "xt1", "xb", "xt2", "xt2c"]
+DUMMY = {"dn": ("n", 2.0, 0.5, 1, "VSS", "VSS", "VSS"), "dp": ("p", 2.0, 0.5, 1, "VDD", "VDD", "VDD")}
 
 # The core: which net of yucca_diff each unit's INP INM OUT IB takes (spice/yucca_diff.sp)
 DIFF_PORTS = ["P", "N", "VH", "VHI", "VHR", "VBP", "VLP", "IBH", "IBIN", "IBL", "IBB", "IBI1", "IBI2",
@@ -148,6 +151,7 @@ class Device:
 
     def __init__(self, name, typ, w, l, ng, d, g, s):
         self.name, self.typ, self.d, self.g, self.s = name, typ, d, g, s
+        self.dummy = d == g == s
         wf = round(w / ng, 4)
         self.cell = pcell("nmos" if typ == "n" else "pmos", w="%gu" % w, l="%gu" % l, ng=ng)
         act = shapes_of(self.cell, "Activ")
@@ -195,6 +199,11 @@ class Device:
         gx = [cx for cx in range(-370, gr - 150 + 1, 50)
               if all(cx + 360 <= d[0] or cx - 360 >= d[2] for d in drn)]
         land["G"] = [(x0 + cx, ytop + 310) for cx in gx]
+        if self.dummy:  # gate, source and drain joined at the tab; one landing, on the source bus
+            box(row, "Cont", x0 - 450, ytop + 230, x0 - 290, ytop + 390)
+            box(row, "Metal1", x0 - 550, ytop + 180, x0 - 190, ytop + 440)
+            box(row, "Metal1", x0 - 570, -420, x0 - 400, ytop + 860)
+            land["G"] = land["D"] = []
         return land
 
 
@@ -210,13 +219,13 @@ def draw_ota():
     rows = {"P": ROW_P, "N1": ROW_N1, "N2": ROW_N2}
     devs = {}
     for rname, names in rows.items():
-        for n in names:
+        for k, n in enumerate(names):
             if n.endswith("/2"):
                 base = n[:-2]
                 t, w, l, ng, d, g, s = OTA[base]
-                devs[(rname, n, len([k for k in devs if k[1] == n]))] = Device(base, t, w / 2, l, ng // 2, d, g, s)
+                devs[(rname, n, k)] = Device(base, t, w / 2, l, ng // 2, d, g, s)
             else:
-                devs[(rname, n, 0)] = Device(n, *OTA[n])
+                devs[(rname, n, k)] = Device(n, *(OTA[n] if n in OTA else DUMMY[n]))
     margin = 1400  # left margin: room for the VSS drop and the well edge
     # each row as its own cell
     row_cells = {}
@@ -244,9 +253,12 @@ def build_ota():
     cell, devs, row_cells, row_land, row_w, row_h = draw_ota()
     # the rows' x offsets: the first pair (in 0.1 um steps) that gives every terminal a free column
     import random
+    trials = []
     for trial in range(0, 3000):
         rng = random.Random(trial)  # fixed seeds: the same search, and the same drawing, every run
         ox = {"N1": 0, "P": 100 * rng.randrange(40), "N2": 100 * rng.randrange(30)}
+        trials.append((max(row_w[r] + ox[r] for r in row_w), trial, ox, rng))
+    for _, trial, ox, rng in sorted(trials, key=lambda t: (t[0], t[1])):  # the narrowest first
         try:
             return place_ota(cell, row_cells, row_land, row_w, row_h, ox, rng)
         except Blocked as e:
@@ -293,6 +305,8 @@ def place_ota(cell, row_cells, row_land, row_w, row_h, ox, rng):
             for term, net in (("G", dv.g), ("D", dv.d), ("S", dv.s)):
                 if (rname == "P" and net == "VDD") or (rname == "N2" and net == "VSS"):
                     continue  # joined to the tap strip next to the row
+                if not land[term]:
+                    continue  # a dummy's gate and drain: joined to its source
                 terms.append(([to_cell(rname, p) for p in land[term]], net, dv.name + "." + term))
     # tracks: a Metal3 slot each, nearest the mean height of the net's terminals
     slots = list(range(y_vss_tap + tap_h + 300, y_vdd_tap - 300, TRACK))
