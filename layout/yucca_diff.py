@@ -2,15 +2,18 @@
 
 Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $PYTHON_EXE layout/yucca_diff.py build/layout/yucca_diff.gds
 
-One OTA unit (spice/yucca_ota.sp) is drawn once as cell yucca_ota and placed 27 times; C1 and C2
-(spice/yucca_diff.sp) are arrays of unit cap_cmim. Every device size is in the tables below: a resize of
-the schematic is an edit of these tables and a rerun.
+One OTA unit (spice/yucca_ota.sp) is drawn once as cell yucca_ota and placed 26 times, in three
+columns; C1 and C2 (spice/yucca_diff.sp) are four unit cap_cmim each, in one common-centroid array over
+the units. Every device size is in the tables below: a resize of the schematic is an edit of these
+tables and a rerun (`make layout`).
 
-Drawing style. A device is one PCell; its sources join on a Metal1 bus on one side of the active, its
-gate fingers on a poly strap on the other side with a contact at the strap's end, its drains on a Metal1
-bus beyond the strap. Each terminal drops one Via1 and a straight Metal2 stub to its net's Metal3 track
-in the routing channel next to the row. A unit has three rows: PMOS (in one n-well, VDD tap along the
-top), input pair and small NMOS, tail NMOS (VSS tap along the bottom), and two channels between them.
+Drawing style. A device is one PCell; its sources join on a Metal1 bus below the active, its gate
+fingers on a poly strap above it, its drains on a Metal1 bus beyond the strap. Each terminal drops one
+Via1 and a straight Metal2 stub to its net's Metal3 track; the tracks run over the rows. A unit has
+three rows: tail NMOS over the VSS tap, input pair and small NMOS, and PMOS in one n-well under the
+VDD tap. The stubs' columns are found by a fixed-seed search over the rows' x offsets: the same
+drawing on every run. Each column of units carries its own nets on a vertical Metal4 bus; Metal5 lines
+join the columns and carry the capacitors' plates.
 """
 import os
 import sys
@@ -77,7 +80,7 @@ UNITS = ([("xh", "N", "VHR", "VH", "IBH")]
          + [("xl%d" % i, "N", "VLP", "VH", "IBL") for i in range(1, 7)]
          + [("xi1", "VHI", "N", "VBP", "IBI1"), ("xbeta", "N", "P", "VBP", "IBBETA"),
             ("xi2", "VBP", "N", "VLP", "IBI2"), ("xgam", "N", "P", "VLP", "IBGAM")])
-# C1 (VBP to VSS) and C2 (VLP to VSS): w = l = 57.68 um each, drawn as CAP_UNITS units of CAP_UNIT_UM
+# C1 (VBP to VSS) and C2 (VLP to VSS): w = l = CAP_UM each, drawn as CAP_UNITS square units each
 CAPS = [("xc1", "VBP"), ("xc2", "VLP")]
 CAP_UM = 57.68
 CAP_UNITS = 4
@@ -145,7 +148,7 @@ MARGIN = 700      # left of the rows: the VSS drop from channel B to the tap
 class Device:
     """A PCell with its source bus, gate strap and drain bus, drawn into a row cell at (x0, 0).
 
-    In the row's own frame the active starts at y = 0 and the channel lies above (gate and drain side);
+    In the row's own frame the active starts at y = 0, with the gate strap and drain bus above it;
     the source bus lies below.  A row for the other side is the same cell mirrored.
     """
 
@@ -207,14 +210,14 @@ class Device:
         return land
 
 
-def via(cell, layer, x, y, lo, hi, lo_ext=(5, 50), hi_ext=(5, 50)):
-    """A via of `layer` at (x, y) with its enclosures on the metals below and above."""
+def via(cell, layer, x, y, lo, hi):
+    """A 0.19 um via of `layer` at (x, y) between metals lo and hi; the callers draw the enclosures."""
     h = V // 2
     box(cell, layer, x - h, y - h, x + h, y + h)
 
 
 def draw_ota():
-    """The OTA unit cell. Returns the cell and its port points {net: (layer, x, y)} and its size."""
+    """The OTA unit cell and its three rows, each a cell of its own; returns the rows and their landings."""
     cell = LY.create_cell("yucca_ota")
     rows = {"P": ROW_P, "N1": ROW_N1, "N2": ROW_N2}
     devs = {}
@@ -350,9 +353,6 @@ def place_ota(cell, row_cells, row_land, row_w, row_h, ox, rng):
                     gate_pads.append(((x, yl), what))
                 break
         else:
-            if os.environ.get("LAYOUT_DEBUG") == "2":
-                print(what, net, ty, cands[:4], [(m, tracks[m[3]]) for m in m2 if any(abs(m[0] - c[0]) < 410 for c in cands)])
-                raise SystemExit()
             raise Blocked(what)
     for rname, rc in row_cells.items():
         cell.insert(db.CellInstArray(rc.cell_index(), db.Trans(0, mirror[rname], ox[rname], oy[rname])))
