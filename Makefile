@@ -9,14 +9,26 @@ PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 LOGIC := build/logic/yucca_ctrl.sp
 
-.PHONY: all build impedance sim test signoff pending check clean crossings
+.PHONY: all build impedance sim test signoff pending check clean crossings layout layout-png
 
 all: build
 
-build: $(LOGIC)
+build: $(LOGIC) $(LAYOUT)
 
 $(LOGIC): rtl/yucca_ctrl.sv python/logic_netlist.py benches/cosim/yucca_ctrl_cosim.v
 	TMPDIR=/tmp $(PYTHON) python/logic_netlist.py rtl/yucca_ctrl.sv $@
+
+# the differentiator core drawn with the kit's PCells (signoff/yucca_diff.toml reads the GDS), and its picture
+LAYOUT := build/layout/yucca_diff.gds
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/yucca_diff.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/yucca_diff.py $@
+
+layout-png: $(LAYOUT)
+	$(KLAYOUT_PYTHON) layout/yucca_diff_png.py $(LAYOUT) doc/yucca_diff_layout.png
 
 # the main job: the emulator's impedance at typical, the zac deck run by ngspice with the kit's settings, one thread;
 # it prints |Z| and phase against frequency and fails only if the run does; the rows are judged by `make check`

@@ -1,0 +1,578 @@
+"""yucca_diff: the differentiator core drawn with the kit's PCells (klayout.db).
+
+Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $PYTHON_EXE layout/yucca_diff.py build/layout/yucca_diff.gds
+
+One OTA unit (spice/yucca_ota.sp) is drawn once as cell yucca_ota and placed 26 times, in three
+columns; C1 and C2 (spice/yucca_diff.sp) are four unit cap_cmim each, in one common-centroid array over
+the units. Every device size is in the tables below: a resize of the schematic is an edit of these
+tables and a rerun (`make layout`).
+
+Drawing style. A device is one PCell; its sources join on a Metal1 bus below the active, its gate
+fingers on a poly strap above it, its drains on a Metal1 bus beyond the strap. Each terminal drops one
+Via1 and a straight Metal2 stub to its net's Metal3 track; the tracks run over the rows. A unit has
+three rows: tail NMOS over the VSS tap, input pair and small NMOS, and PMOS in one n-well under the
+VDD tap. The stubs' columns are found by a fixed-seed search over the rows' x offsets: the same
+drawing on every run. Each column of units carries its own nets on a vertical Metal4 bus; Metal5 lines
+join the columns and carry the capacitors' plates.
+"""
+import os
+import sys
+
+# ---------------------------------------------------------------------------------------------------
+# Device tables (schematic sizes; w and l in um).  name: (type, w, l, ng, D, G, S)
+# ---------------------------------------------------------------------------------------------------
+OTA = {
+    # power down
+    "xhd":   ("p", 1.0, 0.5, 1, "vdi", "PD", "VDD"),
+    "xivp":  ("p", 0.15, 1.0, 1, "pdb", "PD", "VDD"),
+    "xivn":  ("n", 0.15, 0.13, 1, "pdb", "PD", "VSS"),
+    "xpd":   ("n", 0.15, 0.13, 1, "IB", "PD", "VSS"),
+    "xpdm":  ("n", 0.15, 0.13, 1, "tg", "PD", "VSS"),
+    "xpu":   ("p", 0.15, 0.5, 1, "vbp", "pdb", "vdi"),
+    # bias
+    "xbc":   ("n", 8.0, 4.0, 2, "IB", "IB", "tg"),
+    "xb":    ("n", 1.4, 4.0, 2, "tg", "tg", "VSS"),
+    "xt1":   ("n", 0.7, 4.0, 1, "m1", "tg", "VSS"),
+    "xt1c":  ("n", 4.0, 4.0, 1, "s1", "IB", "m1"),
+    "xt2":   ("n", 0.7, 4.0, 1, "m2", "tg", "VSS"),
+    "xt2c":  ("n", 4.0, 4.0, 1, "s2", "IB", "m2"),
+    "xkb":   ("n", 0.175, 4.0, 1, "kd", "tg", "VSS"),
+    "xkbs":  ("n", 0.15, 0.13, 1, "vbp", "pdb", "ke"),
+    "xkbs2": ("n", 0.15, 0.13, 1, "ke", "pdb", "kd"),
+    "xbp":   ("p", 0.4, 10.0, 1, "vbp", "vbp", "vdi"),
+    # input pair, split tails, degeneration; x1 and x2 are drawn as two halves each, common centroid
+    "x1":    ("n", 8.0, 0.5, 4, "g1", "INP", "s1"),
+    "x2":    ("n", 8.0, 0.5, 4, "g2", "INM", "s2"),
+    "xd1":   ("n", 6.0, 0.5, 3, "s1", "INP", "s2"),
+    "xd2":   ("n", 6.0, 0.5, 3, "s2", "INM", "s1"),
+    # pmos mirrors and cascodes
+    "xp1":   ("p", 2.0, 0.5, 1, "y1", "g1", "vdi"),
+    "xp1c":  ("p", 4.0, 0.5, 1, "g1", "vbp", "y1"),
+    "xp2":   ("p", 2.0, 0.5, 1, "y2", "g2", "vdi"),
+    "xp2c":  ("p", 4.0, 0.5, 1, "g2", "vbp", "y2"),
+    # output
+    "xpa":   ("p", 2.0, 0.5, 1, "ya", "g2", "vdi"),
+    "xpac":  ("p", 4.0, 0.5, 1, "gc", "vbp", "ya"),
+    "xnac":  ("n", 0.5, 1.0, 1, "gc", "gc", "ga"),
+    "xna":   ("n", 1.0, 0.5, 1, "ga", "ga", "VSS"),
+    "xpo":   ("p", 4.0, 0.5, 2, "yo", "g1", "vdi"),
+    "xpoc":  ("p", 8.0, 0.5, 2, "OUT", "vbp", "yo"),
+    "xno":   ("n", 2.0, 0.5, 2, "xo", "ga", "VSS"),
+    "xnoc":  ("n", 1.0, 1.0, 2, "OUT", "gc", "xo"),
+}
+OTA_PORTS = ["INP", "INM", "OUT", "IB", "PD", "VDD", "VSS"]
+
+# Placement of the unit, left to right.  "x1/2" is half of x1 (ng/2 fingers, w/2): x1 and x2 as ABBA.
+# "dn" and "dp" are dummies (gate, source and drain on the rail): the pmos mirror units and the input
+# pair have a device of their own length on either side.
+ROW_P = ["xbp", "xhd", "xivp", "xpu", "xpac", "xp1c", "dp", "xpa", "xp1", "xpo", "xp2", "dp", "xp2c", "xpoc"]
+ROW_N1 = ["xivn", "xkbs", "xkbs2", "xkb", "dn", "x1/2", "x2/2", "xd1", "xd2", "x2/2", "x1/2", "dn",
+          "xnac", "xna", "xno", "xnoc"]
+ROW_N2 = ["xpd", "xpdm", "xbc", "xt1c", "xt1", "xb", "xt2", "xt2c"]
+DUMMY = {"dn": ("n", 2.0, 0.5, 1, "VSS", "VSS", "VSS"), "dp": ("p", 2.0, 0.5, 1, "VDD", "VDD", "VDD")}
+
+# The core: which net of yucca_diff each unit's INP INM OUT IB takes (spice/yucca_diff.sp)
+DIFF_PORTS = ["P", "N", "VH", "VHI", "VHR", "VBP", "VLP", "IBH", "IBIN", "IBL", "IBB", "IBI1", "IBI2",
+              "IBBETA", "IBGAM", "PD", "VDD", "VSS"]
+UNITS = ([("xh", "N", "VHR", "VH", "IBH")]
+         + [("xin%d" % i, "P", "N", "VH", "IBIN") for i in range(1, 7)]
+         + [("xb%d" % i, "N", "VBP", "VH", "IBB") for i in range(1, 10)]
+         + [("xl%d" % i, "N", "VLP", "VH", "IBL") for i in range(1, 7)]
+         + [("xi1", "VHI", "N", "VBP", "IBI1"), ("xbeta", "N", "P", "VBP", "IBBETA"),
+            ("xi2", "VBP", "N", "VLP", "IBI2"), ("xgam", "N", "P", "VLP", "IBGAM")])
+# C1 (VBP to VSS) and C2 (VLP to VSS): w = l = CAP_UM each, drawn as CAP_UNITS square units each
+CAPS = [("xc1", "VBP"), ("xc2", "VLP")]
+CAP_UM = 57.68
+CAP_UNITS = 4
+
+# ---------------------------------------------------------------------------------------------------
+import klayout.db as db  # noqa: E402
+
+TECH = os.environ.get("KLAYOUT_PATH", "")
+sys.path.insert(0, os.path.join(TECH, "python"))
+sys.path.insert(0, os.path.join(TECH, "python", "pycell4klayout-api", "source", "python"))
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCells)
+
+LY = db.Layout()
+LY.dbu = 0.001
+L = {name: LY.layer(ln, dt) for name, (ln, dt) in {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "NWell": (31, 0), "pSD": (14, 0),
+    "Metal1.label": (8, 25), "Metal2.label": (10, 25), "Metal3.label": (30, 25),
+    "Metal4.label": (50, 25), "Metal5.label": (67, 25), "TopMetal1.label": (126, 25),
+    "Metal4.pin": (50, 2), "Metal3.pin": (30, 2),
+}.items()}
+
+
+def um(x):
+    return int(round(x * 1000))
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(L[layer]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+_pcells = {}
+
+
+def pcell(kind, **params):
+    """One kit PCell variant, loaded once (PCells are created one at a time)."""
+    key = (kind, tuple(sorted(params.items())))
+    if key not in _pcells:
+        _pcells[key] = LY.create_cell(kind, "SG13_dev", {k: str(v) for k, v in params.items()})
+        if _pcells[key] is None:
+            raise SystemExit("PCell %s %s did not load" % (kind, params))
+    return _pcells[key]
+
+
+def shapes_of(cell, layer):
+    out = []
+    it = cell.begin_shapes_rec(L[layer])
+    while not it.at_end():
+        out.append(it.shape().bbox().transformed(it.trans()))
+        it.next()
+    return sorted(set((b.left, b.bottom, b.right, b.top) for b in out))
+
+
+# ---- rules used (um): Metal1 0.16 wide / 0.18 space, Metal2..4 0.2 / 0.21, vias 0.19, Cont 0.16
+V = 190           # via size
+TRACK = 520       # Metal3 track pitch: two stubs meeting a column from both sides clear each other
+GAP = 800         # active-to-active gap between devices in a row: the buses run 0.57 um left of the active
+TAB = 570         # gate tab to the left of the active
+TAP = 1000        # tap strips 1 um high (NBL.a)
+MARGIN = 700      # left of the rows: the VSS drop from channel B to the tap
+
+
+class Device:
+    """A PCell with its source bus, gate strap and drain bus, drawn into a row cell at (x0, 0).
+
+    In the row's own frame the active starts at y = 0, with the gate strap and drain bus above it;
+    the source bus lies below.  A row for the other side is the same cell mirrored.
+    """
+
+    def __init__(self, name, typ, w, l, ng, d, g, s):
+        self.name, self.typ, self.d, self.g, self.s = name, typ, d, g, s
+        self.dummy = d == g == s
+        wf = round(w / ng, 4)
+        self.cell = pcell("nmos" if typ == "n" else "pmos", w="%gu" % w, l="%gu" % l, ng=ng)
+        act = shapes_of(self.cell, "Activ")
+        self.x_lo = min(a[0] for a in act)
+        self.x_hi = max(a[2] for a in act)
+        self.y_act = max(a[3] for a in act)
+        self.stripes = [s for s in shapes_of(self.cell, "Metal1")]
+        self.gates = shapes_of(self.cell, "GatPoly")
+        self.needs_cont = len(shapes_of(self.cell, "Cont")) == 0  # a finger the PCell leaves uncontacted
+        self.width = self.x_hi - self.x_lo
+        self.wf = wf
+
+    def draw(self, row, x0, ytop):
+        """Draw at x offset x0; ytop is the row's highest active edge. Returns the terminal landings."""
+        row.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(x0, 0)))
+        if self.needs_cont:  # the PCell draws the 0.3 um end pads and Metal1 but no contacts
+            for s in self.stripes:
+                cx = (s[0] + s[2]) // 2
+                box(row, "Cont", x0 + cx - 80, 70, x0 + cx + 80, 230)
+                box(row, "Metal1", x0 + cx - 80, 15, x0 + cx + 80, 285)
+        gl = min(g[0] for g in self.gates)
+        gr = max(g[2] for g in self.gates)
+        # gate fingers up to the strap; the strap runs from the tab left of the active to the last finger
+        for g in self.gates:
+            box(row, "GatPoly", x0 + g[0], g[3] - 10, x0 + g[2], ytop + 440)
+        box(row, "GatPoly", x0 - 520, ytop + 160, x0 + gr, ytop + 460)
+        src = self.stripes[0::2]
+        drn = self.stripes[1::2]
+        # sources (even stripes) down to the source bus, drains (odd) up over the strap to the drain bus;
+        # both buses run the device's whole width
+        for t in src:
+            box(row, "Metal1", x0 + t[0], -420, x0 + t[2], t[1] + 10)
+        box(row, "Metal1", x0 - 570, -420, x0 + self.x_hi + 30, -180)
+        for d in drn:
+            box(row, "Metal1", x0 + d[0], d[3] - 10, x0 + d[2], ytop + 860)
+        box(row, "Metal1", x0 - 570, ytop + 620, x0 + max(d[2] for d in drn) + 100, ytop + 860)
+        # landing columns in 50 nm steps: source and drain anywhere along their buses (stripes first);
+        # the gate anywhere on the strap where its contact pad clears the drain stripes (tab first)
+        land = {}
+        for key, st, yl, lo, hi in (("S", src, -300, -570, self.x_hi + 30),
+                                    ("D", drn, ytop + 740, -570, max(d[2] for d in drn) + 100)):
+            first = [(t[0] + t[2]) // 2 for t in st]
+            more = sorted(range(lo + 145, hi - 145 + 1, 50), key=lambda x: min(abs(x - f) for f in first))
+            land[key] = [(x0 + x, yl) for x in first + [m for m in more if m not in first]]
+        gx = [cx for cx in range(-370, gr - 150 + 1, 50)
+              if all(cx + 360 <= d[0] or cx - 360 >= d[2] for d in drn)]
+        land["G"] = [(x0 + cx, ytop + 310) for cx in gx]
+        if self.dummy:  # gate, source and drain joined at the tab; one landing, on the source bus
+            box(row, "Cont", x0 - 450, ytop + 230, x0 - 290, ytop + 390)
+            box(row, "Metal1", x0 - 550, ytop + 180, x0 - 190, ytop + 440)
+            box(row, "Metal1", x0 - 570, -420, x0 - 400, ytop + 860)
+            land["G"] = land["D"] = []
+        return land
+
+
+def via(cell, layer, x, y, lo, hi):
+    """A 0.19 um via of `layer` at (x, y) between metals lo and hi; the callers draw the enclosures."""
+    h = V // 2
+    box(cell, layer, x - h, y - h, x + h, y + h)
+
+
+def draw_ota():
+    """The OTA unit cell and its three rows, each a cell of its own; returns the rows and their landings."""
+    cell = LY.create_cell("yucca_ota")
+    rows = {"P": ROW_P, "N1": ROW_N1, "N2": ROW_N2}
+    devs = {}
+    for rname, names in rows.items():
+        for k, n in enumerate(names):
+            if n.endswith("/2"):
+                base = n[:-2]
+                t, w, l, ng, d, g, s = OTA[base]
+                devs[(rname, n, k)] = Device(base, t, w / 2, l, ng // 2, d, g, s)
+            else:
+                devs[(rname, n, k)] = Device(n, *(OTA[n] if n in OTA else DUMMY[n]))
+    margin = 1400  # left margin: room for the VSS drop and the well edge
+    # each row as its own cell
+    row_cells = {}
+    row_land = {}
+    row_w = {}
+    row_h = {}
+    for rname in rows:
+        rc = LY.create_cell("yucca_ota_row_" + rname)
+        keys = [k for k in devs if k[0] == rname]
+        ytop = max(devs[k].y_act for k in keys)
+        x = TAB + MARGIN
+        lands = []
+        for k in keys:
+            dv = devs[k]
+            lands.append((dv, dv.draw(rc, x - dv.x_lo, ytop)))
+            x += dv.width + GAP
+        row_cells[rname] = rc
+        row_land[rname] = lands
+        row_w[rname] = x
+        row_h[rname] = (ytop, -420, ytop + 860)
+    return cell, devs, row_cells, row_land, row_w, row_h
+
+
+def build_ota():
+    cell, devs, row_cells, row_land, row_w, row_h = draw_ota()
+    # the rows' x offsets: the first pair (in 0.1 um steps) that gives every terminal a free column
+    import random
+    trials = []
+    for trial in range(0, 3000):
+        rng = random.Random(trial)  # fixed seeds: the same search, and the same drawing, every run
+        ox = {"N1": 0, "P": 100 * rng.randrange(40), "N2": 100 * rng.randrange(30)}
+        trials.append((max(row_w[r] + ox[r] for r in row_w), trial, ox, rng))
+    for _, trial, ox, rng in sorted(trials, key=lambda t: (t[0], t[1])):  # the narrowest first
+        try:
+            return place_ota(cell, row_cells, row_land, row_w, row_h, ox, rng)
+        except Blocked as e:
+            if os.environ.get("LAYOUT_DEBUG"):
+                print("blocked", ox, e)
+    raise SystemExit("no row offsets give every terminal a free column")
+
+
+def stub_span(lo, hi):
+    """A Metal2 stub's extent: 0.05 um beyond its vias, and at least 0.144 um2 (M2.d)."""
+    a, b = lo - 150, hi + 150
+    if b - a < 740:
+        a, b = (a + b) // 2 - 370, (a + b) // 2 + 370
+    return a, b
+
+
+class Blocked(Exception):
+    pass
+
+
+def place_ota(cell, row_cells, row_land, row_w, row_h, ox, rng):
+    """Rows stacked from the VSS tap up: N2, N1 (both with sources down), the PMOS row mirrored
+    (sources up), the VDD tap. Each net's Metal3 track runs over the rows near its terminals; the
+    tap strips serve VSS and VDD as tracks on Metal1."""
+    width = max(row_w[r] + ox[r] for r in row_w) + 600
+    tap_h = TAP
+    y_vss_tap = 0
+    oy = {}
+    oy["N2"] = y_vss_tap + tap_h + 500 + 420
+    oy["N1"] = oy["N2"] + row_h["N2"][2] + 300 + 420
+    oy["P"] = oy["N1"] + row_h["N1"][2] + 300 + row_h["P"][2]   # mirrored: the drain bus faces down
+    y_vdd_tap = oy["P"] + 420 + 500
+    height = y_vdd_tap + tap_h
+    mirror = {"N2": False, "N1": False, "P": True}
+
+    def to_cell(rname, p):
+        x, yy = p
+        return (x + ox[rname], oy[rname] - yy) if mirror[rname] else (x + ox[rname], oy[rname] + yy)
+
+    # terminals: (candidate landings in cell coordinates, net)
+    terms = []
+    for rname in ("P", "N1", "N2"):
+        for dv, land in row_land[rname]:
+            for term, net in (("G", dv.g), ("D", dv.d), ("S", dv.s)):
+                if (rname == "P" and net == "VDD") or (rname == "N2" and net == "VSS"):
+                    continue  # joined to the tap strip next to the row
+                if not land[term]:
+                    continue  # a dummy's gate and drain: joined to its source
+                terms.append(([to_cell(rname, p) for p in land[term]], net, dv.name + "." + term))
+    # tracks: a Metal3 slot each, nearest the mean height of the net's terminals
+    slots = list(range(y_vss_tap + tap_h + 300, y_vdd_tap - 300, TRACK))
+    fixed = {"VSS": ("Metal1", y_vss_tap + 500), "VDD": ("Metal1", y_vdd_tap + 500)}
+    nets = {}
+    for cands, net, _ in terms:
+        nets.setdefault(net, []).append(cands[0][1])
+    tracks = dict(fixed)
+    used = set()
+    order = sorted((n for n in nets if n not in fixed), key=lambda n: (-len(nets[n]) + 2 * rng.random(), n))
+    for net in order:
+        yc = sum(nets[net]) / len(nets[net]) + rng.uniform(-1000, 1000)
+        lo, hi = min(nets[net]), max(nets[net])
+        slot = min((y for y in slots if y not in used),
+                   key=lambda y: (not lo - 300 <= y <= hi + 300, abs(y - yc)))
+        used.add(slot)
+        tracks[net] = ("Metal3", slot)
+    # stubs: one Metal2 column per terminal, the first free landing; fewest candidates first
+    m2 = []
+
+    def free(x, ylo, yhi, net):
+        a1, b1 = stub_span(ylo, yhi)
+        for (x2, a, b, n2) in m2:
+            if n2 == net and x2 == x:
+                continue
+            a2, b2 = stub_span(a, b)
+            if abs(x2 - x) < 200 + 210 and not (b1 + 210 <= a2 or b2 + 210 <= a1):
+                return False
+        return True
+
+    stubs = []
+    gate_pads = []
+    for cands, net, what in sorted(terms, key=lambda t: len(t[0])):
+        ty = tracks[net][1]
+        for x, yl in cands:
+            lo, hi = min(yl, ty), max(yl, ty)
+            if free(x, lo, hi, net):
+                m2.append((x, lo, hi, net))
+                stubs.append((x, yl, ty, net))
+                if what.endswith(".G"):
+                    gate_pads.append(((x, yl), what))
+                break
+        else:
+            raise Blocked(what)
+    for rname, rc in row_cells.items():
+        cell.insert(db.CellInstArray(rc.cell_index(), db.Trans(0, mirror[rname], ox[rname], oy[rname])))
+    for (x, yl), what in gate_pads:  # the gate's contact and Metal1 pad where its stub lands
+        box(cell, "Cont", x - 80, yl - 80, x + 80, yl + 80)
+        box(cell, "Metal1", x - 180, yl - 130, x + 180, yl + 130)  # 0.094 um2 (M1.d)
+    for x, yl, ty, net in stubs:
+        lo, hi = min(yl, ty), max(yl, ty)
+        box(cell, "Metal2", x - 100, stub_span(lo, hi)[0], x + 100, stub_span(lo, hi)[1])
+        via(cell, "Via1", x, yl, "Metal1", "Metal2")
+        if tracks[net][0] == "Metal3":
+            via(cell, "Via2", x, ty, "Metal2", "Metal3")
+        else:
+            via(cell, "Via1", x, ty, "Metal1", "Metal2")
+    ports = {}
+    for net, (layer, ty) in tracks.items():
+        if layer != "Metal3":
+            continue
+        xs = [s[0] for s in stubs if s[3] == net]
+        x1, x2 = min(xs) - 150, max(xs) + 150
+        if net in OTA_PORTS:
+            x2 = width
+            ports[net] = ty
+        box(cell, "Metal3", x1, ty - 100, x2, ty + 100)
+    # sources on VSS in N2 and on VDD in the PMOS row join the tap strips on Metal1
+    for rname, net, strip in (("N2", "VSS", y_vss_tap + 500), ("P", "VDD", y_vdd_tap + 500)):
+        for dv, land in row_land[rname]:
+            if dv.s == net:
+                xs = [to_cell(rname, p)[0] for p in land["S"][:(len(dv.stripes) + 1) // 2]]
+                yb = to_cell(rname, land["S"][0])[1]
+                box(cell, "Metal1", min(xs) - 180, strip, max(xs) + 180, yb)
+    # n-well over the PMOS row and the VDD tap
+    box(cell, "NWell", 0, oy["P"] - row_h["P"][0] - 310, width, height)
+    # taps: VSS along the bottom, VDD along the top (1 um high, NBL.a)
+    # both strips stay 0.1 um inside the unit, their implant and buried-layer margins included
+    ptap = pcell("ptap1", l="1u", w="%gu" % ((width - 260) / 1000.0))
+    ntap = pcell("ntap1", l="1u", w="%gu" % ((width - 680) / 1000.0))
+    for c, yy in ((ptap, y_vss_tap), (ntap, y_vdd_tap)):
+        bb = c.bbox()
+        cell.insert(db.CellInstArray(c.cell_index(), db.Trans(100 - bb.left, yy)))
+    if "--unit" in sys.argv:  # the unit alone, for its own match: its ports labelled
+        for net, ty in ports.items():
+            cell.shapes(L["Metal3.label"]).insert(db.Text(net, db.Trans(width - 200, ty)))
+        cell.shapes(L["Metal1.label"]).insert(db.Text("VSS", db.Trans(1000, y_vss_tap + 500)))
+        cell.shapes(L["Metal1.label"]).insert(db.Text("VDD", db.Trans(1000, y_vdd_tap + 500)))
+    return cell, dict(width=width, height=height, ports=ports, y_vss=y_vss_tap + 500,
+                      y_vdd=y_vdd_tap + 500, stubs=stubs, tracks=tracks)
+
+
+# ---- the core -------------------------------------------------------------------------------------
+# Units by column, bottom to top.  A column's bus carries only its own nets; the units whose nets are
+# their own (VHR, VHI and the single-unit bias lines) sit at the top, next to the core's pins.
+COLUMNS = [["xb%d" % i for i in range(1, 10)],
+           ["xin%d" % i for i in range(1, 7)] + ["xbeta", "xi1", "xh"],
+           ["xl%d" % i for i in range(1, 7)] + ["xgam", "xi2"]]
+# Metal4 bus lines left to right over the units' right side, 2.4 um apart: VH and its sense taps
+# between the supplies, the integrating nodes far from them (coupling into VH bends H's phase)
+BUS_ORDER = ["VLP", "IBGAM", "IBI2", "IBL", "IBB", "IBIN", "IBH", "IBI1", "IBBETA", "VBP", "PD", "P",
+             "N", "VDD", "VHI", "VHR", "VH", "VSS"]
+BUS_PITCH = 2400
+JOIN_PITCH = 2000   # Metal5 lines joining the columns' buses: 0.4 um wide (VSS, VDD 1.2 um)
+CAP_ORDER = [["xc1", "xc2", "xc2", "xc1"],   # unit capacitors, common centroid: C1 ABBA over C2 BAAB
+             ["xc2", "xc1", "xc1", "xc2"]]
+
+
+def column_nets(names):
+    conn = {u[0]: u[1:] for u in UNITS}
+    nets = {"PD", "VDD", "VSS"}
+    for n in names:
+        nets |= set(conn[n])
+    return [n for n in BUS_ORDER if n in nets]
+
+
+def bus_x(width, nets):
+    """x of each of a column's Metal4 lines (unit coordinates), the last 1.1 um from the right edge."""
+    return {n: width - 1100 - (len(nets) - 1 - k) * BUS_PITCH for k, n in enumerate(nets)}
+
+
+def bus_w(net):
+    return 1200 if net in ("VSS", "VDD") else 300
+
+
+def stack(cell, x, y, top):
+    """Vias from Metal1 up to `top` at (x, y), with 0.3 x 0.5 um pads between."""
+    order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+    vias = ["Via1", "Via2", "Via3", "Via4"]
+    for k in range(order.index(top)):
+        via(cell, vias[k], x, y, order[k], order[k + 1])
+        if 0 < k + 1 < order.index(top):
+            box(cell, order[k + 1], x - 150, y - 250, x + 150, y + 250)
+
+
+def build_core(ota, info):
+    top = LY.create_cell("yucca_diff")
+    W, H = info["width"], info["height"]
+    conn_of = {u[0]: u[1:] for u in UNITS}
+    assert sorted(sum(COLUMNS, [])) == sorted(conn_of), "every unit in one column"
+    rows = max(len(c) for c in COLUMNS)
+    colx = [c * (W + 1400) for c in range(len(COLUMNS))]   # the taps' buried layers 1.5 um apart (NBL.b)
+    cnets = [column_nets(names) for names in COLUMNS]
+    bxs = [bus_x(W, n) for n in cnets]
+    harr = (rows // 2) * (2 * H - 2 * TAP) + (H if rows % 2 else 0)
+    low = [dict() for _ in COLUMNS]   # the lowest and highest points that each line must reach
+    high = [dict() for _ in COLUMNS]
+    placed = []
+    for c, names in enumerate(COLUMNS):
+        bx = bxs[c]
+        for r, name in enumerate(names):
+            inp, inm, out, ib = conn_of[name]
+            # every other row mirrored; neighbouring rows share one tap strip (drawn twice, exactly
+            # on top of itself)
+            mir = r % 2 == 1
+            yoff = (r // 2) * (2 * H - 2 * TAP) + (2 * H - TAP if mir else 0)
+            top.insert(db.CellInstArray(ota.cell_index(), db.Trans(0, mir, colx[c], yoff)))
+            ymap = (lambda y, yoff=yoff, mir=mir: yoff - y if mir else yoff + y)
+            conn = {"INP": inp, "INM": inm, "OUT": out, "IB": ib, "PD": "PD"}
+            for port, ty in info["ports"].items():
+                net = conn[port]
+                x = colx[c] + bx[net]
+                y = ymap(ty)
+                box(top, "Metal3", x - 150, y - 100, colx[c] + W, y + 100)
+                via(top, "Via3", x, y, "Metal3", "Metal4")
+                low[c][net] = min(low[c].get(net, y), y - 300)
+                high[c][net] = max(high[c].get(net, y), y + 300)
+            for net, ys in (("VSS", info["y_vss"]), ("VDD", info["y_vdd"])):
+                for dx in (-300, 300):
+                    stack(top, colx[c] + bx[net] + dx, ymap(ys), "Metal4")
+                low[c][net] = min(low[c].get(net, ymap(ys)), ymap(ys) - 600)
+                high[c][net] = max(high[c].get(net, ymap(ys)), ymap(ys) + 600)
+            placed.append((name, c, r))
+    width = colx[-1] + W
+    # which nets the capacitor lines reach: their lines are drawn later, each line's bus drop must exist
+    for c, net in ((0, "VBP"), (2, "VLP")):
+        low[c][net] = 0
+    # Metal5 lines across the columns at the top, for the nets of more than one column; every core net
+    # is labelled at the top: on its Metal5 line, or on its one column's Metal4 line
+    multi = [n for n in DIFF_PORTS if sum(n in b for b in bxs) > 1]
+    yj = harr - 300 - sum(2800 if n in ("VSS", "VDD") else JOIN_PITCH for n in multi)  # over the top row
+    joins = {}
+    for net in multi:
+        hw = 600 if net in ("VSS", "VDD") else 200
+        yj += hw
+        joins[net] = yj
+        box(top, "Metal5", 0, yj - hw, width, yj + hw)
+        top.shapes(L["Metal5.label"]).insert(db.Text(net, db.Trans(1000, yj)))
+        for c in range(len(COLUMNS)):
+            if net in bxs[c]:
+                for dy in ((-300, 300) if hw > 200 else (0,)):
+                    via(top, "Via4", colx[c] + bxs[c][net], yj + dy, "Metal4", "Metal5")
+        yj += hw + JOIN_PITCH - 2 * 200
+    y_top = harr
+    for c in range(len(COLUMNS)):
+        for net, x in bxs[c].items():
+            hw = bus_w(net) // 2
+            ytop_line = max(joins[net] + 600, high[c][net]) if net in joins else y_top
+            box(top, "Metal4", colx[c] + x - hw, low[c][net], colx[c] + x + hw, ytop_line)
+            if net not in joins:
+                top.shapes(L["Metal4.label"]).insert(db.Text(net, db.Trans(colx[c] + x, y_top - 500)))
+    # unit capacitors over the units: Metal5 bottom plates (VSS) joined in one sheet per row; each top
+    # plate leaves on TopMetal1 to its net's Metal5 line outside the sheet, which drops on the buses
+    unit_um = CAP_UM / (CAP_UNITS ** 0.5)
+    cc = pcell("cmim", w="%gu" % unit_um, l="%gu" % unit_um)
+    bb = cc.bbox()       # the Metal5 plate, 0.6 um around the MIM
+    pitch = bb.width()
+    x0 = 1000
+    y0 = 6000
+    rows_c = len(CAP_ORDER)
+    caps = []
+    for rr, line in enumerate(CAP_ORDER):
+        yb = y0 + rr * (pitch + 0)
+        for cc_i, name in enumerate(line):
+            x = x0 + cc_i * pitch - bb.left
+            y = yb - bb.bottom
+            top.insert(db.CellInstArray(cc.cell_index(), db.Trans(x, y)))
+            caps.append((name, rr, x, y))
+    cap_net = dict(CAPS)
+    sheet = (x0, y0, x0 + len(CAP_ORDER[0]) * pitch, y0 + rows_c * pitch)
+    box(top, "Metal5", *sheet)
+    if sheet[3] + 5000 > harr:
+        raise SystemExit("the capacitors reach beyond the units")
+    # VSS: the sheet onto every VSS bus line under it, a via every 2 um
+    for c in range(len(COLUMNS)):
+        xv = colx[c] + bxs[c]["VSS"]
+        if sheet[0] + 500 < xv < sheet[2] - 500 and low[c]["VSS"] <= sheet[1]:
+            for yv in range(sheet[1] + 1000, sheet[3] - 1000, 2000):
+                for dx in (-300, 300):
+                    via(top, "Via4", xv + dx, yv, "Metal4", "Metal5")
+    # the top-plate lines: below the sheet for the lower row, above it for the upper row
+    lines = {}
+    for rr, sgn, edge in ((0, -1, sheet[1]), (rows_c - 1, 1, sheet[3])):
+        for k, (name, net) in enumerate(CAPS):
+            yc = edge + sgn * (1300 + k * 3000)
+            lines[(rr, net)] = yc
+            box(top, "Metal5", sheet[0], yc - 500, sheet[2], yc + 500)
+            for c in range(len(COLUMNS)):
+                if net not in bxs[c]:
+                    continue
+                xb_ = colx[c] + bxs[c][net]
+                if sheet[0] < xb_ < sheet[2] and low[c][net] <= yc - 300:
+                    via(top, "Via4", xb_, yc, "Metal4", "Metal5")
+    for name, rr, x, y in caps:
+        net = cap_net[name]
+        ycap = y + (bb.bottom if rr == 0 else bb.top)
+        yc = lines[(rr, net)]
+        xc = x + bb.left + pitch // 2
+        # TopMetal1 from the plate's own TopMetal1 (0.56 um inside the MIM) out to the line
+        tm_in = y + (560 if rr == 0 else int(unit_um * 1000) - 560)
+        box(top, "TopMetal1", xc - 1000, min(tm_in, yc - 630), xc + 1000, max(tm_in, yc + 630))
+        box(top, "TopVia1", xc - 210, yc - 210, xc + 210, yc + 210)
+    return top, dict(width=width, height=y_top, joins=joins, placed=placed)
+
+
+if __name__ == "__main__":
+    args = [a for a in sys.argv[1:] if not a.startswith("--")]
+    out = args[0] if args else "build/layout/yucca_diff.gds"
+    ota, info = build_ota()
+    print("unit", info["width"] / 1000, "x", info["height"] / 1000, "um")
+    if "--unit" not in sys.argv:
+        core, cinfo = build_core(ota, info)
+        print("core", cinfo["width"] / 1000, "x", cinfo["height"] / 1000, "um =",
+              round(cinfo["width"] * cinfo["height"] / 1e12, 5), "mm2")
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    LY.write(out)
