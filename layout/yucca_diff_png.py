@@ -1,6 +1,6 @@
 """A small PNG of the drawn core, with the kit's layer colours (klayout.lay).
 
-Run: $PYTHON_EXE layout/yucca_diff_png.py build/layout/yucca_diff.gds layout/yucca_diff.png
+Run: $PYTHON_EXE layout/yucca_diff_png.py build/layout/yucca_diff.gds doc/yucca_diff_layout.png
 """
 import os
 import sys
