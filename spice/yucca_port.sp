@@ -4,16 +4,16 @@ xhd vdi PD VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2
 xivp pdb PD VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; pdb: long l, low leak in power down
 xivn pdb PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; pdb: min size
 xpd IB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; ib pin to vss: min l has the highest vth, least leak
-xpdm tg PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; tail gate to vss: min l, least leak
+xpdm tg PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; diode mid node to vss: min l, least leak
 xpu vbp pdb vdi VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; vbp to the rail in power down: cascodes off, output floats
-* bias: stacked diodes hold the tail vds at the diode's
-xbc IB IB tg VSS sg13_lv_nmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; two tail cascode units: stacked on the diode
-xb tg tg VSS VSS sg13_lv_nmos w=1.4u l=4u ng=2 ad=0.266p as=0.476p pd=2.16u ps=4.16u ; ib diode: two tail units
-xt1 m1 tg VSS VSS sg13_lv_nmos w=0.7u l=4u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u ; tail unit ib/2: w/l 0.175 keeps vgs near 5 ut at 10 na, l 4 for match
-xt1c s1 IB m1 VSS sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; tail cascode unit: w/l 1, l 4 for low dibl
-xt2 m2 tg VSS VSS sg13_lv_nmos w=0.7u l=4u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u ; tail unit ib/2
-xt2c s2 IB m2 VSS sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; tail cascode unit
-xkb kd tg VSS VSS sg13_lv_nmos w=0.175u l=4u ng=1 ad=0.0595p as=0.0595p pd=1.03u ps=1.03u ; ib/8 for vbp: a quarter tail unit
+* bias: self-cascoded ib diode and tails, every bottom gate on the ib pin
+xbc IB IB tg VSS sg13_lv_nmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=17.52u ps=34.72u ; two tail cascode units, w/l 8 sits 60-90 mv in vgs below the bottom, so the pin stays near 0.55 v at slow
+xb tg IB VSS VSS sg13_lv_nmos w=0.6u l=16u ng=2 ad=0.114p as=0.204p pd=1.36u ps=2.72u ; two tail units: bottom gate on the pin, so its vds is the cascodes' vgs gap and not its own vgs
+xt1 m1 IB VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; tail unit ib/2: w/l 0.019 holds vgs near 0.1 v at 5 na, ff, 85 c, and the stack in 0.3 v at 0.3 ua, ss, -10 c
+xt1c s1 IB m1 VSS sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; tail cascode unit: w/l 8, weak inversion at every line current
+xt2 m2 IB VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; tail unit ib/2
+xt2c s2 IB m2 VSS sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; tail cascode unit
+xkb kd IB VSS VSS sg13_lv_nmos w=0.15u l=32u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; ib/8 for vbp: a quarter tail unit
 xkbs vbp pdb ke VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; opens the vbp sink in power down: min size
 xkbs2 ke pdb kd VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; stacked: less leak
 xbp vbp vbp vdi VDD sg13_lv_pmos w=0.4u l=10u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; vbp: w/l 0.04 at ib/8 sets the pmos mirrors 0.1-0.2 v into saturation
