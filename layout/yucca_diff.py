@@ -30,13 +30,13 @@ OTA = {
     "xpdm":  ("n", 0.15, 0.13, 1, "tg", "PD", "VSS"),
     "xpu":   ("p", 0.15, 0.5, 1, "vbp", "pdb", "vdi"),
     # bias
-    "xbc":   ("n", 8.0, 4.0, 2, "IB", "IB", "tg"),
-    "xb":    ("n", 1.4, 4.0, 2, "tg", "tg", "VSS"),
-    "xt1":   ("n", 0.7, 4.0, 1, "m1", "tg", "VSS"),
-    "xt1c":  ("n", 4.0, 4.0, 1, "s1", "IB", "m1"),
-    "xt2":   ("n", 0.7, 4.0, 1, "m2", "tg", "VSS"),
-    "xt2c":  ("n", 4.0, 4.0, 1, "s2", "IB", "m2"),
-    "xkb":   ("n", 0.175, 4.0, 1, "kd", "tg", "VSS"),
+    "xbc":   ("n", 16.0, 1.0, 2, "IB", "IB", "tg"),
+    "xb":    ("n", 0.6, 16.0, 2, "tg", "IB", "VSS"),
+    "xt1":   ("n", 0.3, 16.0, 1, "m1", "IB", "VSS"),
+    "xt1c":  ("n", 8.0, 1.0, 1, "s1", "IB", "m1"),
+    "xt2":   ("n", 0.3, 16.0, 1, "m2", "IB", "VSS"),
+    "xt2c":  ("n", 8.0, 1.0, 1, "s2", "IB", "m2"),
+    "xkb":   ("n", 0.15, 32.0, 1, "kd", "IB", "VSS"),
     "xkbs":  ("n", 0.15, 0.13, 1, "vbp", "pdb", "ke"),
     "xkbs2": ("n", 0.15, 0.13, 1, "ke", "pdb", "kd"),
     "xbp":   ("p", 0.4, 10.0, 1, "vbp", "vbp", "vdi"),
@@ -62,13 +62,24 @@ OTA = {
 }
 OTA_PORTS = ["INP", "INM", "OUT", "IB", "PD", "VDD", "VSS"]
 
-# Placement of the unit, left to right.  "x1/2" is half of x1 (ng/2 fingers, w/2): x1 and x2 as ABBA.
-# "dn" and "dp" are dummies (gate, source and drain on the rail): the pmos mirror units and the input
-# pair have a device of their own length on either side.
-ROW_P = ["xbp", "xhd", "xivp", "xpu", "xpac", "xp1c", "dp", "xpa", "xp1", "xpo", "xp2", "dp", "xp2c", "xpoc"]
-ROW_N1 = ["xivn", "xkbs", "xkbs2", "xkb", "dn", "x1/2", "x2/2", "xd1", "xd2", "x2/2", "x1/2", "dn",
-          "xnac", "xna", "xno", "xnoc"]
-ROW_N2 = ["xpd", "xpdm", "xbc", "xt1c", "xt1", "xb", "xt2", "xt2c"]
+# Placement of the unit: rows from the VSS tap up, each left to right.  "x1/2" is half of x1 (ng/2
+# fingers, w/2): x1 and x2 as ABBA.  "dn" and "dp" are dummies (gate, source and drain on the rail): the
+# pmos mirror units and the input pair have a device of their own length on either side.
+# The L = 16 um mirror (xb and the tails xt1, xt2, one 0.3 um finger each) is a quad over two thin rows
+# that share one x offset: xt1 and xt2 diagonal, xb's halves on the other diagonal, so xb's centroid is
+# the quad's centre and xt1, xt2 lie symmetric about it.  The L = 32 um xkb has a thin row of its own
+# with the minimum switches of its branch; the 8 um wide cascodes (xbc, xt1c, xt2c) a short row, xbc
+# between xt1c and xt2c: a gate finger runs up to its row's strap, so xkb's 32 um gate stays 0.15 um
+# high instead of crossing an 8 um row.
+ROWS = [
+    ("L1", ["xt1", "xb/2"]),
+    ("L2", ["xb/2", "xt2"]),
+    ("L3", ["xivn", "xkbs", "xkbs2", "xkb"]),
+    ("K", ["xpd", "xpdm", "xt1c", "xbc", "xt2c"]),
+    ("N1", ["dn", "x1/2", "x2/2", "xd1", "xd2", "x2/2", "x1/2", "dn", "xnac", "xna", "xno", "xnoc"]),
+    ("P", ["xbp", "xhd", "xivp", "xpu", "xpac", "xp1c", "dp", "xpa", "xp1", "xpo", "xp2", "dp", "xp2c", "xpoc"]),
+]
+SAME_X = [("L1", "L2")]   # rows drawn at one x offset
 DUMMY = {"dn": ("n", 2.0, 0.5, 1, "VSS", "VSS", "VSS"), "dp": ("p", 2.0, 0.5, 1, "VDD", "VDD", "VDD")}
 
 # The core: which net of yucca_diff each unit's INP INM OUT IB takes (spice/yucca_diff.sp)
@@ -219,7 +230,7 @@ def via(cell, layer, x, y, lo, hi):
 def draw_ota():
     """The OTA unit cell and its three rows, each a cell of its own; returns the rows and their landings."""
     cell = LY.create_cell("yucca_ota")
-    rows = {"P": ROW_P, "N1": ROW_N1, "N2": ROW_N2}
+    rows = dict(ROWS)
     devs = {}
     for rname, names in rows.items():
         for k, n in enumerate(names):
@@ -259,7 +270,10 @@ def build_ota():
     trials = []
     for trial in range(0, 3000):
         rng = random.Random(trial)  # fixed seeds: the same search, and the same drawing, every run
-        ox = {"N1": 0, "P": 100 * rng.randrange(40), "N2": 100 * rng.randrange(30)}
+        wmax = max(row_w.values())
+        ox = {r: 0 if r == "N1" else 100 * rng.randrange(max(10, (wmax - row_w[r]) // 100 + 10)) for r in row_w}
+        for a, b in SAME_X:
+            ox[b] = ox[a]
         trials.append((max(row_w[r] + ox[r] for r in row_w), trial, ox, rng))
     for _, trial, ox, rng in sorted(trials, key=lambda t: (t[0], t[1])):  # the narrowest first
         try:
@@ -290,12 +304,16 @@ def place_ota(cell, row_cells, row_land, row_w, row_h, ox, rng):
     tap_h = TAP
     y_vss_tap = 0
     oy = {}
-    oy["N2"] = y_vss_tap + tap_h + 500 + 420
-    oy["N1"] = oy["N2"] + row_h["N2"][2] + 300 + 420
-    oy["P"] = oy["N1"] + row_h["N1"][2] + 300 + row_h["P"][2]   # mirrored: the drain bus faces down
-    y_vdd_tap = oy["P"] + 420 + 500
+    names = [r for r, _ in ROWS]
+    first, last = names[0], names[-1]
+    y = y_vss_tap + tap_h + 500
+    for r in names[:-1]:
+        oy[r] = y + 420
+        y = oy[r] + row_h[r][2] + 300
+    oy[last] = y + row_h[last][2]   # the PMOS row mirrored: its drain bus faces down
+    y_vdd_tap = oy[last] + 420 + 500
     height = y_vdd_tap + tap_h
-    mirror = {"N2": False, "N1": False, "P": True}
+    mirror = {r: r == last for r in names}
 
     def to_cell(rname, p):
         x, yy = p
@@ -303,10 +321,10 @@ def place_ota(cell, row_cells, row_land, row_w, row_h, ox, rng):
 
     # terminals: (candidate landings in cell coordinates, net)
     terms = []
-    for rname in ("P", "N1", "N2"):
+    for rname in reversed(names):
         for dv, land in row_land[rname]:
             for term, net in (("G", dv.g), ("D", dv.d), ("S", dv.s)):
-                if (rname == "P" and net == "VDD") or (rname == "N2" and net == "VSS"):
+                if (rname == last and net == "VDD") or (rname == first and net == "VSS"):
                     continue  # joined to the tap strip next to the row
                 if not land[term]:
                     continue  # a dummy's gate and drain: joined to its source
@@ -378,14 +396,14 @@ def place_ota(cell, row_cells, row_land, row_w, row_h, ox, rng):
             ports[net] = ty
         box(cell, "Metal3", x1, ty - 100, x2, ty + 100)
     # sources on VSS in N2 and on VDD in the PMOS row join the tap strips on Metal1
-    for rname, net, strip in (("N2", "VSS", y_vss_tap + 500), ("P", "VDD", y_vdd_tap + 500)):
+    for rname, net, strip in ((first, "VSS", y_vss_tap + 500), (last, "VDD", y_vdd_tap + 500)):
         for dv, land in row_land[rname]:
             if dv.s == net:
                 xs = [to_cell(rname, p)[0] for p in land["S"][:(len(dv.stripes) + 1) // 2]]
                 yb = to_cell(rname, land["S"][0])[1]
                 box(cell, "Metal1", min(xs) - 180, strip, max(xs) + 180, yb)
     # n-well over the PMOS row and the VDD tap
-    box(cell, "NWell", 0, oy["P"] - row_h["P"][0] - 310, width, height)
+    box(cell, "NWell", 0, oy[last] - row_h[last][0] - 310, width, height)
     # taps: VSS along the bottom, VDD along the top (1 um high, NBL.a)
     # both strips stay 0.1 um inside the unit, their implant and buried-layer margins included
     ptap = pcell("ptap1", l="1u", w="%gu" % ((width - 260) / 1000.0))
@@ -546,13 +564,13 @@ def build_core(ota, info):
         for k, (name, net) in enumerate(CAPS):
             yc = edge + sgn * (1300 + k * 3000)
             lines[(rr, net)] = yc
-            box(top, "Metal5", sheet[0], yc - 500, sheet[2], yc + 500)
-            for c in range(len(COLUMNS)):
-                if net not in bxs[c]:
-                    continue
-                xb_ = colx[c] + bxs[c][net]
-                if sheet[0] < xb_ < sheet[2] and low[c][net] <= yc - 300:
-                    via(top, "Via4", xb_, yc, "Metal4", "Metal5")
+            # the line runs over the sheet and on to every bus line of its net that reaches it
+            drops = [colx[c] + bxs[c][net] for c in range(len(COLUMNS))
+                     if net in bxs[c] and low[c][net] <= yc - 300]
+            box(top, "Metal5", min([sheet[0]] + [x - 500 for x in drops]), yc - 500,
+                max([sheet[2]] + [x + 500 for x in drops]), yc + 500)
+            for xb_ in drops:
+                via(top, "Via4", xb_, yc, "Metal4", "Metal5")
     for name, rr, x, y in caps:
         net = cap_net[name]
         ycap = y + (bb.bottom if rr == 0 else bb.top)
