@@ -10,10 +10,11 @@ tables and a rerun (`make layout`).
 Drawing style. A device is one PCell; its sources join on a Metal1 bus below the active, its gate
 fingers on a poly strap above it, its drains on a Metal1 bus beyond the strap. Each terminal drops one
 Via1 and a straight Metal2 stub to its net's Metal3 track; the tracks run over the rows. A unit has
-three rows: tail NMOS over the VSS tap, input pair and small NMOS, and PMOS in one n-well under the
-VDD tap. The stubs' columns are found by a fixed-seed search over the rows' x offsets: the same
-drawing on every run. Each column of units carries its own nets on a vertical Metal4 bus; Metal5 lines
-join the columns and carry the capacitors' plates.
+five rows (ROWS): the L = 16 um mirror quad in two thin rows over the VSS tap, xkb's thin row, the
+cascodes' row, the input pair and small NMOS, and PMOS in one n-well under the VDD tap. The stubs'
+columns are found by a fixed-seed search over the rows' x offsets: the same drawing on every run.
+Each column of units carries its own nets on a vertical Metal4 bus; Metal5 lines join the columns and
+carry the capacitors' plates.
 """
 import os
 import sys
@@ -228,7 +229,7 @@ def via(cell, layer, x, y, lo, hi):
 
 
 def draw_ota():
-    """The OTA unit cell and its three rows, each a cell of its own; returns the rows and their landings."""
+    """The OTA unit cell and its rows, each a cell of its own; returns the rows and their landings."""
     cell = LY.create_cell("yucca_ota")
     rows = dict(ROWS)
     devs = {}
@@ -297,8 +298,8 @@ class Blocked(Exception):
 
 
 def place_ota(cell, row_cells, row_land, row_w, row_h, ox, rng):
-    """Rows stacked from the VSS tap up: N2, N1 (both with sources down), the PMOS row mirrored
-    (sources up), the VDD tap. Each net's Metal3 track runs over the rows near its terminals; the
+    """Rows stacked from the VSS tap up in the order of ROWS: the NMOS rows with sources down, the
+    PMOS row (the last) mirrored with sources up, the VDD tap. Each net's Metal3 track runs over the rows near its terminals; the
     tap strips serve VSS and VDD as tracks on Metal1."""
     width = max(row_w[r] + ox[r] for r in row_w) + 600
     tap_h = TAP
@@ -395,7 +396,7 @@ def place_ota(cell, row_cells, row_land, row_w, row_h, ox, rng):
             x2 = width
             ports[net] = ty
         box(cell, "Metal3", x1, ty - 100, x2, ty + 100)
-    # sources on VSS in N2 and on VDD in the PMOS row join the tap strips on Metal1
+    # sources on VSS in the lowest row and on VDD in the PMOS row join the tap strips on Metal1
     for rname, net, strip in ((first, "VSS", y_vss_tap + 500), (last, "VDD", y_vdd_tap + 500)):
         for dv, land in row_land[rname]:
             if dv.s == net:
