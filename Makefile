@@ -8,6 +8,8 @@ BENCH ?= zac
 PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 LOGIC := build/logic/yucca_ctrl.sp
+# the drawn differentiator core (set before `build`, whose prerequisites are expanded where they are read)
+LAYOUT := build/layout/yucca_diff.gds
 
 .PHONY: all build impedance sim test signoff pending check clean crossings layout layout-png
 
@@ -19,7 +21,6 @@ $(LOGIC): rtl/yucca_ctrl.sv python/logic_netlist.py benches/cosim/yucca_ctrl_cos
 	TMPDIR=/tmp $(PYTHON) python/logic_netlist.py rtl/yucca_ctrl.sv $@
 
 # the differentiator core drawn with the kit's PCells (signoff/yucca_diff.toml reads the GDS), and its picture
-LAYOUT := build/layout/yucca_diff.gds
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout: $(LAYOUT)
