@@ -40,10 +40,4 @@ xi2    VBP  N    VLP IBI2   PD VDD VSS yucca_ota
 xgam   N    P    VLP IBGAM  PD VDD VSS yucca_ota
 xc2    VLP  VSS  cap_cmim w=57.68u l=57.68u
 
-* estimated wire loads
-cwvh   VH   VSS  20f
-cwbp   VBP  VSS  10f
-cwlp   VLP  VSS  10f
-cwp    P    VSS  15f
-
 .ends yucca_diff

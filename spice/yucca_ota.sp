@@ -36,12 +36,4 @@ xpo yo g1 vdi VDD sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.
 xpoc OUT vbp yo VDD sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; two pmos cascode units
 xno xo ga VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; b = 2: two nmos units
 xnoc OUT gc xo VSS sg13_lv_nmos w=1u l=1u ng=2 ad=0.19p as=0.34p pd=1.76u ps=3.36u ; two nmos cascode units on the stacked diode
-* estimated wire loads
-cwg1 g1 VSS 2f ; estimated wire load
-cwg2 g2 VSS 2f ; estimated wire load
-cws1 s1 VSS 2f ; estimated wire load
-cws2 s2 VSS 2f ; estimated wire load
-cwga ga VSS 2f ; estimated wire load
-cwgc gc VSS 2f ; estimated wire load
-cwtg tg VSS 2f ; estimated wire load
 .ends yucca_ota
