@@ -30,12 +30,12 @@ xp2c g2 vbp y2 VDD sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 * output
 xpa ya g2 vdi VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 1:1 copy of the other side for the nmos mirror
 xpac gc vbp ya VDD sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; pmos cascode unit
-xnac gc gc ga VSS sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; stacked diode: 4x the unit density lifts gc
-xna ga ga VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; nmos unit: w/l 2 at ib/2
+xnac gc gc ga VSS sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; stacked diode, same w/l as the unit: gc one vgs above ga
+xna ga ga VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; nmos unit: w/l 0.15, so the diode holds vgs above 4 ut at 5.5 na, ff, 85 c (at w/l 2 it sat near 1 ut and the copy ran 30 % high)
 xpo yo g1 vdi VDD sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; b = 2: two pmos units
 xpoc OUT vbp yo VDD sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; two pmos cascode units
-xno xo ga VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; b = 2: two nmos units
-xnoc OUT gc xo VSS sg13_lv_nmos w=1u l=1u ng=2 ad=0.19p as=0.34p pd=1.76u ps=3.36u ; two nmos cascode units on the stacked diode
+xno xo ga VSS VSS sg13_lv_nmos w=0.6u l=2u ng=2 ad=0.102p as=0.204p pd=1.28u ps=2.56u ; b = 2: two nmos units
+xnoc OUT gc xo VSS sg13_lv_nmos w=0.6u l=2u ng=2 ad=0.102p as=0.204p pd=1.28u ps=2.56u ; two nmos cascode units on the stacked diode
 * estimated wire loads
 cwg1 g1 VSS 2f ; estimated wire load
 cwg2 g2 VSS 2f ; estimated wire load
