@@ -54,12 +54,12 @@ OTA = {
     # output
     "xpa":   ("p", 2.0, 0.5, 1, "ya", "g2", "vdi"),
     "xpac":  ("p", 4.0, 0.5, 1, "gc", "vbp", "ya"),
-    "xnac":  ("n", 0.5, 1.0, 1, "gc", "gc", "ga"),
-    "xna":   ("n", 1.0, 0.5, 1, "ga", "ga", "VSS"),
+    "xnac":  ("n", 0.3, 2.0, 1, "gc", "gc", "ga"),
+    "xna":   ("n", 0.3, 2.0, 1, "ga", "ga", "VSS"),
     "xpo":   ("p", 4.0, 0.5, 2, "yo", "g1", "vdi"),
     "xpoc":  ("p", 8.0, 0.5, 2, "OUT", "vbp", "yo"),
-    "xno":   ("n", 2.0, 0.5, 2, "xo", "ga", "VSS"),
-    "xnoc":  ("n", 1.0, 1.0, 2, "OUT", "gc", "xo"),
+    "xno":   ("n", 0.6, 2.0, 2, "xo", "ga", "VSS"),
+    "xnoc":  ("n", 0.6, 2.0, 2, "OUT", "gc", "xo"),
 }
 OTA_PORTS = ["INP", "INM", "OUT", "IB", "PD", "VDD", "VSS"]
 
