@@ -27,9 +27,10 @@ from pathlib import Path
 WIRE_BASE = 1.0
 WIRE_PER_PIN = 0.5
 TOP = "yucca_ctrl"
-PORTS = ["CLK", "RST_N", "EN", "ALPHA1", "ALPHA0",
+PORTS = ["CLK", "CLR_N", "EN", "ALPHA1", "ALPHA0",
          "PD", "PDB", "BOOST", "SEL3", "SEL5", "SEL7", "READY", "VDD", "VSS"]
 SUPPLY_PINS = ("VDD", "VSS")
+OUTPUTS = ("PD", "PDB", "BOOST", "SEL3", "SEL5", "SEL7", "READY")
 REPO = Path(__file__).resolve().parent.parent
 COSIM_WRAPPER = REPO / "benches" / "cosim" / "yucca_ctrl_cosim.v"
 COSIM_TOP = "yucca_ctrl_cosim"
@@ -70,6 +71,33 @@ def zero_delay_models(text):
     return out
 
 
+# the wrapper's input that is high while VLOG is above retention
+RAIL = f"{COSIM_TOP}.RAIL"
+
+
+def rail_models(text):
+    """The cell models with the switched rail's loss: when RAIL falls, every cell that holds state (the
+    ones with a timing notifier) becomes unknown, and a reset is cut off while the rail is down. So a
+    register comes back cleared only if its reset is still asserted when the rail returns, as in the
+    transistors, and stays unknown otherwise."""
+    def one(match):
+        body = match.group(0)
+        if "reg notifier;" not in body:
+            return body
+        # the reset leaves the flip-flop before its state is lost, so the loss is not overridden by it
+        body = body.replace("reg notifier;", "reg notifier;\n\talways @(negedge " + RAIL
+                            + ") #0.01 notifier = (notifier === 1'b0);", 1)
+        body, count = re.subn(r"\bnot \(int_fwire_r, delayed_RESET_B\);",
+                              f"assign int_fwire_r = !delayed_RESET_B & {RAIL};", body)
+        return body
+    out, count = re.subn(r"\bmodule\b.*?\bendmodule\b", one, text, flags=re.S)
+    if f"negedge {RAIL}" not in out:
+        raise NetlistError("no state-holding cell found in the kit's Verilog cell models")
+    if f"& {RAIL};" not in out:
+        raise NetlistError("no flip-flop reset found in the kit's Verilog cell models")
+    return out
+
+
 def compile_cosim(gates_v, vvp_out, models, udp, tmp):
     iverilog = shutil.which("iverilog")
     if not iverilog:
@@ -77,7 +105,7 @@ def compile_cosim(gates_v, vvp_out, models, udp, tmp):
     if not COSIM_WRAPPER.is_file():
         raise NetlistError(f"missing cosimulation wrapper: {COSIM_WRAPPER}")
     cells_v = Path(tmp) / "sg13g2_stdcell_zero_delay.v"
-    cells_v.write_text(zero_delay_models(models.read_text()))
+    cells_v.write_text(rail_models(zero_delay_models(models.read_text())))
     res = subprocess.run([iverilog, "-g2012", "-s", COSIM_TOP, "-o", str(vvp_out),
                           str(COSIM_WRAPPER), str(gates_v), str(cells_v), str(udp)],
                          capture_output=True, text=True)
@@ -240,6 +268,10 @@ STATE_BOOST = {"en_m": 1, "PDB": 1, "alpha_m": 0, "alpha_s": 0, "SEL3": 0, "sel5
 # ready: BOOST over, and the count wrapped to 0 at READY and holds there
 STATE_READY = {**STATE_BOOST, "cnt": 0, "boost_done_q": 1, "READY": 1}
 
+# every flip-flop opposite its clear (each clears to 0), for the power-up run
+STATE_SET = {"en_m": 1, "PDB": 1, "alpha_m": 3, "alpha_s": 3, "SEL3": 1, "sel5_n_q": 1, "SEL7": 1,
+             "cnt": 255, "boost_done_q": 1, "READY": 1, "live_q": 1}
+
 
 def preset(netlist_json, insts, state):
     """.ic lines that put every flip-flop of the netlist in the register state given by RTL names, for a run
@@ -304,13 +336,26 @@ def main(argv=None):
         presets = []
         head, tail = text.rsplit(".ends", 1)
         for suffix, name, state, about in (("boost", TOP, STATE_BOOST, "enabled, BOOST high, count at 4"),
-                                           ("ready", f"{TOP}_ready", STATE_READY, "enabled and ready")):
+                                           ("ready", f"{TOP}_ready", STATE_READY, "enabled and ready"),
+                                           ("set", TOP, STATE_SET, "every flip-flop opposite its clear")):
             ic = [f"* flip-flops preset: {about} (python/logic_netlist.py, STATE_{suffix.upper()})"]
             ic += preset(netlist, insts, state)
             renamed = head.replace(f".subckt {TOP} ", f".subckt {name} ", 1)
             path = out.with_name(f"{out.stem}_{suffix}.sp")
             path.write_text(renamed + "\n".join(ic) + "\n.ends" + tail)
             presets.append(path.name)
+        # the cosimulated benches load VLOG with the gates as transistors, held static: CLK, the clear and
+        # every input low
+        inputs = [p for p in PORTS if p not in SUPPLY_PINS and p not in OUTPUTS]
+        held = [f"* the sequencer's gates on VLOG, held static: its load on the rail in the cosimulated benches",
+                head.replace(f".subckt {TOP} ", f".subckt {TOP}_gates ", 1) + ".ends",
+                f".subckt {TOP}_held VDD VSS",
+                f"xgates {' '.join('VSS' if p in inputs else p.lower() if p not in SUPPLY_PINS else p for p in PORTS)} "
+                f"{TOP}_gates",
+                ".ends"]
+        path = out.with_name(f"{out.stem}_held.sp")
+        path.write_text("\n".join(held) + "\n")
+        presets.append(path.name)
     except NetlistError as e:
         print(f"logic_netlist: error: {e}", file=sys.stderr)
         return 1

@@ -1,14 +1,16 @@
 // yucca_ctrl: power-down sequencer and alpha decoder of yucca-phase.
 // CLK is gated by raw EN in the kit's integrated clock gate, so nothing
-// toggles while EN = 0. EN passes a two-stage synchroniser that EN = 0 or
-// RST_N = 0 clears at once; its output en_s clears every other register.
+// toggles while EN = 0. EN passes a two-stage synchroniser that CLR_N clears
+// at once; its output en_s clears every other register. CLR_N is
+// EN & RST_N & vlog_ok, formed on VDD by the logic supply switch, so the
+// clear is low while the switched rail rises.
 // On en_s = 1: PD falls, BOOST is high for 8 cycles, READY rises 256 cycles
 // after en_s rose. ALPHA is synchronised and decoded to one-hot SEL; a change
 // while on restarts BOOST and the count and drops READY.
 
 module yucca_ctrl (
   input  logic CLK,
-  input  logic RST_N,
+  input  logic CLR_N,
   input  logic EN,
   input  logic ALPHA1,
   input  logic ALPHA0,
@@ -28,10 +30,10 @@ module yucca_ctrl (
   logic gclk;
   sg13g2_lgcp_1 u_cg (.GCLK(gclk), .CLK(CLK), .GATE(EN));
 
-  // enable synchroniser, cleared at once by EN = 0 or RST_N = 0
+  // enable synchroniser, cleared at once by CLR_N
   logic sync_clr_n;
   logic en_m, en_s;
-  assign sync_clr_n = EN & RST_N;
+  assign sync_clr_n = CLR_N;
 
   always @(posedge gclk or negedge sync_clr_n) begin
     if (!sync_clr_n) begin

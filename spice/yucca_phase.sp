@@ -1,7 +1,7 @@
-* yucca_phase: the macro, analog emulator and sequencer
+* yucca_phase: the macro, analog emulator, sequencer on its switched rail, and the logic supply switch
 
 .subckt yucca_phase P N IREF EN CLK RST_N ALPHA1 ALPHA0 READY VDD VSS
-xctrl  CLK RST_N EN ALPHA1 ALPHA0 pdl pdbl boostl sel3l sel5l sel7l readyl VDD VSS yucca_ctrl
-xdrv   pdl pdbl boostl sel3l sel5l sel7l readyl PD PDB BOOST SEL3 SEL5 SEL7 READY VDD VSS yucca_drv
+xctrl  CLK clr_n EN ALPHA1 ALPHA0 pdl pdbl boostl sel3l sel5l sel7l readyl vlog VSS yucca_ctrl
+xlsw   EN RST_N clr_n pdbl boostl sel3l sel5l sel7l readyl PD PDB BOOST SEL3 SEL5 SEL7 READY vlog VDD VSS yucca_lsw
 xemu   P N IREF PD PDB BOOST SEL3 SEL5 SEL7 VDD VSS yucca_emu
 .ends yucca_phase

@@ -1,12 +1,15 @@
 `timescale 1ns/10ps
 
-// the sequencer's gate netlist as d_cosim sees it: scalar ports, inputs first
+// the sequencer's gate netlist as d_cosim sees it: scalar ports, inputs first. RAIL is high while VLOG is
+// above retention; below it every register is unknown (the cell models read RAIL) and the outputs are
+// unknown, and the clock is held low
 module yucca_ctrl_cosim (
   input  CLK,
-  input  RST_N,
+  input  CLR_N,
   input  EN,
   input  ALPHA1,
   input  ALPHA0,
+  input  RAIL,
   output PD,
   output PDB,
   output BOOST,
@@ -16,9 +19,14 @@ module yucca_ctrl_cosim (
   output READY
 );
 
+  wire clk_rail = CLK & RAIL;
+  wire pd, pdb, boost, sel3, sel5, sel7, ready;
+
   yucca_ctrl u_ctrl (
-    .CLK(CLK), .RST_N(RST_N), .EN(EN), .ALPHA1(ALPHA1), .ALPHA0(ALPHA0),
-    .PD(PD), .PDB(PDB), .BOOST(BOOST), .SEL3(SEL3), .SEL5(SEL5), .SEL7(SEL7), .READY(READY)
+    .CLK(clk_rail), .CLR_N(CLR_N), .EN(EN), .ALPHA1(ALPHA1), .ALPHA0(ALPHA0),
+    .PD(pd), .PDB(pdb), .BOOST(boost), .SEL3(sel3), .SEL5(sel5), .SEL7(sel7), .READY(ready)
   );
+
+  assign {PD, PDB, BOOST, SEL3, SEL5, SEL7, READY} = RAIL === 1'b1 ? {pd, pdb, boost, sel3, sel5, sel7, ready} : 7'bx;
 
 endmodule
