@@ -3,6 +3,7 @@ yucca-phase func: the macro with its logic acting, impedance at 31.6 kHz once re
 .csparam alphacs={alpha}
 .csparam vhalf={vdd/2}
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -12,7 +13,8 @@ yucca-phase func: the macro with its logic acting, impedance at 31.6 kHz once re
 .include ../spice/yucca_pd.sp
 .include ../spice/yucca_diff.sp
 .include ../spice/yucca_emu.sp
-.include ../spice/yucca_drv.sp
+.include ../spice/yucca_lsw.sp
+.include ../build/logic/yucca_ctrl_held.sp
 .include cosim/yucca_ctrl_cosim.sp
 .include ../spice/yucca_phase.sp
 

@@ -1,6 +1,7 @@
 yucca-phase idd: supply current of the macro, enabled, at every ALPHA code, with the sequencer's own current
 .param vdd=1.2
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -10,7 +11,8 @@ yucca-phase idd: supply current of the macro, enabled, at every ALPHA code, with
 .include ../spice/yucca_pd.sp
 .include ../spice/yucca_diff.sp
 .include ../spice/yucca_emu.sp
-.include ../spice/yucca_drv.sp
+.include ../spice/yucca_lsw.sp
+.include ../build/logic/yucca_ctrl_held.sp
 .include cosim/yucca_ctrl_cosim.sp
 .include ../spice/yucca_phase.sp
 .include ../build/logic/yucca_ctrl_ready.sp
@@ -52,17 +54,19 @@ rn n cm 100
 
 xdut p n iref en clk rst_n alpha1 alpha0 ready vdd 0 yucca_phase
 
-* The cosimulated sequencer draws nothing, so a copy as transistors on its own supply gives its current in
-* the ready state: preset there by .ic, enabled, and clocked for 3 cycles from 0.25 us, of which two are
-* read; then its clock stops, since clocked kit cells as transistors stop ngspice in long runs
+* The cosimulated sequencer draws nothing, and its rail carries the gates as transistors held static, so
+* VDD's current holds the analog part, the switch and the sequencer's leakage. A copy as transistors on its
+* own supply gives its clocked current in the ready state: preset there by .ic, enabled, and clocked for
+* 3 cycles from 0.25 us, of which two are read; then its clock stops, since clocked kit cells as transistors
+* stop ngspice in long runs. That copy's leakage is counted twice, a few nA
 vddl vddl 0 {vdd}
 vclkl clklin 0 pulse(0 {vdd} 0.25u 2n 2n 498n 1u 3)
 rclkl clklin clkl 1k
-rrstl vddl rstl 1k
+rclrl vddl clrl 1k
 renl vddl enl 1k
-xlogic clkl rstl enl alpha1 alpha0 lpd lpdb lboost lsel3 lsel5 lsel7 lready vddl 0 yucca_ctrl_ready
+xlogic clkl clrl enl alpha1 alpha0 lpd lpdb lboost lsel3 lsel5 lsel7 lready vddl 0 yucca_ctrl_ready
 cwclkl clkl 0 0.5p
-cwrstl rstl 0 0.5p
+cwclrl clrl 0 0.5p
 cwenl enl 0 0.5p
 * outputs loaded as the drivers' inputs load them
 clpd lpd 0 3f

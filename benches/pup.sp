@@ -20,8 +20,8 @@ vdd vdd 0 {vdd}
 vcm cm 0 {vdd/2}
 
 * RST_N high, as after a long sleep; EN rises at 5 ns with the rail collapsed, before the preset charge
-* has leaked away. Digital inputs through
-* 1 kohm with 2 ns edges and the route's 0.5 pF
+* has leaked away. Digital inputs through 1 kohm with 2 ns edges and the route's 0.5 pF, except CLK, held
+* low through its 1 kohm alone: with the route on CLK this run stopped with 'timestep too small' at tt
 vrst rstin 0 {vdd}
 ven enin 0 pwl(0 0 5n 0 7n {vdd})
 rclk 0 clk 1k
@@ -29,7 +29,6 @@ rrst rstin rst_n 1k
 ren enin en 1k
 ra1 0 alpha1 1k
 ra0 0 alpha0 1k
-cwclk clk 0 0.5p
 cwrst rst_n 0 0.5p
 cwen en 0 0.5p
 cwa1 alpha1 0 0.5p
@@ -46,7 +45,7 @@ xdut p n iref en clk rst_n alpha1 alpha0 ready vdd 0 yucca_phase
 .ic v(xdut.vlog)=0
 
 .control
-save v(vdd) v(en) v(xdut.vlog) v(xdut.xlsw.vok) v(xdut.clr_n) v(xdut.pd) v(xdut.pdb) v(xdut.boost) v(xdut.sel3)
+save i(vdd) v(vdd) v(en) v(xdut.vlog) v(xdut.xlsw.vok) v(xdut.clr_n) v(xdut.pd) v(xdut.pdb) v(xdut.boost) v(xdut.sel3)
 save v(xdut.sel5) v(xdut.sel7) v(ready)
 save v(xdut.xctrl.en_m) v(xdut.pdbl) v(xdut.xctrl.alpha_m_0) v(xdut.xctrl.alpha_m_1) v(xdut.xctrl.alpha_s_0)
 save v(xdut.xctrl.alpha_s_1) v(xdut.sel3l) v(xdut.xctrl.sel5_n_q) v(xdut.sel7l) v(xdut.xctrl.cnt_0)
@@ -64,6 +63,10 @@ let rail_us = (vlog_at - en_at)*1e6
 let vlog_ok_us = (ok_at - en_at)*1e6
 let clear_us = (clr_at - en_at)*1e6
 print rail_us vlog_ok_us clear_us vlog_at_ok
+let isup = -i(vdd)
+meas tran inrush max isup from=0 to=ok_at
+let inrush_ua = inrush*1e6
+print inrush_ua
 
 * the outputs at their power-down levels until vlog_ok
 meas tran vdd_v find v(vdd) at=1u
@@ -87,6 +90,7 @@ print pd_low_mv ctl_high_mv
 * every register cleared, read 0.5 us after the clear released with CLK still low
 let uncleared = 0
 foreach q xdut.xctrl.en_m xdut.pdbl xdut.xctrl.alpha_m_0 xdut.xctrl.alpha_m_1 xdut.xctrl.alpha_s_0 xdut.xctrl.alpha_s_1 xdut.sel3l xdut.xctrl.sel5_n_q xdut.sel7l xdut.xctrl.cnt_0 xdut.xctrl.cnt_1 xdut.xctrl.cnt_2 xdut.xctrl.cnt_3 xdut.xctrl.cnt_4 xdut.xctrl.cnt_5 xdut.xctrl.cnt_6 xdut.xctrl.cnt_7 xdut.xctrl.boost_done_q xdut.readyl xdut.xctrl.live_q
+  unlet qv
   meas tran qv find v($q) at=1.45u
   if qv > vhalf
     let uncleared = uncleared + 1

@@ -2,6 +2,7 @@ yucca-phase wake: bias and port settling from enable, second wake after EN fell 
 .param vdd=1.2
 .csparam vhalf={vdd/2}
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -11,7 +12,8 @@ yucca-phase wake: bias and port settling from enable, second wake after EN fell 
 .include ../spice/yucca_pd.sp
 .include ../spice/yucca_diff.sp
 .include ../spice/yucca_emu.sp
-.include ../spice/yucca_drv.sp
+.include ../spice/yucca_lsw.sp
+.include ../build/logic/yucca_ctrl_held.sp
 .include cosim/yucca_ctrl_cosim.sp
 .include ../spice/yucca_phase.sp
 
@@ -20,10 +22,12 @@ vdd vdd 0 {vdd}
 vcm cm 0 {vdd/2}
 
 * digital inputs through 1 kohm with 2 ns edges: reset for 4 cycles, EN on at 5 us, off at 9 us
-* (during BOOST), on again at 20 us; ALPHA 00
+* (during BOOST); at 14 us EN is high for 4 ns only, so it falls while the rail is still rising; the
+* measured wake at 20 us follows a sleep in which the rail falls below 0.1 V, with RST_N high; ALPHA 00
 vclk clkin 0 pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
 vrst rstin 0 pwl(0 0 4u 0 4.002u {vdd})
-ven enin 0 pwl(0 0 5u 0 5.002u {vdd} 9u {vdd} 9.002u 0 20u 0 20.002u {vdd})
+ven enin 0 pwl(0 0 5u 0 5.002u {vdd} 9u {vdd} 9.002u 0 14u 0 14.002u {vdd} 14.004u {vdd} 14.006u 0
++ 20u 0 20.002u {vdd})
 rclk clkin clk 1k
 rrst rstin rst_n 1k
 ren enin en 1k
@@ -52,7 +56,7 @@ xdut p n iref en clk rst_n alpha1 alpha0 ready vdd 0 yucca_phase
 .control
 set wr_singlescale
 set wr_vecnames
-save v(p) v(n) v(en) v(ready) v(xdut.pd) v(xdut.boost) v(xdut.sel5)
+save v(p) v(n) v(en) v(ready) v(xdut.pd) v(xdut.boost) v(xdut.sel5) v(xdut.vlog) v(xdut.xlsw.vok)
 save @n.xdut.xemu.xcore.xports.xr1.xb.nsg13_lv_nmos[ids] @n.xdut.xemu.xcore.xports.xc1.xb.nsg13_lv_nmos[ids]
 save @n.xdut.xemu.xcore.xports.xf1.xb.nsg13_lv_nmos[ids] @n.xdut.xemu.xcore.xdiff.xh.xb.nsg13_lv_nmos[ids]
 save @n.xdut.xemu.xcore.xdiff.xin1.xb.nsg13_lv_nmos[ids] @n.xdut.xemu.xcore.xdiff.xl1.xb.nsg13_lv_nmos[ids]
@@ -72,15 +76,26 @@ let ib_i2 = @n.xdut.xemu.xcore.xdiff.xi2.xb.nsg13_lv_nmos[ids]
 let ib_beta = @n.xdut.xemu.xcore.xdiff.xbeta.xb.nsg13_lv_nmos[ids]
 let ib_gam = @n.xdut.xemu.xcore.xdiff.xgam.xb.nsg13_lv_nmos[ids]
 wrdata wake.txt v(en) v(p) v(n) ib_r ib_c ib_f ib_h ib_in ib_l ib_b ib_i1 ib_i2 ib_beta ib_gam
-* order of events of the second wake, from the enable at 20 us
-meas tran pd_at when v(xdut.pd)=$&vhalf fall=2
-meas tran boost_on_at when v(xdut.boost)=$&vhalf rise=2
-meas tran boost_off_at when v(xdut.boost)=$&vhalf fall=2
-meas tran ready_at when v(ready)=$&vhalf rise=1
+* the aborted wake: the rail's peak, the power-good and the outputs held at their power-down levels
+meas tran abort_vlog_v max v(xdut.vlog) from=14u to=14.5u
+meas tran abort_ok_v max v(xdut.xlsw.vok) from=14u to=19.9u
+meas tran abort_pd_v min v(xdut.pd) from=14u to=19.9u
+meas tran abort_boost_v max v(xdut.boost) from=14u to=19.9u
+meas tran abort_ready_v max v(ready) from=14u to=19.9u
+meas tran sleep_vlog_v find v(xdut.vlog) at=19.9u
+* order of events of the measured wake, from the enable at 20 us: the rail, the power-good, PD, BOOST, READY
+meas tran rail_at when v(xdut.vlog)=$&vhalf rise=1 td=19.9u
+meas tran ok_at when v(xdut.xlsw.vok)=$&vhalf rise=1 td=19.9u
+meas tran pd_at when v(xdut.pd)=$&vhalf fall=1 td=19.9u
+meas tran boost_on_at when v(xdut.boost)=$&vhalf rise=1 td=19.9u
+meas tran boost_off_at when v(xdut.boost)=$&vhalf fall=1 td=19.9u
+meas tran ready_at when v(ready)=$&vhalf rise=1 td=19.9u
+let rail_us = (rail_at - 20u)*1e6
+let vlog_ok_us = (ok_at - 20u)*1e6
 let pd_us = (pd_at - 20u)*1e6
 let boost_us = (boost_off_at - boost_on_at)*1e6
 let ready_us = (ready_at - 20u)*1e6
-print pd_us boost_us ready_us
+print rail_us vlog_ok_us pd_us boost_us ready_us
 meas tran ctrl_pd_v find v(xdut.pd) at=290u
 meas tran ctrl_boost_v find v(xdut.boost) at=290u
 meas tran ctrl_ready_v find v(ready) at=290u

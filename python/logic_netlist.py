@@ -268,6 +268,9 @@ STATE_BOOST = {"en_m": 1, "PDB": 1, "alpha_m": 0, "alpha_s": 0, "SEL3": 0, "sel5
 # ready: BOOST over, and the count wrapped to 0 at READY and holds there
 STATE_READY = {**STATE_BOOST, "cnt": 0, "boost_done_q": 1, "READY": 1}
 
+# counting, BOOST over, two cycles before the count that the first cut lost its wake at
+STATE_COUNT = {**STATE_BOOST, "cnt": 74, "boost_done_q": 1}
+
 # every flip-flop opposite its clear (each clears to 0), for the power-up run
 STATE_SET = {"en_m": 1, "PDB": 1, "alpha_m": 3, "alpha_s": 3, "SEL3": 1, "sel5_n_q": 1, "SEL7": 1,
              "cnt": 255, "boost_done_q": 1, "READY": 1, "live_q": 1}
@@ -337,6 +340,7 @@ def main(argv=None):
         head, tail = text.rsplit(".ends", 1)
         for suffix, name, state, about in (("boost", TOP, STATE_BOOST, "enabled, BOOST high, count at 4"),
                                            ("ready", f"{TOP}_ready", STATE_READY, "enabled and ready"),
+                                           ("count", TOP, STATE_COUNT, "counting, the count at 74"),
                                            ("set", TOP, STATE_SET, "every flip-flop opposite its clear")):
             ic = [f"* flip-flops preset: {about} (python/logic_netlist.py, STATE_{suffix.upper()})"]
             ic += preset(netlist, insts, state)

@@ -25,15 +25,21 @@ xinv  yb Y VDD VSS yucca_lsw_inv wn=0.5u wp=1.5u
 
 * header and rail pull-down
 xenb  EN enb VDD VSS yucca_lsw_inv wn=1u wp=2u
-xhead VLOG enb VDD VDD sg13_hv_pmos w=20u l=0.45u ng=4 ad=2.04p as=2.04p pd=12.8u ps=12.8u ; 5 mA peak at slow, vlog's own capacitance takes the clock edges
+xhead VLOG enb VDD VDD sg13_hv_pmos w=40u l=0.45u ng=8 ad=4.08p as=4.08p pd=25.6u ps=25.6u ; rail up in 5 to 8 ns with its decoupling, 0.9 ma inrush at fast
+* decoupling of the rail: thin-oxide gate capacitance, on only while the rail is up. Without it vlog dipped
+* from 1.32 V to 1.01 V at a clock edge of the counting sequencer at fast
+xdec1 VSS VLOG VSS VSS sg13_lv_nmos w=10u l=8u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xdec2 VSS VLOG VSS VSS sg13_lv_nmos w=10u l=8u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xdec3 VSS VLOG VSS VSS sg13_lv_nmos w=10u l=8u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xdec4 VSS VLOG VSS VSS sg13_lv_nmos w=10u l=8u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xpull VLOG enb VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; vlog to 0 within 0.2 us in power-down, little crowbar at the enable
 
 * power-good: vlog above the detector's threshold and EN high, rising slowly, falling at once
 xdet  vlow VLOG VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; weak pull-down sets the threshold high
 xdetp vlow VLOG VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xokp1 ok1 vlow VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; slow rise: about 0.1 us at tt
-xokp2 okr enb ok1 VDD sg13_hv_pmos w=0.3u l=8u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xokn1 okr vlow VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xokp1 ok1 vlow VDD VDD sg13_hv_pmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; slow rise, tens of ns
+xokp2 okr enb ok1 VDD sg13_hv_pmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xokn1 okr vlow VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; a dip of vlog at a clock edge must not clear
 xokn2 okr enb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xokc  VSS okr VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; gate capacitance for the delay
 xokb  okr okb VDD VSS yucca_lsw_inv wn=0.5u wp=1u
