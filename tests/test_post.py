@@ -139,3 +139,18 @@ def test_wake_fails_with_one_wake_only(tmp_path, capsys):
     wake_table(tmp_path, slow_line=False)
     code, _, err = run(capsys, ["--dir", str(tmp_path), "wake", "--edge", "3"])
     assert code == 1 and "rises 2 times" in err
+
+
+def test_wake_follows_the_third_edge_after_an_aborted_rise(tmp_path, capsys):
+    t = np.linspace(0, 400e-6, 400001)
+    enable = np.where((t > 10e-6) & (t < 20e-6) | (t > 30e-6) & (t < 30.004e-6) | (t > 60e-6), 1.2, 0.0)
+    after = np.clip(t - 60e-6, 0, None)
+    line = np.where(t > 60e-6, 2e-6 * (1 - np.exp(-after / 2e-6)), 0.0)
+    port = np.where(t > 60e-6, 20e-3 * np.exp(-after / 30e-6), 20e-3)
+    write(tmp_path / "wake.txt", ["time", "v(en)", "v(p)", "v(n)", "ib_f"], [t, enable, 0.6 + port, np.full_like(t, 0.6), line])
+    code, figures, _ = run(capsys, ["--dir", str(tmp_path), "wake", "--edge", "3"])
+    assert code == 0
+    assert figures["bias_settle_us"] == pytest.approx(2 * np.log(100), rel=1e-2)
+    assert figures["port_settle_us"] == pytest.approx(30 * np.log(10), rel=1e-2)
+    code, figures, _ = run(capsys, ["--dir", str(tmp_path), "wake", "--edge", "2"])
+    assert code == 0 and figures["port_settle_us"] > 30 * np.log(10) + 25
