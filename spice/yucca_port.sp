@@ -45,14 +45,16 @@ xpon yon g2 vdi VDD sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=
 xpocn OUTN vbp yon VDD sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; two pmos cascode units
 xnon xon gan VSS VSS sg13_lv_nmos w=0.6u l=2u ng=2 ad=0.102p as=0.204p pd=1.28u ps=2.56u ; b = 2: two nmos units
 xnocn OUTN gcn xon VSS sg13_lv_nmos w=0.6u l=2u ng=2 ad=0.102p as=0.204p pd=1.28u ps=2.56u ; two nmos cascode units on the stacked diode
-* estimated wire loads
-cwg1 g1 VSS 2f ; estimated wire load
-cwg2 g2 VSS 2f ; estimated wire load
-cws1 s1 VSS 2f ; estimated wire load
-cws2 s2 VSS 2f ; estimated wire load
-cwgap gap VSS 2f ; estimated wire load
-cwgan gan VSS 2f ; estimated wire load
-cwgcp gcp VSS 2f ; estimated wire load
-cwgcn gcn VSS 2f ; estimated wire load
-cwtg tg VSS 2f ; estimated wire load
+* estimated wire loads: the wiring capacitance of the same nodes in the drawn OTA unit (the differentiator core's
+* extraction, unit xi1, ihp-sg13g2 Magic, capacitance only); the port unit is not drawn yet
+cwg1 g1 VSS 11.4f ; estimated wire load
+cwg2 g2 VSS 13.5f ; estimated wire load
+cws1 s1 VSS 9.3f ; estimated wire load
+cws2 s2 VSS 11.4f ; estimated wire load
+cwgap gap VSS 7.1f ; estimated wire load
+cwgan gan VSS 7.1f ; estimated wire load
+cwgcp gcp VSS 11.4f ; estimated wire load
+cwgcn gcn VSS 11.4f ; estimated wire load
+cwtg tg VSS 17.4f ; estimated wire load
+cwvbp vbp VSS 25.0f ; estimated wire load
 .ends yucca_port
