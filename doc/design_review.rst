@@ -1,106 +1,218 @@
 Design review
 =============
 
-Two reviews of the plan found the failing cases below by reading the requirements and the plan; the
-second says that nothing was simulated for it. Each case held for the plan as written. It was taken into
-the design, or, where its part is not built yet, into the pending list with its rule; the last column names
-the test or run that answers it. The project's review table
-(Review table, in the docs) gives the result of each run, or says which part will answer it later.
+The design reviews of yucca-phase, with each failing case, the fix taken into the design, the test or run
+that answers it, and its result. Two reviews read the plan before any circuit existed (the first review,
+DR1 to DR8, and the plan's second review, R2.1 to R2.4); one read the first cut's results (R3.1 to R3.8); one
+read the plan's second revision (DR9 to DR13), and ran no simulation. Each case held for the design as it
+stood. Results name the bench, the corner and whether they come from the schematic or the extracted core
+(yucca_diff drawn by layout/yucca_diff.py and extracted by signoff, capacitance only; every other block is
+its schematic with junction areas and estimated wire loads). They come from the CI run named under each table,
+or from ``signoff sim`` runs of the bench named where the result says so. A case whose part is not built, or
+whose row is missed, says so, and stands in signoff/pending.
 
-First review
-------------
+First review of the plan
+------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 30 22
+   :widths: 5 24 6 22 18 25
 
    * - Id
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Answered by
+     - Result
    * - DR1
-     - An AC operating point has no clock edge, so the sequencer's flip-flops settle anywhere; a stray
-       PD or SEL reads as a phase of -90, -27 or -63 degrees.
+     - An AC operating point has no clock edge, so the sequencer's flip-flops settle anywhere; a stray PD or SEL reads as a phase of -90, -27 or -63 degrees.
      - high
-     - The analog emulator ``yucca_emu`` is separate from ``yucca_ctrl``; AC and THD benches hold its
-       control pins with kit buffers; the logic acts only in the transients, which start from reset.
+     - The analog emulator ``yucca_emu`` is separate from ``yucca_ctrl``; AC and THD benches hold its control pins with kit buffers; the logic acts only in the transients, which start from reset.
      - zac, stab, thd on ``yucca_emu``; control levels printed by idd, pd and func
+     - RESULT_DR1
    * - DR2
-     - A second wake with only the synchroniser cleared keeps the old count, BOOST and READY; EN falling
-       during BOOST leaves BOOST high in power-down.
+     - A second wake with only the synchroniser cleared keeps the old count, BOOST and READY; EN falling during BOOST leaves BOOST high in power-down.
      - high
      - The synchronised enable is the asynchronous clear of every other register; PD overrides BOOST.
      - wake (second wake), pd (entered during BOOST)
+     - RESULT_DR2
    * - DR3
-     - Breaking the port loop at R's input leaves C's negative conductance closed, so the open loop has
-       a right-half-plane pole and its Bode margin means nothing.
+     - Breaking the port loop at R's input leaves C's negative conductance closed, so the open loop has a right-half-plane pole and its Bode margin means nothing.
      - high
      - The port loop is opened on P's sense line, with every input that senses P beyond the break.
      - stab's port loop; the margin measurement's tests with a known loop and an unstable one
+     - RESULT_DR3
    * - DR4
      - The port loop crosses at 3.6 MHz at alpha 0.7 with the bench's 10.5 pF; stab ran one code.
      - high
      - stab runs every code and prints the least margin; the least port capacitance goes in the datasheet.
-     - stab rows at every code; capacitance sweep (later)
+     - stab rows at every code; the capacitance sweep
+     - RESULT_DR4
    * - DR5
      - Synchroniser and clock gate still clocked in power-down spend the 200 nA budget.
      - medium
-     - The first cell after CLK is a clock gate enabled by raw EN.
-     - pd with CLK running, split into macro and logic alone
+     - The first cell after CLK is a clock gate enabled by raw EN; the sequencer sits on a switched rail.
+     - pd with CLK running, split into analog, the sequencer's domain and the always-on gates
+     - RESULT_DR5
    * - DR6
      - Ratio errors, a negative port conductance and OTA lag together overspend the 10 kHz edge.
      - high
      - Ratio error of at most 0.6 %, R and C one matched pair, net port conductance between 0 and 0.2 uS.
      - zac's edge phases at every corner; blocks' port conductance
+     - RESULT_DR6
    * - DR7
      - The yield budget forgot the systematic error that each sample also carries.
      - medium
      - Mismatch gets 1.9 degrees: sigma of the phase at most 0.5 degrees at either edge.
-     - the yield row (later)
+     - the yield row; worst, median and spread of the 30 samples
+     - RESULT_DR7
    * - DR8
      - \|Z\| holds only if integrator and port gm move together.
      - medium
      - One OTA cell with gm proportional to its bias current, every coefficient a bias ratio.
      - magnitude at every corner; blocks' unit gm and gm ratio
+     - RESULT_DR8
 
-Second review
--------------
+Second review of the plan
+-------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 30 22
+   :widths: 5 24 6 22 18 25
 
    * - Id
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Answered by
+     - Result
    * - R2.1
-     - The sequencer's order outputs were a vector and the emulator's pins were named by order, so the
-       two readings of the bit order could swap alpha 0.3 and 0.7 unseen: every bench at the default
-       code passes, and zac sets the order pins directly.
+     - The sequencer's order outputs were a vector and the emulator's pins were named by order, so the two readings of the bit order could swap alpha 0.3 and 0.7 unseen: every bench at the default code passes, and zac sets the order pins directly.
      - high
      - The sequencer's outputs are named SEL3, SEL5 and SEL7, as the emulator's pins are.
-     - func through the logic at ALPHA 01 and 10, phase at 31.6 kHz against -27 and -63 degrees
-       (row function_alpha)
+     - func through the logic at ALPHA 01 and 10, phase at 31.6 kHz against -27 and -63 degrees (row function_alpha)
+     - RESULT_R21
    * - R2.2
-     - No bench measured the current out of N, so a grounded element, or integrating capacitors
-       returned to N (50 nA of 1 uA at 31.6 kHz), passed every row.
+     - No bench measured the current out of N, so a grounded element, or integrating capacitors returned to N (50 nA of 1 uA at 31.6 kHz), passed every row.
      - high
      - Integrating capacitors return to VSS; the port OTAs have balanced outputs.
      - zac's current out of N against the current into P, 10 to 100 kHz, every corner (row floating)
+     - RESULT_R22
    * - R2.3
-     - Supply current was measured at alpha 0.5 only, while 0.7 needs about twice the differentiator's
-       current.
+     - Supply current was measured at alpha 0.5 only, while 0.7 needs about twice the differentiator's current.
      - medium
-     - idd steps through every code, reading each once BOOST is over and the bias has settled, and
-       prints the largest current.
+     - idd steps through every code, reading each once BOOST is over and the bias has settled, and prints the largest current.
      - idd (row budget)
+     - RESULT_R23
    * - R2.4
-     - The crossings never set passives against transistors: slow transistors with low resistors and
-       capacitors is the worst case for the port loop at alpha 0.7.
+     - The crossings never set passives against transistors: slow transistors with low resistors and capacitors is the worst case for the port loop at alpha 0.7.
      - medium
-     - The crossings run ss, 1.14 V, -10 C with R and C bcs, and ff, 1.32 V, 85 C with R and C wcs,
-       each with stab.
-     - the crossing runs before corners close (later)
+     - The crossings run ss, 1.14 V, -10 C with R and C bcs, and ff, 1.32 V, 85 C with R and C wcs, each with zac and stab.
+     - ``make crossings``, outside CI, table in doc/crossings.md
+     - RESULT_R24
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 6 22 18 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Answered by
+     - Result
+   * - R3.1
+     - Clocked kit cells as transistors stop ngspice in long transients ('timestep too small'), so budget, wake and function had no figure.
+     - high
+     - func, wake and idd run the sequencer's gate netlist in Icarus under d_cosim, adc_bridges on the pin nets, dac_bridges into the supply switch's always-on gates as transistors; pd and the power-up run keep the sequencer as transistors with its clock stopped.
+     - func, wake, idd at every corner, each printing the times of PD, BOOST and READY
+     - RESULT_R31
+   * - R3.2
+     - At slow (ss, 1.14 V, -10 C) the port OTAs' gm fell from 20.0 to 10.1 uS, so phase, \|Z\|, THD and the margins failed there; at fast the circuit spent 2.6 deg at 31.6 kHz.
+     - high
+     - Self-cascoded IB diode and tails in the OTA unit (the IB pin at 0.54 V at slow, which the bias's cuts pass); tail bottoms 0.3u/16u for the 11 nA unit; NMOS mirror at W/L 0.15.
+     - blocks, zac, thd, stab at every corner
+     - RESULT_R32
+   * - R3.3
+     - Weak-inversion devices of about 1 um2 carry 7 to 12 % of current error where every coefficient ratio needs sigma <= 0.7 %.
+     - high
+     - Mirror inversion level and area tried; the states' DC, not the ratios, sets the worst sample (design notes, yield).
+     - the yield row, 30 fixed-seed samples at slow; zac's DC prints of VH, VBP, VLP and P against N
+     - RESULT_R33
+   * - R3.4
+     - The sequencer leaked 669.6 nA in power-down at fast with its clock gated.
+     - high
+     - The logic supply switch: thick-oxide header on VLOG, vlog_ok on VDD, always-on gates on VDD, the clear EN*RST_N*vlog_ok from VDD.
+     - pd at fast, split into analog, the sequencer's domain and the always-on gates
+     - RESULT_R34
+   * - R3.5
+     - The port loop's gain lies below 1 at the lowest frequency at alpha 0.7 (0.86 at slow), and the margin measurement refused such a loop.
+     - medium
+     - The measurement reads every crossing, upward ones too, and checks open-loop stability to a decade above the last downward crossing.
+     - tests/test_measure.py (a loop starting below 1 with a known margin, an upward crossing, a right-half-plane pole with DC gain 0.86 that must fail, a loop that never reaches 1); stab at slow
+     - RESULT_R35
+   * - R3.6
+     - The first cut's func at fast, sequencer as transistors, saw READY at 334 us against 257.
+     - medium
+     - Short transistor-level runs preset by .ic at counts 74 to 78 at fast; the cosimulated sequencer in the long runs.
+     - the design note (READY came 334 us after the enable); func at every corner
+     - RESULT_R36
+   * - R3.7
+     - zac's operating point converged only by ngspice's transient fallback, so a sample in another state reads as a 90 deg phase.
+     - medium
+     - zac runs an operating point first and prints the states' DC against N (vh_mv, vbp_mv, vlp_mv, vp_mv), so a wrong state shows.
+     - zac at every corner and over the 30 samples
+     - RESULT_R37
+   * - R3.8
+     - ``make impedance`` on a clean clone ended with make's Error 1, because the 30-sample yield row missed at tt: the first command read as broken.
+     - medium
+     - The main job runs the zac deck once at typical with ngspice, prints \|Z\| and phase against frequency and exits 0 when the run finishes; the rows are judged by ``make check``.
+     - ``make impedance``; tests/test_impedance.py
+     - RESULT_R38
+
+Review of the plan's second revision
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 6 22 18 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Answered by
+     - Result
+   * - DR9
+     - After a long sleep, a clear made by a cell on VLOG rises with the rail and never shows a low, so each flip-flop powers up its own way.
+     - high
+     - The clear EN*RST_N*vlog_ok is formed on VDD and driven into the reset pins; vlog_ok comes from a detector on VLOG.
+     - pup at every corner: CLK low, every flip-flop preset opposite its clear, VLOG collapsed (rows pup_cleared)
+     - RESULT_DR9
+   * - DR10
+     - Isolation on raw EN passes the core's outputs while VLOG is below the gates' threshold: PD and PDB both low, or mid-rail.
+     - medium
+     - Isolation releases on EN*vlog_ok; EN falling still acts at once.
+     - pup at every corner (rows pup_pd_held, pup_ctl_held)
+     - RESULT_DR10
+   * - DR11
+     - Cosimulated benches cannot see the switched rail: Icarus keeps its registers through power-down and the bridges drive full levels at once.
+     - high
+     - VLOG carries the sequencer's transistor netlist held static; VLOG's level enters the cosimulation wrapper, whose cell models go unknown below retention; wake sleeps until VLOG is below 0.1 V at tt before its measured wake.
+     - wake's measured wake after a long sleep, with an aborted rise before it
+     - RESULT_DR11
+   * - DR12
+     - A zero-delay cosimulation cannot show the first cut's late READY at fast, and it replaced the only run that showed it.
+     - medium
+     - The cause is looked for at transistor level first with short runs preset by .ic; the logic's bench later runs the gate netlist with the flow's fast-corner delays.
+     - the design note; the gate-level run with fast-corner delays (later)
+     - RESULT_DR12
+   * - DR13
+     - A gain below 1 at the lowest frequency, accepted, let a right-half-plane pole at 20 kHz pass as a margin.
+     - medium
+     - Stability is checked to a decade above the last downward crossing, and margins are read at upward crossings too; a loop that never reaches 1 is refused.
+     - two tests with DC gain below 1: a known margin, and a right-half-plane pole that must fail
+     - RESULT_DR13

@@ -115,8 +115,8 @@ def phase_margin(frequency, loop_gain, lead_limit=30.0):
 
     The margin is read at every crossing of |T| = 1, downward and upward: a loop whose gain starts below 1 at the
     lowest frequency and rises through 1 in band (the port loop at alpha 0.7) crosses twice. At each crossing it
-    is the phase's distance from -180 degrees, 180 - |phase|, with the phase unwrapped from the lowest frequency,
-    so a lag past -180 degrees gives a negative margin. The least margin and its crossing are returned.
+    is the phase's distance from -180 degrees, 180 - |phase|, the phase being the minimum-phase phase of the loop's
+    magnitude plus the loop's lead over it, so a lag past -180 degrees gives a negative margin. The least margin and its crossing are returned.
 
     The loop must be open-loop stable up to a decade above its last downward crossing: a phase that leads the
     minimum-phase phase of its own magnitude by more than lead_limit degrees anywhere there means a pole in the
@@ -142,10 +142,11 @@ def phase_margin(frequency, loop_gain, lead_limit=30.0):
     checked_to = f[last_down + 1] * 10
     if checked_to > f[-1]:
         raise MeasureError(f"the sweep ends at {f[-1]:.3g} Hz, short of a decade above the last crossing ({checked_to:.3g} Hz)")
+    # the phase is read against the minimum-phase phase of the loop's own magnitude, which is smooth: its lead is
+    # taken within -180 to 180 degrees at each point, so a notch between two sweep points cannot unwrap it a turn off
     reference = minimum_phase(f, gain)
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    phase -= 360 * np.round((phase[0] - reference[0]) / 360)
-    lead = phase - reference
+    lead = (np.degrees(np.angle(gain)) - reference + 180) % 360 - 180
+    phase = reference + lead
     if abs(lead[0]) > lead_limit:
         raise MeasureError(f"the loop's sign is wrong at the lowest frequency: its phase is {lead[0]:.0f} degrees off the minimum-phase value")
     checked = f <= checked_to

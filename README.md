@@ -19,11 +19,17 @@ terminals: R and C cancel each other, and F drives gm·H(s)·(vP − vN) into P 
             |    |  |yucca_pd |--------+ clamps: lines off, VH/VBP/VLP held at N         |
             |    |  +--^------+                                                         |
             +----+-----+----------------------------------------------------------------+
- EN CLK --->+----+-----+---+ PD PDB BOOST SEL3 SEL5 SEL7
- RST_N ---->|  yucca_ctrl  |  (kit standard cells)
- ALPHA1:0 ->| clock gate,  |
- READY <----| sync, count  |
-            +--------------+
+ EN RST_N ->+----+-----+-----------------+ PD PDB BOOST SEL3 SEL5 SEL7 READY, held at their
+            | yucca_lsw (on VDD): header  | power-down levels until EN*vlog_ok
+            | to VLOG, vlog_ok, the clear |
+ READY <----| EN*RST_N*vlog_ok, isolation |
+            +--------------^--------------+
+ CLK ------>+--------------+---+
+ ALPHA1:0 ->|  yucca_ctrl on   |  (kit standard cells)
+            |  VLOG: clock     |
+            |  gate, sync,     |
+            |  count           |
+            +------------------+
 ```
 
 ## Results
@@ -106,10 +112,11 @@ While designing, one bench at one corner: `make sim BENCH=thd CORNER=slow`.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file: yucca_ota, yucca_port, yucca_diff, yucca_bias, yucca_pd, yucca_drv, yucca_emu, yucca_phase |
+| spice/ | one block a file: yucca_ota, yucca_port, yucca_diff, yucca_bias, yucca_pd, yucca_lsw (the logic supply switch), yucca_emu, yucca_phase |
 | rtl/ | yucca_ctrl.sv, the sequencer |
-| benches/ | ngspice decks: zac, thd, stab, idd, pd, wake, func, blocks; cosim/, the sequencer for d_cosim |
-| python/ | measurements (lock-in, THD, settling, phase margin) and the logic netlist writer |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | yucca_diff.py, the differentiator core drawn with the kit's PCells (`make layout`), and the script of its picture (`make layout-png`) |
+| benches/ | ngspice decks: zac, thd, stab, idd, pd, pup, wake, func, blocks, diff (the core alone); cosim/, the sequencer for d_cosim; crossings.toml, the crossings' corners (`make crossings`) |
+| python/ | measurements (lock-in, THD, settling, phase margin), the main job's report, and the logic netlist writer |
+| signoff/ | the sign-off configurations (the macro, and the drawn core of kind analog), the locked limits and the pending list |
 | tests/ | pytest tests, and the planted faults in tests/faults/ |
-| doc/ | the design review with each case's result, and the design notes |
+| doc/ | the design review with each case's result, the design notes, the crossings' table and the core's layout picture |

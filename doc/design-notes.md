@@ -1,6 +1,8 @@
 # Design notes
 
-Each entry is a design failure met while building the first cut: what failed, its cause and its fix.
+Each entry is a design failure met while building the macro: what failed, its cause and its fix. Figures name
+the bench and corner, and whether they come from the schematic or the extracted core; runs are `signoff sim`
+runs unless an entry says otherwise.
 
 ## Differentiator
 
@@ -104,8 +106,124 @@ nets. Fix: the netlist writer compiles a copy without the specify blocks, each d
 so the cosimulated sequencer has zero delay; an input between the bridge's thresholds read as unknown and
 turned the clock gate's output unknown, so the bridges read every pin at the single threshold vdd/2.
 
-**READY came 334 us after the enable at fast (open).** The first cut's func at fast, with the sequencer as
-transistors, saw READY 334 us after the enable against 257 at the same run's clock, like one restart about
-77 cycles into the count with ALPHA static. The cosimulated sequencer, with zero delay, gives 257.25 us at
-every corner and cannot show a race or an upset, so the cause is still to be found at transistor level,
-with short runs preset by .ic just before the event.
+**READY came 334 us after the enable at fast (cause not found).** The first cut's func at fast, with the
+sequencer as transistors, saw READY 334 us after the enable against 257 at the same run's clock, like one restart
+about 77 cycles into the count with ALPHA static. Short transistor-level runs at fast, the first cut's sequencer
+preset by .ic at counts 74, 76 and 78 with the pins' 1 kOhm and 0.5 pF, counted 74 to 80 cleanly, and 74 to 83
+with the first cut's emulator attached and a 100 ns maximum step; ALPHA moved by at most 22 uV and the SEL
+registers by 0.8 mV, so no restart happened; a start from reset at fast was normal too (PD falls and BOOST rises
+at 6.25 us). No circuit race was seen at the suspect counts. A solver artefact of the kind that stopped these
+runs (above) fits, but was not shown. The cosimulated sequencer gives 257.25 us at every corner; the logic's
+bench with the flow's fast-corner delays is still to come.
+
+## Corners, mismatch and the drawn core
+
+**The bias lines starved at slow.** At ss, 1.14 V, -10 C the port OTAs' gm fell from 20.0 to 10.1 uS (blocks).
+The OTA itself kept its gm with an ideal IB; the bias did not deliver it: the unit's stacked IB diode held the pin
+at about 0.66 V, which the NMOS power-down cuts in yucca_bias (gate at VDD) cannot pass at slow, so IBF carried
+0.49 of 1.107 uA. Fix: a self-cascoded IB diode and tails (both bottom gates on the IB pin), which put the pin
+at 0.54 V at slow; unit gm 20.05 / 22.93 / 16.96 uS at tt / slow / fast (blocks, schematic). The old tail
+cascode had 7 mV of drain-source voltage left at slow.
+
+**The 11 nA unit ran 21 % strong at fast, and the circuit spent 2.6 deg at 31.6 kHz there.** Its IB diode sat
+at 44 mV of vgs at ff, 85 C, below saturation. Fix: tail bottoms 0.3u/16u with their gates on IB; zac at fast
+gives -42.01 deg at 31.6 kHz in place of -41.04 (schematic).
+
+**Excitation at fast fell to -31.3 dBc.** Each state sat well off N in DC at fast (P -35.7 mV, VBP -50.9 mV,
+VLP +61.7 mV; zac's DC prints): at 5.5 nA a side the NMOS mirror diode (W/L 2) ran at vgs = vds = 30 mV, about
+one thermal voltage, while its copy ran at 47 mV and carried 30 % more, so the 11 nA unit had 21.6 mV of
+offset. Fix: the NMOS mirror and its stacked diode at W/L 0.15 (0.3u/2u) in both units: 9.2 mV, and thd gives
+-45.2 / -42.3 / -45.1 dBc at tt / slow / fast (schematic). Cost: about 0.8 deg more phase error at tt and slow,
+mostly at 100 kHz, and about 7 deg of port margin at alpha 0.7.
+
+**lv NMOS tails cannot go uncascoded.** A mirror copy at 5.5 nA gains 14 to 40 % from 0.15 to 0.7 V of
+drain voltage even at L = 16 um; plain tails gave 5 to 9 % of ratio error at 55 nA (unit runs with an ideal IB).
+
+**Yield: mismatch samples end with VLP near a rail (open, three attempts).** zac over 30 fixed-seed samples at
+slow: worst 46.0 deg, median 13.2 deg, |Z| from 30.3 to 1,494 kOhm (self-cascoded unit). zac's DC prints show
+VLP 0.38 to 0.55 V off N in the failing samples (sigma 301 mV) and P up to 0.39 V off N (sigma 111 mV). Cause:
+the states' DC is set by pure integrators. Any exact realisation of the approximant keeps H(0) = 0.2, so P's DC
+gain from offsets stays gF/(0.2 gF + G), about 4, and the summing node sets VLP at about -2.24 vP plus twice
+the low-pass integrator's offsets; the unit's input offset is about 18 mV sigma (its degenerated pair runs at
+gm/I about 9 /V, so mirror errors refer to the input 3.3 times larger than with a plain pair). Attempts, 30
+samples at slow each (worst / median / best phase error; |Z|; sigma of VLP and P DC):
+1. NMOS mirror at W/L 0.15 (kept): 45.7 / 11.5 / 3.93 deg; 35.5 to 980 kOhm; 309 / 69 mV; 25 samples outside.
+2. Also the PMOS mirrors at 2u/2u (4 um2): 48.1 / 8.16 / 2.81 deg over 27 runs, 3 runs with no operating
+   point; 36.5 to 174 kOhm; 237 / 134 mV. Not kept.
+3. PMOS mirrors at 1u/2u (2 um2): 46.2 / 9.05 / 2.72 deg over 29 runs, 1 with no operating point; 35.9 to
+   201 kOhm; 254 / 104 mV. Not kept.
+Larger mirrors move the median, not the worst, and add lag in the 11 to 55 nA integrator units. A leak on
+either integrator, resynthesised to keep H exact, leaves P's DC gain alone (a band-pass leak needs beta < 0; a
+low-pass leak of 0.5 drives the VLP weight from 5 to 0.25 and gamma from 1.6 to 22.4). Next: a DC servo that
+acts only below 1 kHz, or a new scaling of the states; both need capacitance (about 2 pF left in the budget)
+or sub-nanoampere units.
+
+**The floating row met once the port outputs' offsets went.** With the NMOS mirror at W/L 0.15 the current out
+of N matches the current into P within 0.33 / 0.29 / 0.38 % at tt / slow / fast (zac, schematic), against
+1.27 / 1.13 / 1.64 % before; 0.45 % at fast with the extracted core.
+
+**The drawn core's phase was 3.69 deg against 0.12 on the schematic at tt.** Every net ran on every column's
+bus at 0.6 um pitch, which put about 500 fF on VH and its sense taps, with VBP-VLP 124 fF, VH-N 98 fF and
+VBP-VHR 92 fF of coupling. Fix: each column carries only its own nets, 2.4 um apart, VH between the supplies
+and the integrating nodes apart from each other and from VH: 0.35 to 0.46 deg (diff, extracted, tt). The
+core's phase moves by about 0.007 deg per fF on VH.
+
+**The unit took 1,385 um2 with routing channels between its rows.** Fix: tracks over the rows, gate contacts
+anywhere on the strap: 817 um2 for the first-cut sizes.
+
+**xkb at w = 0.175 um came out of the PCell without contacts** (not a multiple of 10 nm). Fix: the script adds
+its own; the self-cascoded unit's xkb is 0.15 um.
+
+**DRC failed at abutted units (Cnt.b, M1.b) and between columns (NBL.b).** Fix: neighbouring rows share one tap
+strip drawn exactly over itself, the taps stay inside the unit, and the columns are 1.4 um apart.
+
+**At the self-cascoded sizes the unit did not fit in three rows.** The L = 16 and 32 um devices made it 82.85 x
+21.44 um, and a first five-row try put xkb's 32 um gate across 8 um of field. Fix: five rows, the L = 16 um
+mirror as a quad over two thin rows (xt1 and xt2 on one diagonal, xb's halves on the other), xkb in a thin row
+of its own: 43.43 x 27.08 um at the final sizes, DRC clean and matching.
+
+**LVS: port VLP lacked one cap_cmim top plate.** The wider unit moved column 2's VLP bus past the capacitor
+sheet, where the plate lines stopped. Fix: the plate lines run on to their net's bus lines.
+
+**`make build` did not draw the core.** LAYOUT was set after the build rule that used it, so the prerequisite
+was empty. Fix: set before the rule.
+
+**The core's phase misses at fast (open).** diff at fast: 1.67 deg on the extracted core (0.56 at tt and slow),
+1.74 on the schematic without wire loads; the schematic at ff, 1.32 V gives 0.90 deg at 27 C and 0.77 at 55 C,
+so the OTA unit at ff, 85 C and not the drawing spends it.
+
+**The port loop's margin at alpha 0.7 fell below 45 deg with the core drawn (open).** stab at tt: 37.5 deg on
+the extracted core with the port unit's wire loads taken from the drawn OTA unit, 41.7 with the port's old 2 fF
+estimates, 49.7 on the schematic without wire loads (35.9 at fast, extracted). Cause: VH, the summing node,
+carries 173 fF of drawn wiring on top of 22 unit outputs against the 10 uS of its load OTA, so its pole sits
+near 4 MHz, just above the port loop's 3.6 MHz crossing at alpha 0.7. Attempts, stab at tt, extracted core:
+1. The port unit's NMOS mirror back at W/L 2: 41.1 deg, but thd at fast -32.3 dBc. Not kept.
+2. The NMOS mirror at W/L 0.5 in both units: 38.0 deg (thd at fast -39.0). Not kept.
+Next: less wiring on VH (one column for the summing units), or more conductance on VH at the same ratios.
+
+## Power-down
+
+**The sequencer leaked 669.6 nA in power-down at fast.** Its kit cells leak about 9 nA each at 1.32 V, 85 C
+although the clock was gated. Fix: the logic supply switch (spice/yucca_lsw.sp): a 40 um thick-oxide PMOS
+header on the sequencer's rail VLOG, VLOG pulled to 0 V in power-down, a power-good vlog_ok formed on VDD
+from a detector on VLOG, the clear EN*RST_N*vlog_ok formed on VDD, and thick-oxide always-on gates that hold
+PD, PDB, BOOST, SEL and READY until EN*vlog_ok. pd at fast: 52.2 nA in all, of which analog 51.59, the
+sequencer's domain (header) 0.38 and the always-on gates 0.23 (schematic).
+
+**The switched rail dipped 0.3 V at a clock edge.** The counting sequencer as transistors at fast, from count
+74, pulled VLOG from 1.32 to 1.01 V behind a 20 um header; a deeper dip would have cleared the count through
+vlog_ok. Cause: the rail's own capacitance was too small for the flip-flops' edge charge. Fix: thin-oxide
+decoupling on VLOG (92 mV dip left), a 40 um header, and a slow pull-down in the power-good's detector, so a
+short dip does not clear the sequencer.
+
+**pd's operating point failed with the switch.** At fast, gmin and source stepping failed and ended in NaN; the
+thick-oxide isolation gates driving the emulator's PD and BOOST lines were the cause (found by bisection). Fix:
+pd presets the switch's nodes with the flip-flops (rail up, vlog_ok, clear, PD, PDB, BOOST).
+
+**The power-up run stopped at tt with 'timestep too small' (node clk)** while the rail rose through the gates
+as transistors; a soft-start header gate stopped it twice, and a 20 um header with decoupling at slow. Fix: in
+pup, CLK is held low through its 1 kOhm without the route capacitor.
+
+**A clear formed on VLOG never shows a low.** The power-up run with the clear taken from VLOG left all 20
+registers uncleared at tt (pup, transistors): the case DR9 of the second revision's review. The clear now
+comes from VDD.
