@@ -192,14 +192,28 @@ was empty. Fix: set before the rule.
 1.74 on the schematic without wire loads; the schematic at ff, 1.32 V gives 0.90 deg at 27 C and 0.77 at 55 C,
 so the OTA unit at ff, 85 C and not the drawing spends it.
 
-**The port loop's margin at alpha 0.7 fell below 45 deg with the core drawn (open).** stab at tt: 37.5 deg on
-the extracted core with the port unit's wire loads taken from the drawn OTA unit, 41.7 with the port's old 2 fF
-estimates, 49.7 on the schematic without wire loads (35.9 at fast, extracted). Cause: VH, the summing node,
-carries 173 fF of drawn wiring on top of 22 unit outputs against the 10 uS of its load OTA, so its pole sits
-near 4 MHz, just above the port loop's 3.6 MHz crossing at alpha 0.7. Attempts, stab at tt, extracted core:
+**The port loop's margin at alpha 0.7 fell below 45 deg with the core drawn (open).** stab at tt, alpha 0.7,
+on the extracted core: 31.4 deg at tt, 48.9 at slow and 30.0 at fast (CI run of commit 56db2df, read from its
+loop tables, since stab's post stopped at the differentiator's loop); 49.7 deg at tt on the schematic without
+wire loads. Cause: VH, the summing node, carries 173 fF of drawn wiring on top of 22 unit outputs against the
+10 uS of its load OTA, so its pole sits near 4 MHz, just above the port loop's 3.4 MHz crossing at alpha 0.7.
+Attempts, stab at tt, on a core extracted from the layout drawn before its NMOS mirror went to W/L 0.15 (37.5
+deg there with the port's wire loads taken from the drawn unit, 41.7 with the port's old 2 fF estimates):
 1. The port unit's NMOS mirror back at W/L 2: 41.1 deg, but thd at fast -32.3 dBc. Not kept.
 2. The NMOS mirror at W/L 0.5 in both units: 38.0 deg (thd at fast -39.0). Not kept.
 Next: less wiring on VH (one column for the summing units), or more conductance on VH at the same ratios.
+
+**The differentiator's resistive loop gives no margin with the drawn core (open).** stab at tt, slow and fast
+(CI run of commit 56db2df): the loop opened on VH's sense line to its load OTA has gain near 1 and a notch at
+30 to 100 Hz, where its phase lies up to 170 deg off the minimum-phase value of its magnitude; the margin
+measurement refuses it, also with the sweep started at 0.01 Hz (a trial at tt and slow). At fast the same
+loop reads 70.8 and 71.3 deg at 4.2 MHz (alpha 0.3, 0.5). The schematic core, with the same unit, gave 67.9 /
+66.7 / 67.4 deg. Not mended yet.
+
+**wake read the bias lines inside the differentiator.** Its probes named devices of yucca_diff, which the
+extracted netlist renumbers flat: 'no such vector ib_h' at every corner (CI run of commit 56db2df). Fix: the
+differentiator's lines are read where yucca_bias drives them, as the sum of the output cascodes that feed
+each line at alpha 0.5.
 
 ## Power-down
 
