@@ -7,8 +7,8 @@ DR1 to DR8, and the plan's second review, R2.1 to R2.4); one read the first cut'
 read the plan's second revision (DR9 to DR13), and ran no simulation. Each case held for the design as it
 stood. Results name the bench, the corner and whether they come from the schematic or the extracted core
 (yucca_diff drawn by layout/yucca_diff.py and extracted by signoff, capacitance only; every other block is
-its schematic with junction areas and estimated wire loads). They come from the CI run named under each table,
-or from ``signoff sim`` runs of the bench named where the result says so. A case whose part is not built, or
+its schematic with junction areas and estimated wire loads). "CI" in a result means the CI run of commit 710a81c on a clean clone (``.ci/run``, ``signoff run`` of both
+configurations); other results name their ``signoff sim`` runs. A case whose part is not built, or
 whose row is missed, says so, and stands in signoff/pending.
 
 First review of the plan
@@ -29,49 +29,49 @@ First review of the plan
      - high
      - The analog emulator ``yucca_emu`` is separate from ``yucca_ctrl``; AC and THD benches hold its control pins with kit buffers; the logic acts only in the transients, which start from reset.
      - zac, stab, thd on ``yucca_emu``; control levels printed by idd, pd and func
-     - RESULT_DR1
+     - CI: zac, stab and thd on ``yucca_emu`` with its control pins held by kit buffers at every corner (figures under the second and third tables). func at tt prints the control levels at 370 us: PD 6.7e-06 V, BOOST 1.1e-07 V, READY 1.2 V, SEL5 1.2 V.
    * - DR2
      - A second wake with only the synchroniser cleared keeps the old count, BOOST and READY; EN falling during BOOST leaves BOOST high in power-down.
      - high
      - The synchronised enable is the asynchronous clear of every other register; PD overrides BOOST.
      - wake (second wake), pd (entered during BOOST)
-     - RESULT_DR2
+     - CI, wake at every corner, measured wake after a sleep and an aborted rise: bias within 1 % tt 8.284; slow 10.06; fast 7.402 us, port within 2 mV tt 11.94; slow 38.4; fast 70.61 us; BOOST 8.0 us long and READY 257.25 us after the enable (wake at tt). pd at fast enters power-down from BOOST (sequencer preset there) with PD at the rail and BOOST off after EN falls.
    * - DR3
      - Breaking the port loop at R's input leaves C's negative conductance closed, so the open loop has a right-half-plane pole and its Bode margin means nothing.
      - high
      - The port loop is opened on P's sense line, with every input that senses P beyond the break.
      - stab's port loop; the margin measurement's tests with a known loop and an unstable one
-     - RESULT_DR3
+     - tests/test_measure.py passes (a loop of known margin, unstable open loops that must fail). CI, stab: port loop opened on P's sense line, least margin no figure (stab's post stops at the differentiator's loop); from the loop tables 31.4 deg at tt, 48.9 at slow, 30.0 at fast at alpha 0.7 (CI run of commit 56db2df).
    * - DR4
      - The port loop crosses at 3.6 MHz at alpha 0.7 with the bench's 10.5 pF; stab ran one code.
      - high
      - stab runs every code and prints the least margin; the least port capacitance goes in the datasheet.
      - stab rows at every code; the capacitance sweep
-     - RESULT_DR4
+     - CI, stab at every code: least port margin no figure (stab's post stops at the differentiator's loop); from the loop tables 31.4 deg at tt, 48.9 at slow, 30.0 at fast at alpha 0.7 (CI run of commit 56db2df), at alpha 0.7; missed below 45 deg with the core drawn (signoff/pending). The capacitance sweep is not built yet (signoff/pending).
    * - DR5
      - Synchroniser and clock gate still clocked in power-down spend the 200 nA budget.
      - medium
      - The first cell after CLK is a clock gate enabled by raw EN; the sequencer sits on a switched rail.
      - pd with CLK running, split into analog, the sequencer's domain and the always-on gates
-     - RESULT_DR5
+     - CI, pd at fast with CLK running: 51.9 nA in all: analog 51.3, the sequencer's domain 0.38, always-on gates 0.23. Met.
    * - DR6
      - Ratio errors, a negative port conductance and OTA lag together overspend the 10 kHz edge.
      - high
      - Ratio error of at most 0.6 %, R and C one matched pair, net port conductance between 0 and 0.2 uS.
      - zac's edge phases at every corner; blocks' port conductance
-     - RESULT_DR6
+     - CI, zac edge phases (10 / 100 kHz): tt -48.4 / -49.1 deg; slow -48.6 / -49.1 deg; fast -47.3 / -47.5 deg; blocks' net port conductance tt 0.03443; slow 0.03899; fast 0.03174 uS.
    * - DR7
      - The yield budget forgot the systematic error that each sample also carries.
      - medium
      - Mismatch gets 1.9 degrees: sigma of the phase at most 0.5 degrees at either edge.
      - the yield row; worst, median and spread of the 30 samples
-     - RESULT_DR7
+     - ``signoff sim`` zac, 30 fixed-seed samples at slow, schematic (unit with the NMOS mirror at W/L 0.15): worst 45.7 deg, median 11.5, best 3.93 deg; \|Z\| 35.5 to 980 kOhm. CI, extracted core: worst 47.0 deg (sample 13), best 4.23 deg, 27 of 30 samples over 6 deg. Missed, three attempts in the design notes; in signoff/pending.
    * - DR8
      - \|Z\| holds only if integrator and port gm move together.
      - medium
      - One OTA cell with gm proportional to its bias current, every coefficient a bias ratio.
      - magnitude at every corner; blocks' unit gm and gm ratio
-     - RESULT_DR8
+     - CI, magnitude: tt 47.97; slow 42.8; fast 52.38 kOhm; blocks' unit gm tt 20.05; slow 22.98; fast 16.91 uS (stretch row: 16.9 uS at fast is below 17) and integrator-to-port gm ratio tt 0.0505; slow 0.05075; fast 0.05039.
 
 Second review of the plan
 -------------------------
@@ -91,25 +91,25 @@ Second review of the plan
      - high
      - The sequencer's outputs are named SEL3, SEL5 and SEL7, as the emulator's pins are.
      - func through the logic at ALPHA 01 and 10, phase at 31.6 kHz against -27 and -63 degrees (row function_alpha)
-     - RESULT_R21
+     - CI, func at tt through the logic: ALPHA 01 / 10 give tt alpha=0.3 0.9568; tt alpha=0.7 1.018 deg.
    * - R2.2
      - No bench measured the current out of N, so a grounded element, or integrating capacitors returned to N (50 nA of 1 uA at 31.6 kHz), passed every row.
      - high
      - Integrating capacitors return to VSS; the port OTAs have balanced outputs.
      - zac's current out of N against the current into P, 10 to 100 kHz, every corner (row floating)
-     - RESULT_R22
+     - CI, zac: floating tt 0.4769; slow 0.4254; fast 0.4935 %. Met.
    * - R2.3
      - Supply current was measured at alpha 0.5 only, while 0.7 needs about twice the differentiator's current.
      - medium
      - idd steps through every code, reading each once BOOST is over and the bias has settled, and prints the largest current.
      - idd (row budget)
-     - RESULT_R23
+     - CI, idd at tt: tt 107.9 uA (the largest of the three codes: VDD pin of the macro plus the clocked sequencer copy).
    * - R2.4
      - The crossings never set passives against transistors: slow transistors with low resistors and capacitors is the worst case for the port loop at alpha 0.7.
      - medium
      - The crossings run ss, 1.14 V, -10 C with R and C bcs, and ff, 1.32 V, 85 C with R and C wcs, each with zac and stab.
      - ``make crossings``, outside CI, table in doc/crossings.md
-     - RESULT_R24
+     - ``make crossings`` once (doc/crossings.md, schematic with the core extracted): phase, magnitude, excitation and floating met at all seven crossings; the port loop at alpha 0.7 29.8 deg at ff 1.32 V -10 C and 31.7 deg at tt with R and C wcs; no margin read at six of seven crossings for the differentiator's resistive loop. Listed in signoff/pending.
 
 Review of the first cut
 -----------------------
@@ -129,49 +129,49 @@ Review of the first cut
      - high
      - func, wake and idd run the sequencer's gate netlist in Icarus under d_cosim, adc_bridges on the pin nets, dac_bridges into the supply switch's always-on gates as transistors; pd and the power-up run keep the sequencer as transistors with its clock stopped.
      - func, wake, idd at every corner, each printing the times of PD, BOOST and READY
-     - RESULT_R31
+     - CI: func, wake and idd finish at every corner they run at without an ngspice error, each printing PD, BOOST and READY: func READY tt 257.25 us; slow 257.25 us; fast 257.25 us.
    * - R3.2
      - At slow (ss, 1.14 V, -10 C) the port OTAs' gm fell from 20.0 to 10.1 uS, so phase, \|Z\|, THD and the margins failed there; at fast the circuit spent 2.6 deg at 31.6 kHz.
      - high
      - Self-cascoded IB diode and tails in the OTA unit (the IB pin at 0.54 V at slow, which the bias's cuts pass); tail bottoms 0.3u/16u for the 11 nA unit; NMOS mirror at W/L 0.15.
      - blocks, zac, thd, stab at every corner
-     - RESULT_R32
+     - CI: unit gm tt 20.05; slow 22.98; fast 16.91 uS; phase tt 3.969; slow 3.979; fast 2.629 deg; excitation tt -44.8; slow -42.35; fast -45.27 dBc; stability_diff no figure (R3.5's loop, signoff/pending). Met at every corner, but for unit_gm at fast (stretch) and the port margin (R3.5, DR4).
    * - R3.3
      - Weak-inversion devices of about 1 um2 carry 7 to 12 % of current error where every coefficient ratio needs sigma <= 0.7 %.
      - high
      - Mirror inversion level and area tried; the states' DC, not the ratios, sets the worst sample (design notes, yield).
      - the yield row, 30 fixed-seed samples at slow; zac's DC prints of VH, VBP, VLP and P against N
-     - RESULT_R33
+     - As DR7: the worst sample is set by the states' DC (VLP sigma about 300 mV at slow), which larger mirrors do not move; missed, in signoff/pending.
    * - R3.4
      - The sequencer leaked 669.6 nA in power-down at fast with its clock gated.
      - high
      - The logic supply switch: thick-oxide header on VLOG, vlog_ok on VDD, always-on gates on VDD, the clear EN*RST_N*vlog_ok from VDD.
      - pd at fast, split into analog, the sequencer's domain and the always-on gates
-     - RESULT_R34
+     - CI, pd at fast: 51.9 nA in all: analog 51.3, the sequencer's domain 0.38, always-on gates 0.23. pup at every corner: registers uncleared tt 0; slow 0; fast 0; PD below VDD tt 1.202; slow 1.147; fast 1.079 mV; highest control line tt 1.275; slow 0.4321; fast 1.22 mV.
    * - R3.5
      - The port loop's gain lies below 1 at the lowest frequency at alpha 0.7 (0.86 at slow), and the margin measurement refused such a loop.
      - medium
      - The measurement reads every crossing, upward ones too, and checks open-loop stability to a decade above the last downward crossing.
      - tests/test_measure.py (a loop starting below 1 with a known margin, an upward crossing, a right-half-plane pole with DC gain 0.86 that must fail, a loop that never reaches 1); stab at slow
-     - RESULT_R35
+     - tests/test_measure.py: the four cases pass. CI, stab at slow: port loop at alpha 0.7 measured, no figure in CI (the differentiator's loop stops the post); the port loop's table at slow reads 48.9 deg at alpha 0.7 (CI run of commit 56db2df).
    * - R3.6
      - The first cut's func at fast, sequencer as transistors, saw READY at 334 us against 257.
      - medium
      - Short transistor-level runs preset by .ic at counts 74 to 78 at fast; the cosimulated sequencer in the long runs.
      - the design note (READY came 334 us after the enable); func at every corner
-     - RESULT_R36
+     - Short runs at fast preset at counts 74, 76 and 78 counted without a restart; cause not found (design notes). CI: func READY tt 257.25 us; slow 257.25 us; fast 257.25 us.
    * - R3.7
      - zac's operating point converged only by ngspice's transient fallback, so a sample in another state reads as a 90 deg phase.
      - medium
      - zac runs an operating point first and prints the states' DC against N (vh_mv, vbp_mv, vlp_mv, vp_mv), so a wrong state shows.
      - zac at every corner and over the 30 samples
-     - RESULT_R37
+     - CI, zac prints the states' DC against N at every corner (tt VH 0.13, VBP -0.06, VLP 0.0401, P -0.209 mV; slow VH 0.34, VBP 2.81, VLP -3.21, P 1.84 mV; fast VH 0.37, VBP -17.4, VLP 22, P -11.9 mV); over the 30 samples at slow VLP reaches 0.38 to 0.55 V off N in the failing samples (``signoff sim``, schematic).
    * - R3.8
      - ``make impedance`` on a clean clone ended with make's Error 1, because the 30-sample yield row missed at tt: the first command read as broken.
      - medium
      - The main job runs the zac deck once at typical with ngspice, prints \|Z\| and phase against frequency and exits 0 when the run finishes; the rows are judged by ``make check``.
      - ``make impedance``; tests/test_impedance.py
-     - RESULT_R38
+     - ``make impedance`` on a clone exits 0 and prints the table; tests/test_impedance.py passes in CI.
 
 Review of the plan's second revision
 ------------------------------------
@@ -191,28 +191,28 @@ Review of the plan's second revision
      - high
      - The clear EN*RST_N*vlog_ok is formed on VDD and driven into the reset pins; vlog_ok comes from a detector on VLOG.
      - pup at every corner: CLK low, every flip-flop preset opposite its clear, VLOG collapsed (rows pup_cleared)
-     - RESULT_DR9
+     - CI, pup at every corner: tt 0; slow 0; fast 0. With the clear taken from VLOG (a trial, ``signoff sim`` pup at tt) all 20 registers stayed uncleared.
    * - DR10
      - Isolation on raw EN passes the core's outputs while VLOG is below the gates' threshold: PD and PDB both low, or mid-rail.
      - medium
      - Isolation releases on EN*vlog_ok; EN falling still acts at once.
      - pup at every corner (rows pup_pd_held, pup_ctl_held)
-     - RESULT_DR10
+     - CI: zac, stab and thd on ``yucca_emu`` with its control pins held by kit buffers at every corner (figures under the second and third tables). func at tt prints the control levels at 370 us: PD 6.7e-06 V, BOOST 1.1e-07 V, READY 1.2 V, SEL5 1.2 V.0
    * - DR11
      - Cosimulated benches cannot see the switched rail: Icarus keeps its registers through power-down and the bridges drive full levels at once.
      - high
      - VLOG carries the sequencer's transistor netlist held static; VLOG's level enters the cosimulation wrapper, whose cell models go unknown below retention; wake sleeps until VLOG is below 0.1 V at tt before its measured wake.
      - wake's measured wake after a long sleep, with an aborted rise before it
-     - RESULT_DR11
+     - CI: zac, stab and thd on ``yucca_emu`` with its control pins held by kit buffers at every corner (figures under the second and third tables). func at tt prints the control levels at 370 us: PD 6.7e-06 V, BOOST 1.1e-07 V, READY 1.2 V, SEL5 1.2 V.1
    * - DR12
      - A zero-delay cosimulation cannot show the first cut's late READY at fast, and it replaced the only run that showed it.
      - medium
      - The cause is looked for at transistor level first with short runs preset by .ic; the logic's bench later runs the gate netlist with the flow's fast-corner delays.
      - the design note; the gate-level run with fast-corner delays (later)
-     - RESULT_DR12
+     - CI: zac, stab and thd on ``yucca_emu`` with its control pins held by kit buffers at every corner (figures under the second and third tables). func at tt prints the control levels at 370 us: PD 6.7e-06 V, BOOST 1.1e-07 V, READY 1.2 V, SEL5 1.2 V.2
    * - DR13
      - A gain below 1 at the lowest frequency, accepted, let a right-half-plane pole at 20 kHz pass as a margin.
      - medium
      - Stability is checked to a decade above the last downward crossing, and margins are read at upward crossings too; a loop that never reaches 1 is refused.
      - two tests with DC gain below 1: a known margin, and a right-half-plane pole that must fail
-     - RESULT_DR13
+     - CI: zac, stab and thd on ``yucca_emu`` with its control pins held by kit buffers at every corner (figures under the second and third tables). func at tt prints the control levels at 370 us: PD 6.7e-06 V, BOOST 1.1e-07 V, READY 1.2 V, SEL5 1.2 V.3

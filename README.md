@@ -34,43 +34,42 @@ terminals: R and C cancel each other, and F drives gm·H(s)·(vP − vN) into P 
 
 ## Results
 
-Figures of the first cut, from the schematic (transistors, no layout), typical corner (tt, 1.2 V, 27 C)
-unless the row says otherwise. Each names the bench that made it; `make sim BENCH=NAME` reruns it. The
-complete table, every corner included, is printed by `signoff run` into
-`build/signoff/yucca_phase/spec/table.md`.
+Figures from the CI run of commit 710a81c on a clean clone (`signoff run`, table in
+`build/signoff/yucca_phase/spec/table.md`): transistors, with the differentiator core drawn and extracted
+(capacitance only) and every other block its schematic with estimated wire loads. `make sim BENCH=NAME
+CORNER=C` reruns one. Rows not met stand in `signoff/pending` with their reasons.
 
-| Row (figure) | Limit | Result at tt | Run |
-|---|---|---|---|
-| phase (zac.phase_err_deg), 10 to 100 kHz | at most 5 deg | 3.20 deg (-47.7 at 10 kHz, -43.6 at 31.6 kHz, -48.3 at 100 kHz) | zac, schematic |
-| magnitude (zac.zmag_kohm), 31.6 kHz | 35 to 65 kOhm | 48.9 kOhm | zac, schematic |
-| stretch_alpha (zac.phase_err_deg), alpha 0.3 / 0.7 | at most 6 deg | 2.23 / 3.03 deg | zac, schematic |
-| floating (zac.float_err_pct), own row | at most 1 % | 1.27 %, unmet | zac, schematic |
-| excitation (thd.thd_dbc), 1 uA peak | at most -34 dBc | -45.4 dBc | thd, schematic |
-| stability_port (stab.pm_port_deg) | at least 45 deg | 54.6 deg (88.6 / 77.6 / 54.6 at alpha 0.3 / 0.5 / 0.7) | stab, schematic |
-| stability_diff (stab.pm_diff_deg) | at least 45 deg | 76.3 deg | stab, schematic |
-| port_conductance (blocks.port_g_us), stretch | 0 to 0.2 uS | 0.136 uS | blocks, schematic |
-| unit_gm (blocks.gm_port_us), stretch | 17 to 23 uS | 20.0 uS | blocks, schematic |
-| gm_ratio (blocks.gm_ratio), stretch | 0.049 to 0.051 | 0.0507 | blocks, schematic |
-| power_down (pd.ipd_na), at fast | at most 200 nA | 762.3 nA, unmet: the sequencer's cells leak 669.6 nA | pd at fast, schematic |
-| budget (idd.idd_ua), largest of the three codes | at most 150 uA | 108.6 uA: 108.1 uA at ALPHA 10 from the macro's supply, 0.50 uA from the sequencer's transistor copy | idd, schematic |
-| wake_bias / wake_port (wake), second wake | at most 20 / 250 us | 9.68 / 15.3 us (slow 19.4 / 20.4 us, fast 9.33 / 89.5 us) | wake at each corner, schematic |
-| function_tt (func.phase_err_deg), logic acting | at most 5 deg | 1.43 deg (-43.57 deg, 48.6 kOhm), READY 257.25 us after the enable | func, schematic |
-| function (func.phase_err_deg), every corner | at most 5 deg | 1.43 deg (slow 2.97 deg and 95.3 kOhm, fast 4.05 deg and 53.6 kOhm) | func at each corner, schematic |
-| function_alpha (func.phase_err_deg), own row, ALPHA 01 / 10 | at most 6 deg | 1.10 / 1.40 deg (-25.90 / -61.60 deg) | func, schematic |
+| Row (bench) | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| phase (zac), 10 to 100 kHz | at most 5 deg | 3.97 | 3.98 | 2.63 |
+| magnitude (zac), 31.6 kHz | 35 to 65 kOhm | 48 | 42.8 | 52.4 |
+| excitation (thd), 1 uA peak | at most -34 dBc | -44.8 | -42.3 | -45.3 |
+| floating (zac), own row | at most 1 % | 0.477 | 0.425 | 0.494 |
+| stability_diff (stab) | at least 45 deg | no figure | no figure | no figure |
+| stability_port (stab) | at least 45 deg | no figure (31.4 from the loop table, alpha 0.7) | no figure (48.9) | no figure (30.0) |
+| function (func), logic acting | at most 5 deg | 1.2 | 0.987 | 2.64 |
+| wake_bias (wake), bias lines within 1 % | at most 20 us | 8.28 | 10.1 | 7.4 |
+| wake_port (wake), port within 2 mV | at most 250 us | 11.9 | 38.4 | 70.6 |
+| pup_cleared (pup), own row | 0 | 0 | 0 | 0 |
+| pup_pd_held / pup_ctl_held (pup), own rows | at most 50 mV | 1.2 / 1.27 | 1.15 / 0.432 | 1.08 / 1.22 |
+| unit_gm (blocks), stretch | 17 to 23 uS | 20.1 | 23 | 16.9 |
+| gm_ratio (blocks), stretch | 0.049 to 0.051 | 0.0505 | 0.0508 | 0.0504 |
 
-The slow corner (ss, 1.14 V, -10 C) misses phase (8.3 deg), magnitude (92.7 kOhm), excitation (-29.8 dBc)
-and the stability bench, because the port OTAs lose headroom there (unit gm 10.1 uS against 20.0 uS at tt);
-the fast corner meets phase (3.96 deg), magnitude (52.2 kOhm) and stability (50.6 deg). Those runs are
-`signoff sim` runs of zac, thd, stab and blocks at slow and fast, on the schematic.
+| Row (bench), one corner | Limit | Result |
+|---|---|---|
+| function_tt (func) | at most 5 deg | 1.2 deg |
+| function_alpha (func), ALPHA 01 / 10 | at most 6 deg | 0.957 / 1.02 deg |
+| stretch_alpha (zac), alpha 0.3 / 0.7 | at most 6 deg | 2.79 / 4.17 deg |
+| budget (idd), largest of the three codes, tt | at most 150 uA | 108 uA: the macro's supply pin plus a clocked transistor copy of the sequencer |
+| power_down (pd), fast | at most 200 nA | 51.9 nA |
+| yield (zac), worst of 30 samples at slow | at most 6 deg | 47.0 deg (sample 13), 27 of 30 over 6 deg |
+| core_phase (diff, the drawn core's own configuration) | at most 0.9 deg | see signoff/pending: 0.56 deg at tt and slow, 1.67 at fast |
 
 In func, wake and idd the sequencer runs as its synthesised gate netlist in Icarus under ngspice's d_cosim,
-between bridges on the pin nets and the macro's output drivers, which stay transistors with the whole
-analog part; clocked kit cells as transistors stop ngspice in long transients (see the design notes). The
-cosimulated sequencer has zero delay and draws no current, so idd adds the current of a transistor copy of
-the sequencer in its ready state, and pd, where the leakage is the figure, keeps the sequencer as
-transistors from a state preset in BOOST.
-
-Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their figures and reasons.
+between bridges on the pin nets and the logic supply switch's always-on gates, which stay transistors with the
+whole analog part; the sequencer's transistor netlist, held static, loads the switched rail VLOG. pd and pup keep
+the sequencer as transistors with its clock stopped. Design failures and their fixes are in doc/design-notes.md;
+the design review's cases and results in doc/design_review.rst; the crossings in doc/crossings.md.
 
 ## Use
 
