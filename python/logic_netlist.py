@@ -87,10 +87,10 @@ def rail_models(text):
         # the reset leaves the flip-flop before its state is lost, so the loss is not overridden by it
         body = body.replace("reg notifier;", "reg notifier;\n\talways @(negedge " + RAIL
                             + ") #0.01 notifier = (notifier === 1'b0);", 1)
-        body, count = re.subn(r"\bnot \(int_fwire_r, delayed_RESET_B\);",
+        body = re.sub(r"\bnot \(int_fwire_r, delayed_RESET_B\);",
                               f"assign int_fwire_r = !delayed_RESET_B & {RAIL};", body)
         return body
-    out, count = re.subn(r"\bmodule\b.*?\bendmodule\b", one, text, flags=re.S)
+    out = re.sub(r"\bmodule\b.*?\bendmodule\b", one, text, flags=re.S)
     if f"negedge {RAIL}" not in out:
         raise NetlistError("no state-holding cell found in the kit's Verilog cell models")
     if f"& {RAIL};" not in out:
