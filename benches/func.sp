@@ -23,7 +23,12 @@ vdd vdd 0 {vdd}
 vcm cm 0 {vdd/2}
 
 * digital inputs through 1 kohm with 2 ns edges: reset for 4 cycles, enable at 5 us, order from alpha
-vclk clkin 0 pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
+* CLK: 1 MHz with 2 ns edges (10 to 90 %), first rising edge at 0.25 us, drawn by a tanh of a sine, not a
+* pulse: a pulse's corners are breakpoints, after each of which ngspice cuts its step to a tenth (func at tt
+* over 60 us at a 100 ns maximum step: 3,303 time points with the pulse, 1,821 with this clock; 32 against 10
+* a microsecond once the wake-up is over). Only the cosimulated sequencer's bridge sees CLK, which it reads at
+* each time point: an edge registers at the first step past it, up to one maximum step (200 ns) late
+bclk clkin 0 v={vdd/2*(1 + tanh(175*sin(2*pi*1meg*(time - 0.25u))))}
 vrst rstin 0 pwl(0 0 4u 0 4.002u {vdd})
 ven enin 0 pwl(0 0 5u 0 5.002u {vdd})
 va1 a1in 0 {vdd*(alpha>0.6)}
@@ -34,8 +39,8 @@ ren enin en 1k
 ra1 a1in alpha1 1k
 ra0 a0in alpha0 1k
 * the route from the front end to each digital pin, 0.5 pF, as a real pin has. CLK has none here: only the
-* cosimulated sequencer's bridge sees that net, and the route's corners at every edge took three quarters of
-* the run time (126 against 36 time points a microsecond)
+* cosimulated sequencer's bridge sees that net, and the route's charge at every edge would make the solver
+* follow each edge (126 against 36 time points a microsecond with it)
 cwrst rst_n 0 0.5p
 cwen en 0 0.5p
 cwa1 alpha1 0 0.5p
@@ -58,11 +63,15 @@ rn nret cm 100
 
 xdut p n iref en clk rst_n alpha1 alpha0 ready vdd 0 yucca_phase
 
+* KLU: the same figures as the default solver in a trial (zac at tt), in about two thirds of the time
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(p) v(n) i(vport) v(ready) v(en) v(xdut.pd) v(xdut.boost) v(xdut.sel3) v(xdut.sel5) v(xdut.sel7)
-tran 100n 380u 0 100n
+* maximum step 200 ns: at tt 1.2052 deg against 1.2050 with 100 ns, in 382 s against 564 s of CPU
+tran 100n 380u 0 200n
 let alpha = time*0 + alphacs
 wrdata func.txt v(p) v(n) i(vport) v(ready) alpha
 

@@ -24,7 +24,12 @@ vcm cm 0 {vdd/2}
 * digital inputs through 1 kohm with 2 ns edges: reset for 4 cycles, enable at 5 us, ALPHA 00 (0.5), then
 * 01 (0.3) at 60 us and 10 (0.7) at 110 us. A change restarts BOOST and the count; each code's current is
 * read over 9 us ending 1 us before the next change, with BOOST over and the bias settled
-vclk clkin 0 pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
+* CLK: 1 MHz with 2 ns edges (10 to 90 %), first rising edge at 0.25 us, drawn by a tanh of a sine, not a
+* pulse: a pulse's corners are breakpoints, after each of which ngspice cuts its step to a tenth (func at tt
+* over 60 us at a 100 ns maximum step: 3,303 time points with the pulse, 1,821 with this clock; 32 against 10
+* a microsecond once the wake-up is over). Only the cosimulated sequencer's bridge sees CLK, which it reads at
+* each time point: an edge registers at the first step past it, up to one maximum step (200 ns) late
+bclk clkin 0 v={vdd/2*(1 + tanh(175*sin(2*pi*1meg*(time - 0.25u))))}
 vrst rstin 0 pwl(0 0 4u 0 4.002u {vdd})
 ven enin 0 pwl(0 0 5u 0 5.002u {vdd})
 va1 a1in 0 pwl(0 0 110u 0 110.002u {vdd})
@@ -35,8 +40,8 @@ ren enin en 1k
 ra1 a1in alpha1 1k
 ra0 a0in alpha0 1k
 * the route from the front end to each digital pin, 0.5 pF, as a real pin has. CLK has none here: only the
-* cosimulated sequencer's bridge sees that net, and the route's corners at every edge took three quarters of
-* the run time (126 against 36 time points a microsecond)
+* cosimulated sequencer's bridge sees that net, and the route's charge at every edge would make the solver
+* follow each edge (126 against 36 time points a microsecond with it)
 cwrst rst_n 0 0.5p
 cwen en 0 0.5p
 cwa1 alpha1 0 0.5p
@@ -76,6 +81,9 @@ clsel3 lsel3 0 3f
 clsel5 lsel5 0 3f
 clsel7 lsel7 0 3f
 clready lready 0 3f
+
+* KLU: the same figures as the default solver in a trial (zac at tt), in about two thirds of the time
+.option klu
 
 .control
 save i(vdd) i(vddl) v(lready) v(lpd) v(ready) v(xdut.pd) v(xdut.boost) v(xdut.sel3) v(xdut.sel5) v(xdut.sel7)

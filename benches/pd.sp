@@ -67,6 +67,9 @@ clsel5 lsel52 0 10f
 clsel7 lsel72 0 10f
 clready lready2 0 10f
 
+* KLU: the same figures as the default solver in a trial (zac at tt), in about two thirds of the time
+.option klu
+
 .control
 save i(vdd) i(vddl) v(ready) v(xdut.pd) v(xdut.boost) v(xdut.sel3) v(xdut.sel5) v(xdut.sel7) v(xdut.vlog)
 save @n.xlogic.xhead.nsg13_hv_pmos[ids]

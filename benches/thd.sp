@@ -44,11 +44,15 @@ rn nret cm 100
 
 xdut p n iref pd pdb boost sel3 sel5 sel7 vdd 0 yucca_emu
 
+* KLU: the same figures as the default solver in a trial (zac at tt), in about two thirds of the time
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(p) v(n)
-tran 100n 570u 0 100n
+* maximum step 200 ns: at fast -45.285 dBc against -45.273 with 100 ns, in 130 s against 283 s of CPU
+tran 100n 570u 0 200n
 wrdata thd.txt v(p) v(n)
 .endc
 .end

@@ -45,6 +45,9 @@ rn nret cm 100
 
 xdut p n iref pd pdb boost sel3 sel5 sel7 vdd 0 yucca_emu
 
+* KLU: the same figures as the default solver in a trial (zac at tt), in about two thirds of the time
+.option klu
+
 .control
 op
 let vh_mv = 1000*(v(xdut.vh)-v(n))
