@@ -62,10 +62,11 @@ xdut p n iref en clk rst_n alpha1 alpha0 ready vdd 0 yucca_phase
 * The cosimulated sequencer draws nothing, and its rail carries the gates as transistors held static, so
 * VDD's current holds the analog part, the switch and the sequencer's leakage. A copy as transistors on its
 * own supply gives its clocked current in the ready state: preset there by .ic, enabled, and clocked for
-* 3 cycles from 0.25 us, of which two are read; then its clock stops, since clocked kit cells as transistors
-* stop ngspice in long runs. That copy's leakage is counted twice, a few nA
+* 2 cycles from 0.25 us, of which the second is read (1 to 2 us: one whole period); then its clock stops,
+* since clocked kit cells as transistors stop ngspice in long runs. Those cycles took 450 of a run's 755 s
+* of CPU at tt with three. That copy's leakage is counted twice, a few nA
 vddl vddl 0 {vdd}
-vclkl clklin 0 pulse(0 {vdd} 0.25u 2n 2n 498n 1u 3)
+vclkl clklin 0 pulse(0 {vdd} 0.25u 2n 2n 498n 1u 2)
 rclkl clklin clkl 1k
 rclrl vddl clrl 1k
 renl vddl enl 1k
@@ -93,7 +94,7 @@ let ilogic = -i(vddl)
 meas tran idd_a05 avg isup from=50u to=59u
 meas tran idd_a03 avg isup from=100u to=109u
 meas tran idd_a07 avg isup from=150u to=159u
-meas tran idd_logic avg ilogic from=1u to=3u
+meas tran idd_logic avg ilogic from=1u to=2u
 meas tran copy_ready_v find v(lready) at=3.5u
 meas tran copy_pd_v find v(lpd) at=3.5u
 let most = idd_a05

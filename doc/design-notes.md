@@ -100,6 +100,20 @@ clock (func at tt, 30 us runs). func took 15 minutes a run. Fix: in the cosimula
 1 kOhm source and 2 ns edges but no capacitor, since only the bridge sees that net there; func now takes
 about 4.5 minutes. The other pins keep their route, and pd, whose sequencer is transistors, keeps it on CLK.
 
+**CI took 40.7 minutes and 259.6 CPU-minutes on 8 cores, over its 30 and 200.** Of the benches' 255
+CPU-minutes, func (five runs), wake (three) and idd took 182; idd alone ran 24.6 minutes (CI run of commit
+710a81c, from the run folders' times). Causes: the CLK pulse's corners are breakpoints, after each of which
+ngspice cuts its step to a tenth, which made 32 time points a microsecond once the wake-up was over against
+the 10 of the maximum step (func at tt, 60 us, 3,303 time points against 1,821); and the default sparse
+solver on a circuit of about 2,760 MOS devices and 6,000 capacitors. Fix: in the cosimulated benches CLK is a
+tanh of a sine with the same 2 ns edges through the same 1 kOhm, without breakpoints (only the sequencer's
+bridge sees it, which registers an edge at the first step past it); KLU in the transient benches and zac
+(zac at tt gave the same figures in 51 s against 71); a 200 ns maximum step in func and thd. One run each:
+func at tt 1.2052 deg in 382 s (1.2049 in CI, about 1,050 s), wake at tt 8.34 and 11.99 us in 531 s (8.28
+and 11.9, 1,189 s), pd at fast 51.86 nA in 422 s (51.86, 567 s), thd at fast -45.285 dBc in 130 s (-45.273,
+267 s), idd at tt 107.93 uA in 881 s (107.92, 1,476 s). A 200 ns step with a sine clock and KLU stalled func
+near 4.2 us in one trial, which was not followed up; the tanh clock at 200 ns ran func to its end.
+
 **The sequencer's Verilog models did not compile in Icarus.** Icarus 13 refuses the kit's cell models
 (ifnone on edge-sensitive paths in every specify block), and those blocks also drive the models' delayed_*
 nets. Fix: the netlist writer compiles a copy without the specify blocks, each delayed net tied to its pin,
