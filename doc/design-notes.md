@@ -111,7 +111,8 @@ bridge sees it, which registers an edge at the first step past it); KLU in the t
 (zac at tt gave the same figures in 51 s against 71); a 200 ns maximum step in func and thd. One run each:
 func at tt 1.2052 deg in 382 s (1.2049 in CI, about 1,050 s), wake at tt 8.34 and 11.99 us in 531 s (8.28
 and 11.9, 1,189 s), pd at fast 51.86 nA in 422 s (51.86, 567 s), thd at fast -45.285 dBc in 130 s (-45.273,
-267 s), idd at tt 107.93 uA in 881 s (107.92, 1,476 s). A 200 ns step with a sine clock and KLU stalled func
+267 s), idd at tt 107.93 uA in 881 s (107.92, 1,476 s), of which the sequencer's transistor copy, clocked for three
+cycles, took about 450 s; clocked for two and read over the second, 107.95 uA in 663 s. A 200 ns step with a sine clock and KLU stalled func
 near 4.2 us in one trial, which was not followed up; the tanh clock at 200 ns ran func to its end.
 
 **The sequencer's Verilog models did not compile in Icarus.** Icarus 13 refuses the kit's cell models
