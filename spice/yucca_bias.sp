@@ -28,9 +28,9 @@ xpu2 vp2 pdb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 xp1dm a1 vp1 VDD VDD sg13_lv_pmos w=253u l=4u ng=506 ad=48.07p as=48.22p pd=445.28u ps=446.88u ; diode, 506 units = 4 ua: unit 7.905 na, so that 140 units give 20 us at the unit ota's 18.3 us/ua
 xp1dc vp1 vp1 a1 VDD sg13_lv_pmos w=2024u l=0.5u ng=506 ad=384.56p as=385.76p pd=2216.28u ps=2224.88u ; diode cascode
 
-* tier 2: unit 0.2 ua / 725 = 0.276 na, self-cascoded: mirror 0.15u/3u under a 20x wider cascode 0.5u/0.5u, small so the 0.5 na unit charges its own gates in 0.15 us, both gates on vp2
-xp2dm a2 vp2 VDD VDD sg13_lv_pmos w=108.75u l=3u ng=725 ad=20.685p as=20.685p pd=384.7u ps=384.7u ; diode, 725 units = 0.2 ua: 401 units scaled by 506/280 with tier 1, so tier-2 lines keep their ratio to tier-1 lines
-xp2dc vp2 vp2 a2 VDD sg13_lv_pmos w=362.5u l=0.5u ng=725 ad=68.95p as=68.95p pd=638.8u ps=638.8u ; diode cascode
+* tier 2: unit 0.2 ua / 145 = 1.379 na, self-cascoded: mirror 0.15u/6u under a 40x wider cascode 0.5u/0.5u, both gates on vp2
+xp2dm a2 vp2 VDD VDD sg13_lv_pmos w=21.75u l=6u ng=145 ad=4.137p as=4.137p pd=76.94u ps=76.94u ; diode, 145 units = 0.2 ua; 5x the unit current of the first cut, whose 0.276 na units sat at 109 mv of vsg at ff, 85 c and ran the lines 6-9 % high
+xp2dc vp2 vp2 a2 VDD sg13_lv_pmos w=72.5u l=0.5u ng=145 ad=13.79p as=13.79p pd=127.76u ps=127.76u ; diode cascode
 
 * tier-1 lines
 xrm ar vp1 VDD VDD sg13_lv_pmos w=70u l=4u ng=140 ad=13.3p as=13.45p pd=123.2u ps=124.8u ; ibr 140 units = 1.107 ua (gm 20 us), interleaved with ibc
@@ -65,18 +65,20 @@ xb7m ab7 vp1 VDD VDD sg13_lv_pmos w=280u l=4u ng=560 ad=53.2p as=53.35p pd=492.8
 xb7c db7 vp1 ab7 VDD sg13_lv_pmos w=2240u l=0.5u ng=560 ad=425.6p as=426.8p pd=2452.8u ps=2461.4u ; cascode, drain switched to the line
 
 * tier-2 lines
-xgm ag vp2 VDD VDD sg13_lv_pmos w=42u l=3u ng=280 ad=7.98p as=8.025p pd=148.4u ps=149.3u ; ibgam base 280 units: 77.2 na in 0.7
-xgc lg vp2 ag VDD sg13_lv_pmos w=140u l=0.5u ng=280 ad=26.6p as=26.75p pd=246.4u ps=248u ; cascode
-xg35m ag35 vp2 VDD VDD sg13_lv_pmos w=5.25u l=3u ng=35 ad=1.02p as=1.02p pd=19u ps=19u ; ibgam +35 in 0.3 and 0.5: 315 units, 86.9 na in 0.3
-xg35c dg35 vp2 ag35 VDD sg13_lv_pmos w=17.5u l=0.5u ng=35 ad=3.4p as=3.4p pd=31.6u ps=31.6u ; cascode, drain switched to the line
-xg5m ag5 vp2 VDD VDD sg13_lv_pmos w=0.75u l=3u ng=5 ad=0.165p as=0.165p pd=3.1u ps=3.1u ; ibgam +5 in 0.5: 320 units, 88.3 na
-xg5c dg5 vp2 ag5 VDD sg13_lv_pmos w=2.5u l=0.5u ng=5 ad=0.55p as=0.55p pd=5.2u ps=5.2u ; cascode, drain switched to the line
-xtm at vp2 VDD VDD sg13_lv_pmos w=2.55u l=3u ng=17 ad=0.507p as=0.507p pd=9.46u ps=9.46u ; ibbeta base 17 units: 4.69 na in 0.7
-xtc lt vp2 at VDD sg13_lv_pmos w=8.5u l=0.5u ng=17 ad=1.69p as=1.69p pd=15.76u ps=15.76u ; cascode
-xt35m at35 vp2 VDD VDD sg13_lv_pmos w=3.45u l=3u ng=23 ad=0.678p as=0.678p pd=12.64u ps=12.64u ; ibbeta +23 in 0.3 and 0.5: 40 units, 11.0 na in 0.5
-xt35c dt35 vp2 at35 VDD sg13_lv_pmos w=11.5u l=0.5u ng=23 ad=2.26p as=2.26p pd=21.04u ps=21.04u ; cascode, drain switched to the line
-xt3m at3 vp2 VDD VDD sg13_lv_pmos w=6u l=3u ng=40 ad=1.14p as=1.185p pd=21.2u ps=22.1u ; ibbeta +40 in 0.3: 80 units, 22.1 na
-xt3c dt3 vp2 at3 VDD sg13_lv_pmos w=20u l=0.5u ng=40 ad=3.8p as=3.95p pd=35.2u ps=36.8u ; cascode, drain switched to the line
+xgm ag vp2 VDD VDD sg13_lv_pmos w=8.4u l=6u ng=56 ad=1.596p as=1.605p pd=29.68u ps=29.86u ; ibgam base 56 units: 77.2 na in 0.7
+xgc lg vp2 ag VDD sg13_lv_pmos w=28u l=0.5u ng=56 ad=5.32p as=5.35p pd=49.28u ps=49.6u ; cascode
+xg35m ag35 vp2 VDD VDD sg13_lv_pmos w=1.05u l=6u ng=7 ad=0.204p as=0.204p pd=3.8u ps=3.8u ; ibgam +7 in 0.3 and 0.5: 63 units, 86.9 na in 0.3
+xg35c dg35 vp2 ag35 VDD sg13_lv_pmos w=3.5u l=0.5u ng=7 ad=0.68p as=0.68p pd=6.32u ps=6.32u ; cascode, drain switched to the line
+xg5m ag5 vp2 VDD VDD sg13_lv_pmos w=0.15u l=6u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; ibgam +1 in 0.5: 64 units, 88.3 na
+xg5c dg5 vp2 ag5 VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; cascode, drain switched to the line
+xt7m at7 vp2 VDD VDD sg13_lv_pmos w=0.45u l=6u ng=3 ad=0.102p as=0.102p pd=1.96u ps=1.96u ; ibbeta in 0.7: 3 units and two fifth units, 3.4 units = 4.69 na
+xt7c dt7 vp2 at7 VDD sg13_lv_pmos w=1.5u l=0.5u ng=3 ad=0.34p as=0.34p pd=3.36u ps=3.36u ; cascode, drain switched to the line
+xt7fm at7f vp2 VDD VDD sg13_lv_pmos w=0.3u l=30u ng=2 ad=0.051p as=0.102p pd=0.98u ps=1.96u ; two fifth units: five times the unit's length
+xt7fc dt7 vp2 at7f VDD sg13_lv_pmos w=0.3u l=0.75u ng=2 ad=0.051p as=0.102p pd=0.98u ps=1.96u ; their cascode at the unit cascode's density
+xt35m at35 vp2 VDD VDD sg13_lv_pmos w=1.2u l=6u ng=8 ad=0.238p as=0.238p pd=4.44u ps=4.44u ; ibbeta 8 units in 0.3 and 0.5: 11.0 na in 0.5
+xt35c dt35 vp2 at35 VDD sg13_lv_pmos w=4u l=0.5u ng=8 ad=0.76p as=0.76p pd=7.36u ps=7.36u ; cascode, drain switched to the line
+xt3m at3 vp2 VDD VDD sg13_lv_pmos w=1.2u l=6u ng=8 ad=0.238p as=0.238p pd=4.44u ps=4.44u ; ibbeta +8 in 0.3: 16 units, 22.1 na
+xt3c dt3 vp2 at3 VDD sg13_lv_pmos w=4u l=0.5u ng=8 ad=0.76p as=0.76p pd=7.36u ps=7.36u ; cascode, drain switched to the line
 
 * mode switches in the group drains: an open group's drain floats to vdd, so the open switch sees vgs = -vline and leaks nothing
 xw57a din5 SEL5 lin VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; ibin +174 in 0.5: wide enough to pass 0.45 v at the slow corner
@@ -88,12 +90,13 @@ xw7b dl7 SEL7 ll VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u p
 xw57e db5 SEL5 lb VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; ibb +240 in 0.5
 xw57f db5 SEL7 lb VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; ibb +240 in 0.7
 xw7c db7 SEL7 lb VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; ibb +560 in 0.7, 4.4 ua
-xw35a dg35 SEL3 lg VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; ibgam +35 in 0.3
-xw35b dg35 SEL5 lg VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; ibgam +35 in 0.5
-xw5a dg5 SEL5 lg VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; ibgam +5 in 0.5
-xw35c dt35 SEL3 lt VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; ibbeta +23 in 0.3
-xw35d dt35 SEL5 lt VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; ibbeta +23 in 0.5
-xw3a dt3 SEL3 lt VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; ibbeta +40 in 0.3
+xw35a dg35 SEL3 lg VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; ibgam +7 in 0.3
+xw35b dg35 SEL5 lg VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; ibgam +7 in 0.5
+xw5a dg5 SEL5 lg VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; ibgam +1 in 0.5
+xw7t dt7 SEL7 lt VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; ibbeta 3.4 units in 0.7
+xw35c dt35 SEL3 lt VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; ibbeta 8 units in 0.3
+xw35d dt35 SEL5 lt VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; ibbeta 8 units in 0.5
+xw3a dt3 SEL3 lt VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; ibbeta +8 in 0.3
 
 * power-down cut in every line: in power-down the arrays float up to vdd behind it and leak nothing
 xqlra lr pdbs qlr VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; sized for a few mv at the slow corner with the line at 0.45 v
