@@ -6,18 +6,19 @@ xi0n pdb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28
 xs0p pdbs PD VDD VDD sg13_lv_pmos w=0.15u l=16u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; weak: the line cuts close over about 1 us, so the charge left on the array drains reaches the lines slowly
 xs0n pdbs PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; opens the cuts at once on power-down
 
-* nmos reference: iref into a stacked diode, 200 units of 50 na; every line is trimmed together by the unit counts of the two tier diodes
+* nmos reference: iref less the share in xrt into a stacked diode, 200 units of 40 na at 27 c; every line is trimmed together by the unit counts of the two tier diodes
 xnra IREF IREF xr VSS sg13_lv_nmos w=200u l=4u ng=200 ad=38p as=38.3p pd=276u ps=278.6u ; cascode-level diode, same unit as every nmos cascode so drains match
 xnrm xr xr VSS VSS sg13_lv_nmos w=200u l=4u ng=200 ad=38p as=38.3p pd=276u ps=278.6u ; mirror diode, 1u/4u unit: long for drain insensitivity, weak inversion keeps iref near 0.45 v
+xrt IREF VSS VSS rppd w=0.5u l=400u ; 208 kohm takes 2 ua of iref at 27 c, 1.2 ua at ff, 85 c, 2.6 ua at ss, -10 c (the stack voltage falls with temperature): the lines rise 12 % from 27 to 85 c and fall 6 % at -10 c, so the units' gm = i/(n ut) and w0 = gm/c hold their value over temperature
 xnpd0 IREF PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; power-down: iref node to vss
 xnpd1 xr PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; power-down: mirror gate to vss
 
 * nmos feeds, each cut from its pmos diode by a series pmos in power-down
-xnf1m n1 xr VSS VSS sg13_lv_nmos w=80u l=4u ng=80 ad=15.2p as=15.5p pd=110.4u ps=113u ; 4 ua into the tier-1 diode: the current that charges the tier-1 gate line on wake
-xnf1c f1 IREF n1 VSS sg13_lv_nmos w=80u l=4u ng=80 ad=15.2p as=15.5p pd=110.4u ps=113u ; its cascode
+xnf1m n1 xr VSS VSS sg13_lv_nmos w=100u l=4u ng=100 ad=19p as=19.3p pd=138u ps=140.6u ; 4 ua into the tier-1 diode at 27 c (100 units of 40 na): the current that charges the tier-1 gate line on wake
+xnf1c f1 IREF n1 VSS sg13_lv_nmos w=100u l=4u ng=100 ad=19p as=19.3p pd=138u ps=140.6u ; its cascode
 xsw1 vp1 PD f1 VDD sg13_lv_pmos w=4u l=0.5u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u ; series cut, 4 ua with a few mv drop
-xnf2m n2 xr VSS VSS sg13_lv_nmos w=4u l=4u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u ; 0.2 ua into the tier-2 diode, 4 units: the current that charges the tier-2 gate line on wake
-xnf2c f2 IREF n2 VSS sg13_lv_nmos w=4u l=4u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u ; its cascode
+xnf2m n2 xr VSS VSS sg13_lv_nmos w=5u l=4u ng=5 ad=0.95p as=1.25p pd=6.9u ps=9.5u ; 0.2 ua into the tier-2 diode, 5 units: the current that charges the tier-2 gate line on wake
+xnf2c f2 IREF n2 VSS sg13_lv_nmos w=5u l=4u ng=5 ad=0.95p as=1.25p pd=6.9u ps=9.5u ; its cascode
 xsw2 vp2 PD f2 VDD sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series cut
 
 * pmos gate lines to vdd in power-down
