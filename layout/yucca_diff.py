@@ -10,7 +10,7 @@ tables and a rerun (`make layout`).
 Drawing style. A device is one PCell; its sources join on a Metal1 bus below the active, its gate
 fingers on a poly strap above it, its drains on a Metal1 bus beyond the strap. Each terminal drops one
 Via1 and a straight Metal2 stub to its net's Metal3 track; the tracks run over the rows. A unit has
-five rows (ROWS): the L = 16 um mirror quad in two thin rows over the VSS tap, xkb's thin row, the
+eight rows (ROWS): the L = 32 um mirror in four thin rows over the VSS tap, xkb's thin row, the
 cascodes' row, the input pair and small NMOS, and PMOS in one n-well under the VDD tap. The stubs'
 columns are found by a fixed-seed search over the rows' x offsets: the same drawing on every run.
 Each column of units carries its own nets on a vertical Metal4 bus; Metal5 lines join the columns and
@@ -31,12 +31,12 @@ OTA = {
     "xpdm":  ("n", 0.15, 0.13, 1, "tg", "PD", "VSS"),
     "xpu":   ("p", 0.15, 0.5, 1, "vbp", "pdb", "vdi"),
     # bias
-    "xbc":   ("n", 16.0, 1.0, 2, "IB", "IB", "tg"),
-    "xb":    ("n", 0.6, 16.0, 2, "tg", "IB", "VSS"),
-    "xt1":   ("n", 0.3, 16.0, 1, "m1", "IB", "VSS"),
-    "xt1c":  ("n", 8.0, 1.0, 1, "s1", "IB", "m1"),
-    "xt2":   ("n", 0.3, 16.0, 1, "m2", "IB", "VSS"),
-    "xt2c":  ("n", 8.0, 1.0, 1, "s2", "IB", "m2"),
+    "xbc":   ("n", 16.0, 1.0, 8, "IB", "IB", "tg"),
+    "xb":    ("n", 1.2, 32.0, 2, "tg", "IB", "VSS"),
+    "xt1":   ("n", 0.6, 32.0, 1, "m1", "IB", "VSS"),
+    "xt1c":  ("n", 8.0, 1.0, 4, "s1", "IB", "m1"),
+    "xt2":   ("n", 0.6, 32.0, 1, "m2", "IB", "VSS"),
+    "xt2c":  ("n", 8.0, 1.0, 4, "s2", "IB", "m2"),
     "xkb":   ("n", 0.15, 32.0, 1, "kd", "IB", "VSS"),
     "xkbs":  ("n", 0.15, 0.13, 1, "vbp", "pdb", "ke"),
     "xkbs2": ("n", 0.15, 0.13, 1, "ke", "pdb", "kd"),
@@ -66,21 +66,24 @@ OTA_PORTS = ["INP", "INM", "OUT", "IB", "PD", "VDD", "VSS"]
 # Placement of the unit: rows from the VSS tap up, each left to right.  "x1/2" is half of x1 (ng/2
 # fingers, w/2): x1 and x2 as ABBA.  "dn" and "dp" are dummies (gate, source and drain on the rail): the
 # pmos mirror units and the input pair have a device of their own length on either side.
-# The L = 16 um mirror (xb and the tails xt1, xt2, one 0.3 um finger each) is a quad over two thin rows
-# that share one x offset: xt1 and xt2 diagonal, xb's halves on the other diagonal, so xb's centroid is
-# the quad's centre and xt1, xt2 lie symmetric about it.  The L = 32 um xkb has a thin row of its own
-# with the minimum switches of its branch; the 8 um wide cascodes (xbc, xt1c, xt2c) a short row, xbc
-# between xt1c and xt2c: a gate finger runs up to its row's strap, so xkb's 32 um gate stays 0.15 um
-# high instead of crossing an 8 um row.
+# The L = 32 um mirror (xb and the tails xt1, xt2, one 0.6 um finger each) is a column of four thin rows
+# at one x offset, xt1, xb/2, xb/2, xt2 from the tap up, so xb's centroid is the column's centre and xt1,
+# xt2 lie symmetric about it; a row holds one 32 um device.  The L = 32 um xkb has a thin row of its own
+# with the minimum switches of its branch; the cascodes (xbc, xt1c, xt2c, 2 um fingers) a row of their
+# own, xbc between xt1c and xt2c: a gate finger runs up to its row's strap, so xkb's 32 um gate stays
+# 0.15 um high instead of crossing a wide row.  With 8 um fingers that row put the input pair more than
+# 20 um from the VSS tap once the mirror took four rows (LU.b).
 ROWS = [
-    ("L1", ["xt1", "xb/2"]),
-    ("L2", ["xb/2", "xt2"]),
-    ("L3", ["xivn", "xkbs", "xkbs2", "xkb"]),
+    ("L1", ["xt1"]),
+    ("L2", ["xb/2"]),
+    ("L3", ["xb/2"]),
+    ("L4", ["xt2"]),
+    ("L5", ["xivn", "xkbs", "xkbs2", "xkb"]),
     ("K", ["xpd", "xpdm", "xt1c", "xbc", "xt2c"]),
     ("N1", ["dn", "x1/2", "x2/2", "xd1", "xd2", "x2/2", "x1/2", "dn", "xnac", "xna", "xno", "xnoc"]),
     ("P", ["xbp", "xhd", "xivp", "xpu", "xpac", "xp1c", "dp", "xpa", "xp1", "xpo", "xp2", "dp", "xp2c", "xpoc"]),
 ]
-SAME_X = [("L1", "L2")]   # rows drawn at one x offset
+SAME_X = [("L1", "L2"), ("L1", "L3"), ("L1", "L4")]   # rows drawn at one x offset
 DUMMY = {"dn": ("n", 2.0, 0.5, 1, "VSS", "VSS", "VSS"), "dp": ("p", 2.0, 0.5, 1, "VDD", "VDD", "VDD")}
 
 # The core: which net of yucca_diff each unit's INP INM OUT IB takes (spice/yucca_diff.sp)

@@ -7,12 +7,12 @@ xpd IB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u
 xpdm tg PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; diode mid node to vss: min l, least leak
 xpu vbp pdb vdi VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; vbp to the rail in power down: cascodes off, output floats
 * bias: self-cascoded ib diode and tails, every bottom gate on the ib pin
-xbc IB IB tg VSS sg13_lv_nmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=17.52u ps=34.72u ; two tail cascode units, w/l 8 sits 60-90 mv in vgs below the bottom, so the pin stays near 0.55 v at slow
+xbc IB IB tg VSS sg13_lv_nmos w=16u l=1u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; two tail cascode units, 2 um fingers as the tails' so their row stays 2 um high, w/l 8 sits 60-90 mv in vgs below the bottom, so the pin stays near 0.55 v at slow
 xb tg IB VSS VSS sg13_lv_nmos w=1.2u l=32u ng=2 ad=0.228p as=0.408p pd=1.96u ps=3.76u ; two tail units: bottom gate on the pin, so its vds is the cascodes' vgs gap and not its own vgs
 xt1 m1 IB VSS VSS sg13_lv_nmos w=0.6u l=32u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; tail unit ib/2: w/l 0.019 holds vgs near 0.1 v at 5 na, ff, 85 c, and the stack in 0.3 v at 0.3 ua, ss, -10 c; l = 32 um, as the diode sits at 3 ut of vds there and the tails at 6 ut: at l = 16 um the 11 na unit ran 3.5 % strong at ff, 85 c
-xt1c s1 IB m1 VSS sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; tail cascode unit: w/l 8, weak inversion at every line current
+xt1c s1 IB m1 VSS sg13_lv_nmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; tail cascode unit: w/l 8, weak inversion at every line current; 2 um fingers keep the unit's nmos within 20 um of its tap (lu.b)
 xt2 m2 IB VSS VSS sg13_lv_nmos w=0.6u l=32u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; tail unit ib/2
-xt2c s2 IB m2 VSS sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; tail cascode unit
+xt2c s2 IB m2 VSS sg13_lv_nmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; tail cascode unit
 xkb kd IB VSS VSS sg13_lv_nmos w=0.15u l=32u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; ib/8 for vbp: a quarter tail unit
 xkbs vbp pdb ke VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; opens the vbp sink in power down: min size
 xkbs2 ke pdb kd VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; stacked: less leak
