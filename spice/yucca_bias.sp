@@ -9,7 +9,7 @@ xs0n pdbs PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.2
 * nmos reference: iref less the share in xrt into a stacked diode, 200 units of 40 na at 27 c; every line is trimmed together by the unit counts of the two tier diodes
 xnra IREF IREF xr VSS sg13_lv_nmos w=200u l=4u ng=200 ad=38p as=38.3p pd=276u ps=278.6u ; cascode-level diode, same unit as every nmos cascode so drains match
 xnrm xr xr VSS VSS sg13_lv_nmos w=200u l=4u ng=200 ad=38p as=38.3p pd=276u ps=278.6u ; mirror diode, 1u/4u unit: long for drain insensitivity, weak inversion keeps iref near 0.45 v
-xrt IREF VSS VSS rppd w=0.5u l=400u ; 208 kohm takes 2 ua of iref at 27 c, 1.2 ua at ff, 85 c, 2.6 ua at ss, -10 c (the stack voltage falls with temperature): the lines rise 12 % from 27 to 85 c and fall 6 % at -10 c, so the units' gm = i/(n ut) and w0 = gm/c hold their value over temperature
+xrt IREF VSS VSS rppd w=0.5u l=400u ; about 206 kohm: takes 2.0 ua of iref at tt, 1.2 ua at ff, 85 c and 2.4 ua at ss, -10 c, as the stack voltage falls with temperature. the lines run 12 % above tt at ff, 85 c and 6 % below at ss, -10 c, so gm = i/(n ut) and w0 = gm/c hold where a fixed current let them fall 16 % from 27 to 85 c
 xnpd0 IREF PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; power-down: iref node to vss
 xnpd1 xr PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; power-down: mirror gate to vss
 
