@@ -203,9 +203,33 @@ sheet, where the plate lines stopped. Fix: the plate lines run on to their net's
 **`make build` did not draw the core.** LAYOUT was set after the build rule that used it, so the prerequisite
 was empty. Fix: set before the rule.
 
-**The core's phase misses at fast (open).** diff at fast: 1.67 deg on the extracted core (0.56 at tt and slow),
-1.74 on the schematic without wire loads; the schematic at ff, 1.32 V gives 0.90 deg at 27 C and 0.77 at 55 C,
-so the OTA unit at ff, 85 C and not the drawing spends it.
+**The core spent 1.5 to 1.7 deg of phase at ff, 85 C.** diff at fast: 1.67 deg on the extracted core, 1.52
+on the schematic, against 0.56 at tt and slow. Split runs (diff, schematic): 0.52 deg at ff 1.32 V 27 C, 1.25 at
+ff 1.2 V 85 C, 2.16 at ff 85 C with typical R and C, 0.99 at tt 85 C: temperature, not supply or R and C. A
+biquad fit at fast gave c0/b0 = 23.4 against 25, so g1/gbeta ran 10 % low. Causes: the bias's tier 2 (0.276 nA
+units) sat at 109 mV of VSG at ff, 85 C and ran its lines 6 to 9 % high (ibi1/ibbeta 4.68 against 4.99 at tt,
+the bias block alone); the 11 nA OTA unit, fed fixed currents, ran 3.5 % stronger per ampere than the 55 nA
+unit, since its diode's bottom device had 83 mV of drain-source voltage against the tails' 172 mV; and with
+the fixed 10 uA reference the unit's gm per ampere fell from 18.23 to 15.06 /V, which the smaller bcs MIMs
+offset only in part (w0 = gm/C about 7 % low at fast, 5 % high at slow). Junction leakage and output
+conductance on the integrating nodes were ruled out (the hold switches and the line pull-downs removed, the
+OTA's junction areas zeroed: no change). Fix: tier 2 at five times the unit current (1.379 nA units, mirror
+0.15u/6u; diff at fast 0.93 deg); the OTA's tail and IB-diode bottoms at 0.6u/32u (the 11 nA unit's gm per
+ampere within 0.6 % of the 55 nA unit's at fast); an rppd resistor of about 206 kOhm across the reference
+stack, whose share of IREF falls with temperature, so the lines run 12 % above tt at fast and 6 % below at
+slow and w0 holds. diff 0.535 / 0.545 / 0.525 deg on the schematic, 0.70 / 0.70 / 0.73 extracted (`signoff
+run` of the core's configuration on the branch that made it); the planted C1 fault reads 3.93 / 3.97 / 4.40
+deg there and is caught. zac's phase at fast rose from 2.63 to 3.82 deg, since the core's error at fast had
+offset part of the approximant's own; unit_gm 20.03 / 21.60 / 18.54 uS, inside its stretch row at fast now.
+Not kept: tier 2 at L = 12 um (ibi1/ibbeta 4.83); its cascodes four times wider (4.54); the OTA's cascode tops
+at 0.5 um (the 11 nA unit still 3.4 % strong); bottoms at 0.15u/16u (6.6 % strong); bottoms at 0.3u/24u (fast
+0.76 deg, but the IB pins rose about 60 mV and starved the lines at slow: 7.07 deg). About 0.5 deg remains at
+every corner, mostly a lead at 100 kHz, whose cause was not found.
+
+**A longer mirror pushed the input pair past the tap distance.** With the OTA's mirror at L = 32 um in four
+thin rows, DRC gave 312 LU.b errors: the input pair's row ended about 24 um from the VSS tap, beyond 20 um,
+because the NMOS cascode row was 8 um tall. Fix: the cascodes at 2 um fingers (same W/L); the unit is 43.43 x
+26.04 um.
 
 **The port loop's margin at alpha 0.7 fell below 45 deg with the core drawn (open).** stab at tt, alpha 0.7,
 on the extracted core: 31.4 deg at tt, 48.9 at slow and 30.0 at fast (CI run of commit 56db2df, read from its
