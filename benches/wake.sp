@@ -72,7 +72,7 @@ save @n.xdut.xemu.xcore.xports.xf1.xb.nsg13_lv_nmos[ids]
 save @n.xdut.xemu.xcore.xbias.xhc.nsg13_lv_pmos[ids] @n.xdut.xemu.xcore.xbias.xinc.nsg13_lv_pmos[ids] @n.xdut.xemu.xcore.xbias.xin5c.nsg13_lv_pmos[ids]
 save @n.xdut.xemu.xcore.xbias.xlc.nsg13_lv_pmos[ids] @n.xdut.xemu.xcore.xbias.xl5c.nsg13_lv_pmos[ids] @n.xdut.xemu.xcore.xbias.xbc.nsg13_lv_pmos[ids]
 save @n.xdut.xemu.xcore.xbias.xb5c.nsg13_lv_pmos[ids] @n.xdut.xemu.xcore.xbias.xi1c.nsg13_lv_pmos[ids] @n.xdut.xemu.xcore.xbias.xi2c.nsg13_lv_pmos[ids]
-save @n.xdut.xemu.xcore.xbias.xtc.nsg13_lv_pmos[ids] @n.xdut.xemu.xcore.xbias.xt35c.nsg13_lv_pmos[ids] @n.xdut.xemu.xcore.xbias.xgc.nsg13_lv_pmos[ids]
+save @n.xdut.xemu.xcore.xbias.xt35c.nsg13_lv_pmos[ids] @n.xdut.xemu.xcore.xbias.xgc.nsg13_lv_pmos[ids]
 save @n.xdut.xemu.xcore.xbias.xg35c.nsg13_lv_pmos[ids] @n.xdut.xemu.xcore.xbias.xg5c.nsg13_lv_pmos[ids]
 tran 100n 300u 0 200n
 let ib_r = @n.xdut.xemu.xcore.xports.xr1.xb.nsg13_lv_nmos[ids]
@@ -84,7 +84,7 @@ let ib_l = @n.xdut.xemu.xcore.xbias.xlc.nsg13_lv_pmos[ids] + @n.xdut.xemu.xcore.
 let ib_b = @n.xdut.xemu.xcore.xbias.xbc.nsg13_lv_pmos[ids] + @n.xdut.xemu.xcore.xbias.xb5c.nsg13_lv_pmos[ids]
 let ib_i1 = @n.xdut.xemu.xcore.xbias.xi1c.nsg13_lv_pmos[ids]
 let ib_i2 = @n.xdut.xemu.xcore.xbias.xi2c.nsg13_lv_pmos[ids]
-let ib_beta = @n.xdut.xemu.xcore.xbias.xtc.nsg13_lv_pmos[ids] + @n.xdut.xemu.xcore.xbias.xt35c.nsg13_lv_pmos[ids]
+let ib_beta = @n.xdut.xemu.xcore.xbias.xt35c.nsg13_lv_pmos[ids]
 let ib_gam = @n.xdut.xemu.xcore.xbias.xgc.nsg13_lv_pmos[ids] + @n.xdut.xemu.xcore.xbias.xg35c.nsg13_lv_pmos[ids] + @n.xdut.xemu.xcore.xbias.xg5c.nsg13_lv_pmos[ids]
 wrdata wake.txt v(en) v(p) v(n) ib_r ib_c ib_f ib_h ib_in ib_l ib_b ib_i1 ib_i2 ib_beta ib_gam
 * the aborted wake: the rail's peak, the power-good and the outputs held at their power-down levels
