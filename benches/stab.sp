@@ -39,7 +39,7 @@ rn1 n1 cm 100
 lbrk1 p1 ps1 1e12
 cinj1 inj1 ps1 1
 vinj1 inj1 0 dc 0 ac 1
-xport p1 ps1 n1 vh1 vh1 vh1 iref1 pd pdb boost sel3 sel5 sel7 vdd 0 yucca_core
+xport p1 ps1 n1 vh1 vh1 vh1 vbp1 vlp1 iref1 pd pdb boost sel3 sel5 sel7 vdd 0 yucca_core
 
 * the differentiator's integrator loops, opened on VH's sense line to the band-pass integrator;
 * P's sense line is held in AC and N sits on the common mode, so that no loop closes through the port
@@ -53,10 +53,12 @@ chold2 ps2 cm 1
 lbrk2 vh2 vhi2 1e12
 cinj2 inj2 vhi2 1
 vinj2 inj2 0 dc 0 ac 1
-xint p2 ps2 cm vh2 vhi2 vh2 iref2 pd pdb boost sel3 sel5 sel7 vdd 0 yucca_core
+xint p2 ps2 cm vh2 vhi2 vh2 vbp2 vlp2 iref2 pd pdb boost sel3 sel5 sel7 vdd 0 yucca_core
 
-* the summing node's load OTA, opened on its sense line; the integrator loops held open, and the port
-* held as above
+* the summing node's load OTA, opened on its sense line; the states VBP and VLP held in AC, so that no
+* integrator loop closes, and the port held as above. VHI stays on VH in AC and loads it as in the macro.
+* Holding VHI in place of the states leaves VBP floating: VH's wiring coupling into it then closes a loop
+* through VLP that the macro never has, with a notch near 40 Hz, and the margin can't be read.
 iref3 0 iref3 dc 10u
 rref3 iref3 0 10meg
 cref3 iref3 0 1p
@@ -67,9 +69,13 @@ chold3 ps3 cm 1
 lbrk3 vh3 vhr3 1e12
 cinj3 inj3 vhr3 1
 vinj3 inj3 0 dc 0 ac 1
-lholdi3 vh3 vhi3 1e12
-choldi3 vhi3 cm 1
-xres p3 ps3 cm vh3 vhi3 vhr3 iref3 pd pdb boost sel3 sel5 sel7 vdd 0 yucca_core
+* VHI joins VH through an inductor (DC) and a capacitor (AC), the DC network of the earlier hold on VHI:
+* tied straight, the operating point at fast, alpha 0.5 fell through to source stepping (22 minutes)
+lvhi3 vh3 vhi3 1e12
+cvhi3 vh3 vhi3 1
+choldb3 vbp3 cm 1
+choldl3 vlp3 cm 1
+xres p3 ps3 cm vh3 vhi3 vhr3 vbp3 vlp3 iref3 pd pdb boost sel3 sel5 sel7 vdd 0 yucca_core
 
 .control
 set wr_singlescale
@@ -77,7 +83,10 @@ set wr_vecnames
 foreach digit 3 5 7
   alterparam alpha=0.$digit
   reset
-  ac dec 20 10 1g
+  * 10 points a decade read every margin within 0.1 deg of 20 (stab at tt, slow and fast). The sweep
+  * stays at 1 GHz: cut at 100 MHz, the minimum-phase reference carries the steep slope near a notch
+  * above 50 MHz on for decades, and diffres at tt was refused as unstable
+  ac dec 10 10 1g
   let t = -v(p1)/v(ps1)
   wrdata loop_port_a0{$digit}.txt t
   let t = -v(vh2)/v(vhi2)

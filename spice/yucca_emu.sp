@@ -15,8 +15,8 @@ cwn    N    VSS  20f
 .ends yucca_ports
 
 * PS is P's sense line and VHI, VHR are VH's: one net each in the macro, kept apart here so that a
-* loop can be opened on its sense line
-.subckt yucca_core P PS N VH VHI VHR IREF PD PDB BOOST SEL3 SEL5 SEL7 VDD VSS
+* loop can be opened on its sense line; the states VBP and VLP are pins so that a bench can hold them
+.subckt yucca_core P PS N VH VHI VHR VBP VLP IREF PD PDB BOOST SEL3 SEL5 SEL7 VDD VSS
 xbias  IREF SEL3 SEL5 SEL7 BOOST PD IBR IBC IBF IBH IBIN IBL IBB IBI1 IBI2 IBBETA IBGAM VDD VSS yucca_bias
 xpd    PD PDB BOOST IBR IBC IBF IBH IBIN IBL IBB IBI1 IBI2 IBBETA IBGAM VH VBP VLP N VDD VSS yucca_pd
 xdiff  PS N VH VHI VHR VBP VLP IBH IBIN IBL IBB IBI1 IBI2 IBBETA IBGAM PD VDD VSS yucca_diff
@@ -24,5 +24,5 @@ xports P PS N VH IBR IBC IBF PD VDD VSS yucca_ports
 .ends yucca_core
 
 .subckt yucca_emu P N IREF PD PDB BOOST SEL3 SEL5 SEL7 VDD VSS
-xcore  P P N VH VH VH IREF PD PDB BOOST SEL3 SEL5 SEL7 VDD VSS yucca_core
+xcore  P P N VH VH VH VBP VLP IREF PD PDB BOOST SEL3 SEL5 SEL7 VDD VSS yucca_core
 .ends yucca_emu
