@@ -51,8 +51,8 @@ xdut p n iref pd pdb boost sel3 sel5 sel7 vdd 0 yucca_emu
 .control
 op
 let vh_mv = 1000*(v(xdut.vh)-v(n))
-let vbp_mv = 1000*(v(xdut.xcore.vbp)-v(n))
-let vlp_mv = 1000*(v(xdut.xcore.vlp)-v(n))
+let vbp_mv = 1000*(v(xdut.vbp)-v(n))
+let vlp_mv = 1000*(v(xdut.vlp)-v(n))
 let vp_mv = 1000*(v(p)-v(n))
 print vh_mv vbp_mv vlp_mv vp_mv
 ac dec 40 1k 10meg
