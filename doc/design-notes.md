@@ -231,28 +231,46 @@ thin rows, DRC gave 312 LU.b errors: the input pair's row ended about 24 um from
 because the NMOS cascode row was 8 um tall. Fix: the cascodes at 2 um fingers (same W/L); the unit is 43.43 x
 26.04 um.
 
-**The port loop's margin at alpha 0.7 fell below 45 deg with the core drawn (open).** stab at tt, alpha 0.7,
-on the extracted core: 31.4 deg at tt, 48.9 at slow and 30.0 at fast (CI run of commit 56db2df, read from its
-loop tables, since stab's post stopped at the differentiator's loop); 49.7 deg at tt on the schematic without
-wire loads. Cause: VH, the summing node, carries 173 fF of drawn wiring on top of 22 unit outputs against the
-10 uS of its load OTA, so its pole sits near 4 MHz, just above the port loop's 3.4 MHz crossing at alpha 0.7.
-Attempts, stab at tt, on a core extracted from the layout drawn before its NMOS mirror went to W/L 0.15 (37.5
-deg there with the port's wire loads taken from the drawn unit, 41.7 with the port's old 2 fF estimates):
-1. The port unit's NMOS mirror back at W/L 2: 41.1 deg, but thd at fast -32.3 dBc. Not kept.
+**The port loop's margin at alpha 0.7 fell below 45 deg with the core drawn (open, three attempts).** stab at
+tt, alpha 0.7, on the extracted core: 31.4 deg at tt, 48.9 at slow and 30.0 at fast (CI run of commit 56db2df,
+read from its loop tables); 49.7 deg at tt on the schematic without wire loads. The loop crosses 1 at 3.4 MHz;
+at 3.16 MHz its phase is P's -90 deg, -38 deg in H (VH's pole and the input units' own lag) and -16 deg in the F
+units. VH, the summing node, carries about 147 fF of drawn wiring on top of 22 unit outputs against the 10 uS
+of its load OTA; about 70 fF of it is the units' own output nets (3.2 fF each, the unit extracted alone) and
+about 77 fF the core's buses. Bounds (port loop alone at alpha 0.7, tt, a scratch deck on the extracted core):
+all of VH's coupling capacitance removed from the extracted netlist 41.0 deg; halved 35.3; the four summing
+lines (IBH, IBIN, IBL, IBB) doubled in a scratch bias 64.3 deg at tt and 49.2 at fast, but zac at slow 7.87 deg
+(the input units leave weak inversion) and idd at alpha 0.7 127.7 uA. Attempts:
+1. The port unit's NMOS mirror back at W/L 2: 41.1 deg (on a core drawn before the W/L 0.15 mirror), but thd
+   at fast -32.3 dBc. Not kept.
 2. The NMOS mirror at W/L 0.5 in both units: 38.0 deg (thd at fast -39.0). Not kept.
-Next: less wiring on VH (one column for the summing units), or more conductance on VH at the same ratios.
+3. One F unit on the whole IBF line in place of two sharing it, and the port unit's NMOS mirror at W/L 0.15
+   with L = 1 um: 40.5 deg at tt, 68.2 at slow, 38.7 at fast; thd at fast -45.4 dBc, zac phase 4.20 / 4.00 /
+   2.72 deg, but zac's magnitude at slow 65.9 kOhm against 65. Not kept (45.1 deg at tt with VH's wiring also
+   halved).
+The drawing alone can't close it: with none of VH's wiring the loop reads 41 deg. VH needs more conductance at
+the same coefficient ratios with every unit still in weak inversion (more or larger summing units, or a
+faster unit); doubling the lines' currents broke the phase row at slow.
 
-**The differentiator's resistive loop gives no margin with the drawn core (open).** stab at tt, slow and fast
-(CI run of commit 56db2df): the loop opened on VH's sense line to its load OTA has gain near 1 and a notch at
-30 to 100 Hz, where its phase lies up to 170 deg off the minimum-phase value of its magnitude; the margin
-measurement refuses it, also with the sweep started at 0.01 Hz (a trial at tt and slow). At fast the same
-loop reads 70.8 and 71.3 deg at 4.2 MHz (alpha 0.3, 0.5). The schematic core, with the same unit, gave 67.9 /
-66.7 / 67.4 deg. Not mended yet.
+**The differentiator's resistive loop read a loop that the macro does not have.** stab refused diffres at
+every corner (CI run of commit 56db2df): the bench held VHI, the band-pass integrator's sense line, which left
+the state VBP floating on the outputs of xi1 and xbeta; VH's 6.5 fF of drawn coupling into VBP then closed a
+loop VH - VBP - xi2 - VLP - xl - VH, with two right-half-plane zeros near 40 Hz, 150 to 170 deg off the
+minimum-phase value. Fix: yucca_core brings its states VBP and VLP out as pins (joined inside yucca_emu, so the
+macro is unchanged), and diffres holds them in AC through 1 F while VHI stays on VH; the loop then has a flat
+DC gain of 32 to 42 dB and one pole. stability_diff 70.3 / 71.3 / 67.9 deg at tt / slow / fast (stab, extracted
+core, before the bias of the fast-corner fix). Tied straight to VH, VHI made the operating point at fast,
+alpha 0.5, fall through to source stepping (22 minutes); an inductor and a capacitor join them, which keeps
+the hold's DC network (10 m 44 s at fast). The sweep runs at 10 points a decade (every margin within 0.09 deg
+of 20 points) and still to 1 GHz: cut at 100 MHz, diffres at tt was refused as unstable at 50 MHz. KLU made
+the port loop's run slower (63 s against 49 s) and is not used in stab.
 
 **wake read the bias lines inside the differentiator.** Its probes named devices of yucca_diff, which the
 extracted netlist renumbers flat: 'no such vector ib_h' at every corner (CI run of commit 56db2df). Fix: the
 differentiator's lines are read where yucca_bias drives them, as the sum of the output cascodes that feed
-each line at alpha 0.5.
+each line at alpha 0.5. When the fast-corner fix removed tier 2's base beta group (xtc),
+wake stopped with 'no such vector ib_beta' (`signoff sim`, wake at slow); the beta line is read at xt35c, its
+one group at alpha 0.5.
 
 ## Power-down
 
