@@ -51,7 +51,9 @@ save v(xdut.xctrl.en_m) v(xdut.pdbl) v(xdut.xctrl.alpha_m_0) v(xdut.xctrl.alpha_
 save v(xdut.xctrl.alpha_s_1) v(xdut.sel3l) v(xdut.xctrl.sel5_n_q) v(xdut.sel7l) v(xdut.xctrl.cnt_0)
 save v(xdut.xctrl.cnt_1) v(xdut.xctrl.cnt_2) v(xdut.xctrl.cnt_3) v(xdut.xctrl.cnt_4) v(xdut.xctrl.cnt_5)
 save v(xdut.xctrl.cnt_6) v(xdut.xctrl.cnt_7) v(xdut.xctrl.boost_done_q) v(xdut.readyl) v(xdut.xctrl.live_q)
-tran 1n 1.5u 0 5n
+* maximum step 1 ns: at 5 ns the run at slow stopped with 'timestep too small' at 14.45 ns (node clk, CI run of
+* commit d3837c1), also with 50 fF on CLK; at 1 ns it ran to its end (a trial at slow, 574 s of CPU)
+tran 1n 1.5u 0 1n
 
 * the rail, the power-good and the clear, from the enable
 meas tran en_at when v(en)=$&vhalf rise=1

@@ -45,17 +45,17 @@ rn nret cm 100
 
 xdut p n iref pd pdb boost sel3 sel5 sel7 vdd 0 yucca_emu
 
-* KLU: the same figures as the default solver in a trial (zac at tt), in about two thirds of the time
-.option klu
+* keepopinfo keeps the operating point that the AC analysis solves as a plot of its own (op1), from which the
+* states' DC against N is printed: a separate op solved the same point again (by gmin stepping, about 20 s)
+.option keepopinfo
 
 .control
-op
-let vh_mv = 1000*(v(xdut.vh)-v(n))
-let vbp_mv = 1000*(v(xdut.vbp)-v(n))
-let vlp_mv = 1000*(v(xdut.vlp)-v(n))
-let vp_mv = 1000*(v(p)-v(n))
-print vh_mv vbp_mv vlp_mv vp_mv
 ac dec 40 1k 10meg
+let vh_mv = 1000*(op1.v(xdut.vh)-op1.v(n))
+let vbp_mv = 1000*(op1.v(xdut.vbp)-op1.v(n))
+let vlp_mv = 1000*(op1.v(xdut.vlp)-op1.v(n))
+let vp_mv = 1000*(op1.v(p)-op1.v(n))
+print vh_mv vbp_mv vlp_mv vp_mv
 let z = (v(p)-v(n))/i(vport)
 let ph = cph(z)*180/pi
 let err = abs(ph + 90*alphacs)

@@ -107,13 +107,25 @@ ngspice cuts its step to a tenth, which made 32 time points a microsecond once t
 the 10 of the maximum step (func at tt, 60 us, 3,303 time points against 1,821); and the default sparse
 solver on a circuit of about 2,760 MOS devices and 6,000 capacitors. Fix: in the cosimulated benches CLK is a
 tanh of a sine with the same 2 ns edges through the same 1 kOhm, without breakpoints (only the sequencer's
-bridge sees it, which registers an edge at the first step past it); KLU in the transient benches and zac
-(zac at tt gave the same figures in 51 s against 71); a 200 ns maximum step in func and thd. One run each:
+bridge sees it, which registers an edge at the first step past it); KLU in the transient benches (zac at
+tt gave the same figures with it in 51 s against 71, but zac keeps the default solver: with KLU the operating
+point of the slow corner's sample 24 failed through gmin and source stepping and the transient fallback in the
+CI run of commit d3837c1, and converged without it, 27.6 deg in 153 s); a 200 ns maximum step in func and thd. One run each:
 func at tt 1.2052 deg in 382 s (1.2049 in CI, about 1,050 s), wake at tt 8.34 and 11.99 us in 531 s (8.28
 and 11.9, 1,189 s), pd at fast 51.86 nA in 422 s (51.86, 567 s), thd at fast -45.285 dBc in 130 s (-45.273,
 267 s), idd at tt 107.93 uA in 881 s (107.92, 1,476 s), of which the sequencer's transistor copy, clocked for three
 cycles, took about 450 s; clocked for two and read over the second, 107.95 uA in 663 s. A 200 ns step with a sine clock and KLU stalled func
 near 4.2 us in one trial, which was not followed up; the tanh clock at 200 ns ran func to its end.
+
+**The CI run of commit d3837c1 failed, at 30.4 minutes and 205.5 CPU-minutes.** Two runs stopped: pup at
+slow with 'timestep too small' at 14.45 ns (node clk), after its operating point had come from the transient
+fallback (gmin and source stepping failed there since the fast-corner fix of the bias); and zac's sample 24
+at slow, whose operating point failed with KLU (above). The transients started last: signoff starts the
+benches in the configuration's order, and func began 17 minutes in, behind the 35 zac runs. Fixes: pup at a
+1 ns maximum step (ran to its end at slow, 574 s, the same figures); zac on the default solver; the benches
+listed longest first (func, wake, idd, stab, pd, thd, pup, zac, blocks); and zac reads the states' DC from the
+operating point that its AC analysis solves (keepopinfo) rather than solving it twice, which saves about 20 s
+a run over 35 runs (zac at tt: the same figures).
 
 **The sequencer's Verilog models did not compile in Icarus.** Icarus 13 refuses the kit's cell models
 (ifnone on edge-sensitive paths in every specify block), and those blocks also drive the models' delayed_*
