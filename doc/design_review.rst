@@ -7,7 +7,7 @@ DR1 to DR8, and the plan's second review, R2.1 to R2.4); one read the first cut'
 read the plan's second revision (DR9 to DR13), and ran no simulation. Each case held for the design as it
 stood. Results name the bench, the corner and whether they come from the schematic or the extracted core
 (yucca_diff drawn by layout/yucca_diff.py and extracted by signoff, capacitance only; every other block is
-its schematic with junction areas and estimated wire loads). "CI" in a result means the CI run of commit 710a81c on a clean clone (``.ci/run``, ``signoff run`` of both
+its schematic with junction areas and estimated wire loads). "CI" in a result means the CI run of commit dc788a0 on a clean clone (``.ci/run``, ``signoff run`` of both
 configurations); other results name their ``signoff sim`` runs. A case whose part is not built, or
 whose row is missed, says so, and stands in signoff/pending.
 
@@ -29,49 +29,49 @@ First review of the plan
      - high
      - The analog emulator ``yucca_emu`` is separate from ``yucca_ctrl``; AC and THD benches hold its control pins with kit buffers; the logic acts only in the transients, which start from reset.
      - zac, stab, thd on ``yucca_emu``; control levels printed by idd, pd and func
-     - CI: zac, stab and thd on ``yucca_emu`` with its control pins held by kit buffers at every corner (figures under the second and third tables). func at tt prints the control levels at 370 us: PD 6.7e-06 V, BOOST 1.1e-07 V, READY 1.2 V, SEL5 1.2 V.
+     - CI: zac, stab and thd on ``yucca_emu`` with its control pins held by kit buffers at every corner. func at tt prints the control levels at 370 us: PD 6e-06 V, BOOST 1.1e-07 V, READY 1.2 V, SEL5 1.2 V.
    * - DR2
      - A second wake with only the synchroniser cleared keeps the old count, BOOST and READY; EN falling during BOOST leaves BOOST high in power-down.
      - high
      - The synchronised enable is the asynchronous clear of every other register; PD overrides BOOST.
      - wake (second wake), pd (entered during BOOST)
-     - CI, wake at every corner, measured wake after a sleep and an aborted rise: bias within 1 % tt 8.284; slow 10.06; fast 7.402 us, port within 2 mV tt 11.94; slow 38.4; fast 70.61 us; BOOST 8.0 us long and READY 257.25 us after the enable (wake at tt). pd at fast enters power-down from BOOST (sequencer preset there) with PD at the rail and BOOST off after EN falls.
+     - CI, wake at every corner, measured wake after a sleep and an aborted rise: bias within 1 % tt 8.498; slow 9.913; fast 7.181 us, port within 2 mV tt 13.52; slow 46.86; fast 67.58 us; BOOST 8.0 us long and READY 257.41 us after the enable (wake at tt). pd at fast enters power-down from BOOST (sequencer preset there) with PD at the rail and BOOST off after EN falls.
    * - DR3
      - Breaking the port loop at R's input leaves C's negative conductance closed, so the open loop has a right-half-plane pole and its Bode margin means nothing.
      - high
      - The port loop is opened on P's sense line, with every input that senses P beyond the break.
      - stab's port loop; the margin measurement's tests with a known loop and an unstable one
-     - tests/test_measure.py passes (a loop of known margin, unstable open loops that must fail). CI, stab: port loop opened on P's sense line, least margin no figure (stab's post stops at the differentiator's loop); from the loop tables 31.4 deg at tt, 48.9 at slow, 30.0 at fast at alpha 0.7 (CI run of commit 56db2df).
+     - tests/test_measure.py passes (a loop of known margin, unstable open loops that must fail). CI, stab: port loop opened on P's sense line, least margin over the codes tt 31.06; slow 42.25; fast 29.12 deg, at alpha 0.7; missed (DR4).
    * - DR4
      - The port loop crosses at 3.6 MHz at alpha 0.7 with the bench's 10.5 pF; stab ran one code.
      - high
      - stab runs every code and prints the least margin; the least port capacitance goes in the datasheet.
      - stab rows at every code; the capacitance sweep
-     - CI, stab at every code: least port margin no figure (stab's post stops at the differentiator's loop); from the loop tables 31.4 deg at tt, 48.9 at slow, 30.0 at fast at alpha 0.7 (CI run of commit 56db2df), at alpha 0.7; missed below 45 deg with the core drawn (signoff/pending). The capacitance sweep is not built yet (signoff/pending).
+     - CI, stab at every code: least port margin tt 31.06; slow 42.25; fast 29.12 deg, at alpha 0.7 (61 deg or more at alpha 0.3 and 0.5); missed below 45 deg with the core drawn, three attempts in the design notes, in signoff/pending. The capacitance sweep is not built yet (signoff/pending).
    * - DR5
      - Synchroniser and clock gate still clocked in power-down spend the 200 nA budget.
      - medium
      - The first cell after CLK is a clock gate enabled by raw EN; the sequencer sits on a switched rail.
      - pd with CLK running, split into analog, the sequencer's domain and the always-on gates
-     - CI, pd at fast with CLK running: 51.9 nA in all: analog 51.3, the sequencer's domain 0.38, always-on gates 0.23. Met.
+     - CI, pd at fast with CLK running: 49.8 nA in all: analog 49.2, the sequencer's domain 0.38, always-on gates 0.23. Met.
    * - DR6
      - Ratio errors, a negative port conductance and OTA lag together overspend the 10 kHz edge.
      - high
      - Ratio error of at most 0.6 %, R and C one matched pair, net port conductance between 0 and 0.2 uS.
      - zac's edge phases at every corner; blocks' port conductance
-     - CI, zac edge phases (10 / 100 kHz): tt -48.4 / -49.1 deg; slow -48.6 / -49.1 deg; fast -47.3 / -47.5 deg; blocks' net port conductance tt 0.03443; slow 0.03899; fast 0.03174 uS.
+     - CI, zac edge phases (10 / 100 kHz): tt -48.4 / -49.1 deg; slow -48.4 / -49.2 deg; fast -48.3 / -49.0 deg; blocks' net port conductance tt 0.03439; slow 0.03658; fast 0.03431 uS.
    * - DR7
      - The yield budget forgot the systematic error that each sample also carries.
      - medium
      - Mismatch gets 1.9 degrees: sigma of the phase at most 0.5 degrees at either edge.
      - the yield row; worst, median and spread of the 30 samples
-     - ``signoff sim`` zac, 30 fixed-seed samples at slow, schematic (unit with the NMOS mirror at W/L 0.15): worst 45.7 deg, median 11.5, best 3.93 deg; \|Z\| 35.5 to 980 kOhm. CI, extracted core: worst 47.0 deg (sample 13), best 4.23 deg, 27 of 30 samples over 6 deg. Missed, three attempts in the design notes; in signoff/pending.
+     - CI, zac over 30 fixed-seed samples at slow, extracted core: sample 12's operating point failed (gmin and source stepping and the transient fallback), so no figure there; the other 29 samples: phase error worst 47.3 deg, median 13.0, best 4.05, 25 over 6 deg; |Z| 38.2 to 1072 kOhm, median 51.3. Missed; three attempts in the design notes; in signoff/pending.
    * - DR8
      - \|Z\| holds only if integrator and port gm move together.
      - medium
      - One OTA cell with gm proportional to its bias current, every coefficient a bias ratio.
      - magnitude at every corner; blocks' unit gm and gm ratio
-     - CI, magnitude: tt 47.97; slow 42.8; fast 52.38 kOhm; blocks' unit gm tt 20.05; slow 22.98; fast 16.91 uS (stretch row: 16.9 uS at fast is below 17) and integrator-to-port gm ratio tt 0.0505; slow 0.05075; fast 0.05039.
+     - CI, magnitude: tt 47.92; slow 44.34; fast 51.39 kOhm; blocks' unit gm tt 20.03; slow 21.6; fast 18.54 uS (stretch row) and integrator-to-port gm ratio tt 0.05059; slow 0.05073; fast 0.05019.
 
 Second review of the plan
 -------------------------
@@ -91,25 +91,25 @@ Second review of the plan
      - high
      - The sequencer's outputs are named SEL3, SEL5 and SEL7, as the emulator's pins are.
      - func through the logic at ALPHA 01 and 10, phase at 31.6 kHz against -27 and -63 degrees (row function_alpha)
-     - CI, func at tt through the logic: ALPHA 01 / 10 give tt alpha=0.3 0.9568; tt alpha=0.7 1.018 deg.
+     - CI, func at tt through the logic: ALPHA 01 / 10 give tt alpha=0.3 0.9571; tt alpha=0.7 1.007 deg.
    * - R2.2
      - No bench measured the current out of N, so a grounded element, or integrating capacitors returned to N (50 nA of 1 uA at 31.6 kHz), passed every row.
      - high
      - Integrating capacitors return to VSS; the port OTAs have balanced outputs.
      - zac's current out of N against the current into P, 10 to 100 kHz, every corner (row floating)
-     - CI, zac: floating tt 0.4769; slow 0.4254; fast 0.4935 %. Met.
+     - CI, zac: floating tt 0.4083; slow 0.3704; fast 0.4203 %. Met.
    * - R2.3
      - Supply current was measured at alpha 0.5 only, while 0.7 needs about twice the differentiator's current.
      - medium
      - idd steps through every code, reading each once BOOST is over and the bias has settled, and prints the largest current.
      - idd (row budget)
-     - CI, idd at tt: tt 107.9 uA (the largest of the three codes: VDD pin of the macro plus the clocked sequencer copy).
+     - CI, idd at tt: 107.8 uA, the largest of the three codes (the macro's VDD pin 107.3 uA, of which the sequencer's static copy on VLOG leaks a little) plus 0.51 uA from a transistor copy of the sequencer clocked in its ready state. Met.
    * - R2.4
      - The crossings never set passives against transistors: slow transistors with low resistors and capacitors is the worst case for the port loop at alpha 0.7.
      - medium
      - The crossings run ss, 1.14 V, -10 C with R and C bcs, and ff, 1.32 V, 85 C with R and C wcs, each with zac and stab.
      - ``make crossings``, outside CI, table in doc/crossings.md
-     - ``make crossings`` once (doc/crossings.md, schematic with the core extracted): phase, magnitude, excitation and floating met at all seven crossings; the port loop at alpha 0.7 29.8 deg at ff 1.32 V -10 C and 31.7 deg at tt with R and C wcs; no margin read at six of seven crossings for the differentiator's resistive loop. Listed in signoff/pending.
+     - ``make crossings`` once, at commit db17c18 (doc/crossings.md, schematic with the core extracted): phase, magnitude, excitation and floating met at all seven crossings; the port loop at alpha 0.7 29.8 deg at ff 1.32 V -10 C and 31.7 deg at tt with R and C wcs. Not rerun since the bias, the OTA unit and stab's hold changed; in signoff/pending.
 
 Review of the first cut
 -----------------------
@@ -129,43 +129,43 @@ Review of the first cut
      - high
      - func, wake and idd run the sequencer's gate netlist in Icarus under d_cosim, adc_bridges on the pin nets, dac_bridges into the supply switch's always-on gates as transistors; pd and the power-up run keep the sequencer as transistors with its clock stopped.
      - func, wake, idd at every corner, each printing the times of PD, BOOST and READY
-     - CI: func, wake and idd finish at every corner they run at without an ngspice error, each printing PD, BOOST and READY: func READY tt 257.25 us; slow 257.25 us; fast 257.25 us.
+     - CI: func, wake and idd finish at every corner they run at without an ngspice error, each printing PD, BOOST and READY: func READY tt 257.32 us; slow 257.29 us; fast 257.32 us. That CI run took 29.96 minutes of wall time and 186.8 CPU-minutes on 8 cores (the first run of commit 710a81c: 40.7 and 259.6): the clock without breakpoints, KLU in the transients and a 200 ns step in func and thd (design notes).
    * - R3.2
      - At slow (ss, 1.14 V, -10 C) the port OTAs' gm fell from 20.0 to 10.1 uS, so phase, \|Z\|, THD and the margins failed there; at fast the circuit spent 2.6 deg at 31.6 kHz.
      - high
-     - Self-cascoded IB diode and tails in the OTA unit (the IB pin at 0.54 V at slow, which the bias's cuts pass); tail bottoms 0.3u/16u for the 11 nA unit; NMOS mirror at W/L 0.15.
+     - Self-cascoded IB diode and tails in the OTA unit (the IB pin at 0.54 V at slow, which the bias's cuts pass); tail and IB-diode bottoms 0.6u/32u; NMOS mirror at W/L 0.15; at fast, the bias's tier 2 at five times the unit current and an rppd across the reference stack, so that gm/C holds over temperature.
      - blocks, zac, thd, stab at every corner
-     - CI: unit gm tt 20.05; slow 22.98; fast 16.91 uS; phase tt 3.969; slow 3.979; fast 2.629 deg; excitation tt -44.8; slow -42.35; fast -45.27 dBc; stability_diff no figure (R3.5's loop, signoff/pending). Met at every corner, but for unit_gm at fast (stretch) and the port margin (R3.5, DR4).
+     - CI: unit gm tt 20.03; slow 21.6; fast 18.54 uS; phase tt 4.048; slow 4.134; fast 3.824 deg; excitation tt -44.41; slow -42.65; fast -46.29 dBc; stability_diff tt 69.92; slow 69.95; fast 67.44 deg. The fast corner's cause was found and mended (design notes: the bias's tier 2 at ff, 85 C, the 11 nA unit's diode, and gm per ampere falling with temperature); the core's own row: 0.70 / 0.70 / 0.73 deg at tt / slow / fast on the extracted core, and its planted layout fault caught (CI, the core's configuration, SIGNOFF PASS). The port margin at alpha 0.7 misses (R3.5, DR4).
    * - R3.3
      - Weak-inversion devices of about 1 um2 carry 7 to 12 % of current error where every coefficient ratio needs sigma <= 0.7 %.
      - high
      - Mirror inversion level and area tried; the states' DC, not the ratios, sets the worst sample (design notes, yield).
      - the yield row, 30 fixed-seed samples at slow; zac's DC prints of VH, VBP, VLP and P against N
-     - As DR7: the worst sample is set by the states' DC (VLP sigma about 300 mV at slow), which larger mirrors do not move; missed, in signoff/pending.
+     - As DR7: the worst sample is set by the states' DC, which larger mirrors do not move; missed, three attempts, in signoff/pending.
    * - R3.4
      - The sequencer leaked 669.6 nA in power-down at fast with its clock gated.
      - high
      - The logic supply switch: thick-oxide header on VLOG, vlog_ok on VDD, always-on gates on VDD, the clear EN*RST_N*vlog_ok from VDD.
      - pd at fast, split into analog, the sequencer's domain and the always-on gates
-     - CI, pd at fast: 51.9 nA in all: analog 51.3, the sequencer's domain 0.38, always-on gates 0.23. pup at every corner: registers uncleared tt 0; slow 0; fast 0; PD below VDD tt 1.202; slow 1.147; fast 1.079 mV; highest control line tt 1.275; slow 0.4321; fast 1.22 mV.
+     - CI, pd at fast: 49.8 nA in all: analog 49.2, the sequencer's domain 0.38, always-on gates 0.23. pup at every corner: registers uncleared tt 0; slow 0; fast 0; PD below VDD tt 1.093; slow 1.069; fast 0.965 mV; highest control line tt 1.289; slow 0.4345; fast 1.226 mV.
    * - R3.5
      - The port loop's gain lies below 1 at the lowest frequency at alpha 0.7 (0.86 at slow), and the margin measurement refused such a loop.
      - medium
      - The measurement reads every crossing, upward ones too, and checks open-loop stability to a decade above the last downward crossing.
      - tests/test_measure.py (a loop starting below 1 with a known margin, an upward crossing, a right-half-plane pole with DC gain 0.86 that must fail, a loop that never reaches 1); stab at slow
-     - tests/test_measure.py: the four cases pass. CI, stab at slow: port loop at alpha 0.7 measured, no figure in CI (the differentiator's loop stops the post); the port loop's table at slow reads 48.9 deg at alpha 0.7 (CI run of commit 56db2df).
+     - tests/test_measure.py: the four cases pass. CI, stab at slow: the port loop at alpha 0.7 is measured, 42.25 deg (its least margin over the codes); at tt and fast the same loop misses (DR4).
    * - R3.6
      - The first cut's func at fast, sequencer as transistors, saw READY at 334 us against 257.
      - medium
      - Short transistor-level runs preset by .ic at counts 74 to 78 at fast; the cosimulated sequencer in the long runs.
      - the design note (READY came 334 us after the enable); func at every corner
-     - Short runs at fast preset at counts 74, 76 and 78 counted without a restart; cause not found (design notes). CI: func READY tt 257.25 us; slow 257.25 us; fast 257.25 us.
+     - Short runs at fast preset at counts 74, 76 and 78 counted without a restart; cause not found (design notes). CI: func READY tt 257.32 us; slow 257.29 us; fast 257.32 us.
    * - R3.7
      - zac's operating point converged only by ngspice's transient fallback, so a sample in another state reads as a 90 deg phase.
      - medium
      - zac runs an operating point first and prints the states' DC against N (vh_mv, vbp_mv, vlp_mv, vp_mv), so a wrong state shows.
      - zac at every corner and over the 30 samples
-     - CI, zac prints the states' DC against N at every corner (tt VH 0.13, VBP -0.06, VLP 0.0401, P -0.209 mV; slow VH 0.34, VBP 2.81, VLP -3.21, P 1.84 mV; fast VH 0.37, VBP -17.4, VLP 22, P -11.9 mV); over the 30 samples at slow VLP reaches 0.38 to 0.55 V off N in the failing samples (``signoff sim``, schematic).
+     - CI, zac prints the states' DC against N at every corner (tt VH 0.13, VBP -0.0626, VLP 0.0425, P -0.211 mV; slow VH 0.33, VBP 2.65, VLP -3.02, P 1.75 mV; fast VH 0.33, VBP -16.4, VLP 20.3, P -11.7 mV); over the 30 samples at slow VLP sits up to about 0.5 V off N in the failing samples (design notes, yield).
    * - R3.8
      - ``make impedance`` on a clean clone ended with make's Error 1, because the 30-sample yield row missed at tt: the first command read as broken.
      - medium
@@ -191,28 +191,28 @@ Review of the plan's second revision
      - high
      - The clear EN*RST_N*vlog_ok is formed on VDD and driven into the reset pins; vlog_ok comes from a detector on VLOG.
      - pup at every corner: CLK low, every flip-flop preset opposite its clear, VLOG collapsed (rows pup_cleared)
-     - CI, pup at every corner: tt 0; slow 0; fast 0. With the clear taken from VLOG (a trial, ``signoff sim`` pup at tt) all 20 registers stayed uncleared.
+     - CI, pup at every corner, registers not cleared: tt 0; slow 0; fast 0. With the clear taken from VLOG (a trial, ``signoff sim`` pup at tt) all 20 registers stayed uncleared.
    * - DR10
      - Isolation on raw EN passes the core's outputs while VLOG is below the gates' threshold: PD and PDB both low, or mid-rail.
      - medium
      - Isolation releases on EN*vlog_ok; EN falling still acts at once.
      - pup at every corner (rows pup_pd_held, pup_ctl_held)
-     - CI: zac, stab and thd on ``yucca_emu`` with its control pins held by kit buffers at every corner (figures under the second and third tables). func at tt prints the control levels at 370 us: PD 6.7e-06 V, BOOST 1.1e-07 V, READY 1.2 V, SEL5 1.2 V.0
+     - CI, pup at every corner: PD below VDD by at most tt 1.093; slow 1.069; fast 0.965 mV, BOOST, SEL and READY at most tt 1.289; slow 0.4345; fast 1.226 mV before vlog_ok.
    * - DR11
      - Cosimulated benches cannot see the switched rail: Icarus keeps its registers through power-down and the bridges drive full levels at once.
      - high
      - VLOG carries the sequencer's transistor netlist held static; VLOG's level enters the cosimulation wrapper, whose cell models go unknown below retention; wake sleeps until VLOG is below 0.1 V at tt before its measured wake.
      - wake's measured wake after a long sleep, with an aborted rise before it
-     - CI: zac, stab and thd on ``yucca_emu`` with its control pins held by kit buffers at every corner (figures under the second and third tables). func at tt prints the control levels at 370 us: PD 6.7e-06 V, BOOST 1.1e-07 V, READY 1.2 V, SEL5 1.2 V.1
+     - CI, wake at every corner: the measured wake follows a sleep with VLOG at 1.4e-05 V at tt before it and an aborted rise; the cosimulation's cell models go unknown below retention and come back cleared. Figures as DR2.
    * - DR12
      - A zero-delay cosimulation cannot show the first cut's late READY at fast, and it replaced the only run that showed it.
      - medium
      - The cause is looked for at transistor level first with short runs preset by .ic; the logic's bench later runs the gate netlist with the flow's fast-corner delays.
      - the design note; the gate-level run with fast-corner delays (later)
-     - CI: zac, stab and thd on ``yucca_emu`` with its control pins held by kit buffers at every corner (figures under the second and third tables). func at tt prints the control levels at 370 us: PD 6.7e-06 V, BOOST 1.1e-07 V, READY 1.2 V, SEL5 1.2 V.2
+     - The design note gives the transistor-level runs; no race found. The gate-level run with the flow's fast-corner delays is not built yet (signoff/pending, logic_flow).
    * - DR13
      - A gain below 1 at the lowest frequency, accepted, let a right-half-plane pole at 20 kHz pass as a margin.
      - medium
      - Stability is checked to a decade above the last downward crossing, and margins are read at upward crossings too; a loop that never reaches 1 is refused.
      - two tests with DC gain below 1: a known margin, and a right-half-plane pole that must fail
-     - CI: zac, stab and thd on ``yucca_emu`` with its control pins held by kit buffers at every corner (figures under the second and third tables). func at tt prints the control levels at 370 us: PD 6.7e-06 V, BOOST 1.1e-07 V, READY 1.2 V, SEL5 1.2 V.3
+     - tests/test_measure.py: the loop with DC gain 0.86 and a right-half-plane pole at 20 kHz fails; a loop starting below 1 gives its known margin; both pass in CI.

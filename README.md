@@ -34,36 +34,38 @@ terminals: R and C cancel each other, and F drives gm·H(s)·(vP − vN) into P 
 
 ## Results
 
-Figures from the CI run of commit 710a81c on a clean clone (`signoff run`, table in
+Figures from the CI run of commit dc788a0 on a clean clone (`signoff run`, table in
 `build/signoff/yucca_phase/spec/table.md`): transistors, with the differentiator core drawn and extracted
 (capacitance only) and every other block its schematic with estimated wire loads. `make sim BENCH=NAME
 CORNER=C` reruns one. Rows not met stand in `signoff/pending` with their reasons.
 
 | Row (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| phase (zac), 10 to 100 kHz | at most 5 deg | 3.97 | 3.98 | 2.63 |
-| magnitude (zac), 31.6 kHz | 35 to 65 kOhm | 48 | 42.8 | 52.4 |
-| excitation (thd), 1 uA peak | at most -34 dBc | -44.8 | -42.3 | -45.3 |
-| floating (zac), own row | at most 1 % | 0.477 | 0.425 | 0.494 |
-| stability_diff (stab) | at least 45 deg | no figure | no figure | no figure |
-| stability_port (stab) | at least 45 deg | no figure (31.4 from the loop table, alpha 0.7) | no figure (48.9) | no figure (30.0) |
-| function (func), logic acting | at most 5 deg | 1.2 | 0.987 | 2.64 |
-| wake_bias (wake), bias lines within 1 % | at most 20 us | 8.28 | 10.1 | 7.4 |
-| wake_port (wake), port within 2 mV | at most 250 us | 11.9 | 38.4 | 70.6 |
+| phase (zac), 10 to 100 kHz | at most 5 deg | 4.05 | 4.13 | 3.82 |
+| magnitude (zac), 31.6 kHz | 35 to 65 kOhm | 47.9 | 44.3 | 51.4 |
+| excitation (thd), 1 uA peak | at most -34 dBc | -44.4 | -42.7 | -46.3 |
+| floating (zac), own row | at most 1 % | 0.408 | 0.37 | 0.42 |
+| stability_diff (stab) | at least 45 deg | 69.9 | 70 | 67.4 |
+| stability_port (stab) | at least 45 deg | 31.1 | 42.2 | 29.1 |
+| function (func), logic acting | at most 5 deg | 1.2 | 1.11 | 1.29 |
+| wake_bias (wake), bias lines within 1 % | at most 20 us | 8.5 | 9.91 | 7.18 |
+| wake_port (wake), port within 2 mV | at most 250 us | 13.5 | 46.9 | 67.6 |
 | pup_cleared (pup), own row | 0 | 0 | 0 | 0 |
-| pup_pd_held / pup_ctl_held (pup), own rows | at most 50 mV | 1.2 / 1.27 | 1.15 / 0.432 | 1.08 / 1.22 |
-| unit_gm (blocks), stretch | 17 to 23 uS | 20.1 | 23 | 16.9 |
-| gm_ratio (blocks), stretch | 0.049 to 0.051 | 0.0505 | 0.0508 | 0.0504 |
+| pup_pd_held / pup_ctl_held (pup), own rows | at most 50 mV | 1.09 / 1.29 | 1.07 / 0.434 | 0.965 / 1.23 |
+| unit_gm (blocks), stretch | 17 to 23 uS | 20 | 21.6 | 18.5 |
+| gm_ratio (blocks), stretch | 0.049 to 0.051 | 0.0506 | 0.0507 | 0.0502 |
 
 | Row (bench), one corner | Limit | Result |
 |---|---|---|
 | function_tt (func) | at most 5 deg | 1.2 deg |
-| function_alpha (func), ALPHA 01 / 10 | at most 6 deg | 0.957 / 1.02 deg |
-| stretch_alpha (zac), alpha 0.3 / 0.7 | at most 6 deg | 2.79 / 4.17 deg |
+| function_alpha (func), ALPHA 01 / 10 | at most 6 deg | 0.957 / 1.01 deg |
+| stretch_alpha (zac), alpha 0.3 / 0.7 | at most 6 deg | 2.84 / 4.34 deg |
 | budget (idd), largest of the three codes, tt | at most 150 uA | 108 uA: the macro's supply pin plus a clocked transistor copy of the sequencer |
-| power_down (pd), fast | at most 200 nA | 51.9 nA |
-| yield (zac), worst of 30 samples at slow | at most 6 deg | 47.0 deg (sample 13), 27 of 30 over 6 deg |
-| core_phase (diff, the drawn core's own configuration) | at most 0.9 deg | see signoff/pending: 0.56 deg at tt and slow, 1.67 at fast |
+| power_down (pd), fast | at most 200 nA | 49.8 nA |
+| yield (zac), worst of 30 samples at slow | at most 6 deg | 47.3 deg worst of 29 (median 13.0, 25 over 6 deg); sample 12's operating point failed |
+| core_phase (diff, the drawn core's own configuration), tt / slow / fast | at most 0.9 deg | 0.70 / 0.70 / 0.73 deg |
+
+That CI run took 29.96 minutes of wall time and 186.8 CPU-minutes on 8 cores, from the clone to the pending list. The core's own configuration (DRC, LVS, extraction, core_phase and its planted layout fault) ends SIGNOFF PASS; the macro's ends SIGNOFF OPEN, every missed or unbuilt row standing in `signoff/pending`.
 
 In func, wake and idd the sequencer runs as its synthesised gate netlist in Icarus under ngspice's d_cosim,
 between bridges on the pin nets and the logic supply switch's always-on gates, which stay transistors with the

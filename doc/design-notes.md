@@ -122,10 +122,13 @@ slow with 'timestep too small' at 14.45 ns (node clk), after its operating point
 fallback (gmin and source stepping failed there since the fast-corner fix of the bias); and zac's sample 24
 at slow, whose operating point failed with KLU (above). The transients started last: signoff starts the
 benches in the configuration's order, and func began 17 minutes in, behind the 35 zac runs. Fixes: pup at a
-1 ns maximum step (ran to its end at slow, 574 s, the same figures); zac on the default solver; the benches
-listed longest first (func, wake, idd, stab, pd, thd, pup, zac, blocks); and zac reads the states' DC from the
+1 ns maximum step (ran to its end at slow, 574 s, the same figures); zac on the default solver; and zac reads the states' DC from the
 operating point that its AC analysis solves (keepopinfo) rather than solving it twice, which saves about 20 s
-a run over 35 runs (zac at tt: the same figures).
+a run over 35 runs (zac at tt: the same figures). Listing the benches longest first in the configuration did
+not change the order in which signoff started them (CI run of commit dc788a0: zac from 2.6 minutes in, func
+from 13.8), and was taken back. That run took 29.96 minutes and 186.8 CPU-minutes and ended SIGNOFF OPEN;
+without KLU, sample 12's operating point at slow failed instead (1,222 s), and pup at slow took 269 s of
+which its operating point's fallback is most.
 
 **The sequencer's Verilog models did not compile in Icarus.** Icarus 13 refuses the kit's cell models
 (ifnone on edge-sensitive paths in every specify block), and those blocks also drive the models' delayed_*
@@ -183,7 +186,8 @@ Larger mirrors move the median, not the worst, and add lag in the 11 to 55 nA in
 either integrator, resynthesised to keep H exact, leaves P's DC gain alone (a band-pass leak needs beta < 0; a
 low-pass leak of 0.5 drives the VLP weight from 5 to 0.25 and gamma from 1.6 to 22.4). Next: a DC servo that
 acts only below 1 kHz, or a new scaling of the states; both need capacitance (about 2 pF left in the budget)
-or sub-nanoampere units.
+or sub-nanoampere units. With the fast-corner fix, 29 of the 30 samples at slow give worst 47.3 / median
+13.0 / best 4.05 deg, |Z| 38.2 to 1,072 kOhm, and sample 12's operating point fails (CI run of commit dc788a0).
 
 **The floating row met once the port outputs' offsets went.** With the NMOS mirror at W/L 0.15 the current out
 of N matches the current into P within 0.33 / 0.29 / 0.38 % at tt / slow / fast (zac, schematic), against
