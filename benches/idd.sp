@@ -83,7 +83,8 @@ clsel5 lsel5 0 3f
 clsel7 lsel7 0 3f
 clready lready 0 3f
 
-* KLU: the same figures as the default solver in a trial (zac at tt), in about two thirds of the time
+* KLU: one run each against the default solver gave the same figures in less time (design notes, CI time); zac
+* keeps the default solver, since a mismatch sample lost its operating point with KLU
 .option klu
 
 .control

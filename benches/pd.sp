@@ -67,7 +67,8 @@ clsel5 lsel52 0 10f
 clsel7 lsel72 0 10f
 clready lready2 0 10f
 
-* KLU: the same figures as the default solver in a trial (zac at tt), in about two thirds of the time
+* KLU: one run each against the default solver gave the same figures in less time (design notes, CI time); zac
+* keeps the default solver, since a mismatch sample lost its operating point with KLU
 .option klu
 
 .control

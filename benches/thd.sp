@@ -44,7 +44,8 @@ rn nret cm 100
 
 xdut p n iref pd pdb boost sel3 sel5 sel7 vdd 0 yucca_emu
 
-* KLU: the same figures as the default solver in a trial (zac at tt), in about two thirds of the time
+* KLU: one run each against the default solver gave the same figures in less time (design notes, CI time); zac
+* keeps the default solver, since a mismatch sample lost its operating point with KLU
 .option klu
 
 .control

@@ -58,7 +58,8 @@ rn n cm 100
 
 xdut p n iref en clk rst_n alpha1 alpha0 ready vdd 0 yucca_phase
 
-* KLU: the same figures as the default solver in a trial (zac at tt), in about two thirds of the time
+* KLU: one run each against the default solver gave the same figures in less time (design notes, CI time); zac
+* keeps the default solver, since a mismatch sample lost its operating point with KLU
 .option klu
 
 .control
