@@ -8,6 +8,7 @@ yucca-phase blocks: the port stage's net conductance, the port OTA's gm and the 
 .include ../spice/yucca_port.sp
 .include ../spice/yucca_bias.sp
 .include ../spice/yucca_pd.sp
+.include ../spice/yucca_vr.sp
 .include ../spice/yucca_emu.sp
 
 * supply and common mode
@@ -36,7 +37,7 @@ xpd pd pdb boost ibr ibc ibf ibh ibin ibl ibb ibi1 ibi2 ibbeta ibgam cm cm cm cm
 * port stage: P with its sense line, and F's input, each swept about N in turn
 vpg pg cm dc 0
 vvh vh cm dc 0
-xg pg pg cm vh ibr ibc ibf pd vdd 0 yucca_ports
+xg pg pg cm cm vh ibr ibc ibf pd vdd 0 yucca_ports
 
 * band-pass integrator unit on its own line, output held
 vin1 in1 cm dc 0

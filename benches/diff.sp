@@ -1,5 +1,5 @@
 yucca-phase diff: the differentiator core alone, H = v(VH)/(v(P)-v(N)) against its second-order approximant
-* The core with its own bias and clamps (yucca_bias, yucca_pd) and its next stage on VH (the port's two
+* The core with its own bias, reference and clamps (yucca_bias, yucca_vr, yucca_pd) and its next stage on VH (the port's two
 * F units, as in yucca_emu), P driven about N; alpha 0.5 (SEL5).
 .param vdd=1.2
 .lib cornerMOSlv.lib mos_tt
@@ -10,6 +10,7 @@ yucca-phase diff: the differentiator core alone, H = v(VH)/(v(P)-v(N)) against i
 .include ../spice/yucca_port.sp
 .include ../spice/yucca_bias.sp
 .include ../spice/yucca_pd.sp
+.include ../spice/yucca_vr.sp
 .include ../spice/yucca_diff.sp
 
 * supply and common mode
@@ -38,11 +39,12 @@ vp p cm dc 0 ac 1m
 vn n cm dc 0
 
 xbias iref sel3 sel5 sel7 boost pd ibr ibc ibf ibh ibin ibl ibb ibi1 ibi2 ibbeta ibgam vdd 0 yucca_bias
-xpd pd pdb boost ibr ibc ibf ibh ibin ibl ibb ibi1 ibi2 ibbeta ibgam vh vbp vlp n vdd 0 yucca_pd
-xdut p n vh vh vh vbp vlp ibh ibin ibl ibb ibi1 ibi2 ibbeta ibgam pd vdd 0 yucca_diff
+xvr vr pd pdb vdd 0 yucca_vr
+xpd pd pdb boost ibr ibc ibf ibh ibin ibl ibb ibi1 ibi2 ibbeta ibgam vh vbp vlp vr vdd 0 yucca_pd
+xdut p n vr vh vh vh vbp vlp ibh ibin ibl ibb ibi1 ibi2 ibbeta ibgam pd vdd 0 yucca_diff
 * next stage: the port's F units (inputs on VH), outputs into P and N as in yucca_emu
-xf1 vh n n p ibf pd vdd 0 yucca_port
-xf2 vh n n p ibf pd vdd 0 yucca_port
+xf1 vh vr n p ibf pd vdd 0 yucca_port
+xf2 vh vr n p ibf pd vdd 0 yucca_port
 
 .control
 ac dec 40 1k 1meg

@@ -8,44 +8,25 @@ yucca-phase stab: loop gains of the port and the differentiator, each loop opene
 .include ../spice/yucca_port.sp
 .include ../spice/yucca_bias.sp
 .include ../spice/yucca_pd.sp
+.include ../spice/yucca_vr.sp
 .include ../spice/yucca_diff.sp
 .include ../spice/yucca_emu.sp
 
-* supply and common mode
-vdd vdd 0 {vdd}
-vcm cm 0 {vdd/2}
-
-* control pins held by kit buffers
-vpdin pdin 0 0
-vpdbin pdbin 0 {vdd}
-vboostin boostin 0 0
-vsel3in sel3in 0 {vdd*(alpha<0.4)}
-vsel5in sel5in 0 {vdd*(alpha>=0.4)*(alpha<=0.6)}
-vsel7in sel7in 0 {vdd*(alpha>0.6)}
-xbpd pd pdin vdd 0 sg13g2_buf_1
-xbpdb pdb pdbin vdd 0 sg13g2_buf_1
-xbboost boost boostin vdd 0 sg13g2_buf_1
-xbsel3 sel3 sel3in vdd 0 sg13g2_buf_1
-xbsel5 sel5 sel5in vdd 0 sg13g2_buf_1
-xbsel7 sel7 sel7in vdd 0 sg13g2_buf_1
+.include emu_pins.inc
 
 * the port loop, opened on P's sense line: every input that senses P is beyond the break
-iref1 0 iref1 dc 10u
-rref1 iref1 0 10meg
-cref1 iref1 0 1p
+xref1 iref1 bench_iref
 rsrc1 p1 cm 1meg
 csrc1 p1 cm 10p
 rn1 n1 cm 100
 lbrk1 p1 ps1 1e12
 cinj1 inj1 ps1 1
 vinj1 inj1 0 dc 0 ac 1
-xport p1 ps1 n1 vh1 vh1 vh1 vbp1 vlp1 iref1 pd pdb boost sel3 sel5 sel7 vdd 0 yucca_core
+xport p1 ps1 n1 vr1 vh1 vh1 vh1 vbp1 vlp1 iref1 pd pdb boost sel3 sel5 sel7 vdd 0 yucca_core
 
 * the differentiator's integrator loops, opened on VH's sense line to the band-pass integrator;
 * P's sense line is held in AC and N sits on the common mode, so that no loop closes through the port
-iref2 0 iref2 dc 10u
-rref2 iref2 0 10meg
-cref2 iref2 0 1p
+xref2 iref2 bench_iref
 rsrc2 p2 cm 1meg
 csrc2 p2 cm 10p
 lhold2 p2 ps2 1e12
@@ -53,15 +34,13 @@ chold2 ps2 cm 1
 lbrk2 vh2 vhi2 1e12
 cinj2 inj2 vhi2 1
 vinj2 inj2 0 dc 0 ac 1
-xint p2 ps2 cm vh2 vhi2 vh2 vbp2 vlp2 iref2 pd pdb boost sel3 sel5 sel7 vdd 0 yucca_core
+xint p2 ps2 cm vr2 vh2 vhi2 vh2 vbp2 vlp2 iref2 pd pdb boost sel3 sel5 sel7 vdd 0 yucca_core
 
 * the summing node's load OTA, opened on its sense line; the states VBP and VLP held in AC, so that no
 * integrator loop closes, and the port held as above. VHI stays on VH in AC and loads it as in the macro.
 * Holding VHI in place of the states leaves VBP floating: VH's wiring coupling into it then closes a loop
 * through VLP that the macro never has, with a notch near 40 Hz, and the margin can't be read.
-iref3 0 iref3 dc 10u
-rref3 iref3 0 10meg
-cref3 iref3 0 1p
+xref3 iref3 bench_iref
 rsrc3 p3 cm 1meg
 csrc3 p3 cm 10p
 lhold3 p3 ps3 1e12
@@ -75,7 +54,7 @@ lvhi3 vh3 vhi3 1e12
 cvhi3 vh3 vhi3 1
 choldb3 vbp3 cm 1
 choldl3 vlp3 cm 1
-xres p3 ps3 cm vh3 vhi3 vhr3 vbp3 vlp3 iref3 pd pdb boost sel3 sel5 sel7 vdd 0 yucca_core
+xres p3 ps3 cm vr3 vh3 vhi3 vhr3 vbp3 vlp3 iref3 pd pdb boost sel3 sel5 sel7 vdd 0 yucca_core
 
 .control
 set wr_singlescale

@@ -8,31 +8,12 @@ yucca-phase thd: port voltage distortion at 1 uA peak, 31.6 kHz
 .include ../spice/yucca_port.sp
 .include ../spice/yucca_bias.sp
 .include ../spice/yucca_pd.sp
+.include ../spice/yucca_vr.sp
 .include ../spice/yucca_diff.sp
 .include ../spice/yucca_emu.sp
 
-* supply and common mode
-vdd vdd 0 {vdd}
-vcm cm 0 {vdd/2}
-
-* control pins held by kit buffers
-vpdin pdin 0 0
-vpdbin pdbin 0 {vdd}
-vboostin boostin 0 0
-vsel3in sel3in 0 {vdd*(alpha<0.4)}
-vsel5in sel5in 0 {vdd*(alpha>=0.4)*(alpha<=0.6)}
-vsel7in sel7in 0 {vdd*(alpha>0.6)}
-xbpd pd pdin vdd 0 sg13g2_buf_1
-xbpdb pdb pdbin vdd 0 sg13g2_buf_1
-xbboost boost boostin vdd 0 sg13g2_buf_1
-xbsel3 sel3 sel3in vdd 0 sg13g2_buf_1
-xbsel5 sel5 sel5in vdd 0 sg13g2_buf_1
-xbsel7 sel7 sel7in vdd 0 sg13g2_buf_1
-
-* reference, 10 uA through 10 Mohm || 1 pF
-iref 0 iref dc 10u
-rref iref 0 10meg
-cref iref 0 1p
+.include emu_pins.inc
+xref iref bench_iref
 
 * port drive: 1 uA peak at 31.6 kHz from a Norton source 1 Mohm || 10 pF
 isrc cm src dc 0 sin(0 1u 31.6k)

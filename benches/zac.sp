@@ -9,31 +9,12 @@ yucca-phase zac: impedance of the emulator, current-driven into P, N on the comm
 .include ../spice/yucca_port.sp
 .include ../spice/yucca_bias.sp
 .include ../spice/yucca_pd.sp
+.include ../spice/yucca_vr.sp
 .include ../spice/yucca_diff.sp
 .include ../spice/yucca_emu.sp
 
-* supply and common mode
-vdd vdd 0 {vdd}
-vcm cm 0 {vdd/2}
-
-* control pins held by kit buffers
-vpdin pdin 0 0
-vpdbin pdbin 0 {vdd}
-vboostin boostin 0 0
-vsel3in sel3in 0 {vdd*(alpha<0.4)}
-vsel5in sel5in 0 {vdd*(alpha>=0.4)*(alpha<=0.6)}
-vsel7in sel7in 0 {vdd*(alpha>0.6)}
-xbpd pd pdin vdd 0 sg13g2_buf_1
-xbpdb pdb pdbin vdd 0 sg13g2_buf_1
-xbboost boost boostin vdd 0 sg13g2_buf_1
-xbsel3 sel3 sel3in vdd 0 sg13g2_buf_1
-xbsel5 sel5 sel5in vdd 0 sg13g2_buf_1
-xbsel7 sel7 sel7in vdd 0 sg13g2_buf_1
-
-* reference, 10 uA through 10 Mohm || 1 pF
-iref 0 iref dc 10u
-rref iref 0 10meg
-cref iref 0 1p
+.include emu_pins.inc
+xref iref bench_iref
 
 * port drive: Norton source 1 Mohm || 10 pF into P; N returns to the common mode through 100 ohm
 isrc cm src dc 0 ac 1u
@@ -46,16 +27,17 @@ rn nret cm 100
 xdut p n iref pd pdb boost sel3 sel5 sel7 vdd 0 yucca_emu
 
 * keepopinfo keeps the operating point that the AC analysis solves as a plot of its own (op1), from which the
-* states' DC against N is printed: a separate op solved the same point again (by gmin stepping, about 20 s)
+* states' DC against VR is printed: a separate op solved the same point again (by gmin stepping, about 20 s)
 .option keepopinfo
 
 .control
 ac dec 40 1k 10meg
-let vh_mv = 1000*(op1.v(xdut.vh)-op1.v(n))
-let vbp_mv = 1000*(op1.v(xdut.vbp)-op1.v(n))
-let vlp_mv = 1000*(op1.v(xdut.vlp)-op1.v(n))
+let vh_mv = 1000*(op1.v(xdut.vh)-op1.v(xdut.vr))
+let vbp_mv = 1000*(op1.v(xdut.vbp)-op1.v(xdut.vr))
+let vlp_mv = 1000*(op1.v(xdut.vlp)-op1.v(xdut.vr))
 let vp_mv = 1000*(op1.v(p)-op1.v(n))
-print vh_mv vbp_mv vlp_mv vp_mv
+let vr_mv = 1000*(op1.v(xdut.vr)-op1.v(n))
+print vh_mv vbp_mv vlp_mv vp_mv vr_mv
 let z = (v(p)-v(n))/i(vport)
 let ph = cph(z)*180/pi
 let err = abs(ph + 90*alphacs)

@@ -34,10 +34,10 @@ xp2dm a2 vp2 VDD VDD sg13_lv_pmos w=21.75u l=6u ng=145 ad=4.137p as=4.137p pd=76
 xp2dc vp2 vp2 a2 VDD sg13_lv_pmos w=72.5u l=0.5u ng=145 ad=13.79p as=13.79p pd=127.76u ps=127.76u ; diode cascode
 
 * tier-1 lines
-xrm ar vp1 VDD VDD sg13_lv_pmos w=70u l=4u ng=140 ad=13.3p as=13.45p pd=123.2u ps=124.8u ; ibr 140 units = 1.107 ua (gm 20 us), interleaved with ibc
-xrc lr vp1 ar VDD sg13_lv_pmos w=560u l=0.5u ng=140 ad=106.4p as=107.6p pd=613.2u ps=621.8u ; cascode
-xcm ac vp1 VDD VDD sg13_lv_pmos w=70u l=4u ng=140 ad=13.3p as=13.45p pd=123.2u ps=124.8u ; ibc 1.107 ua, matched pair with ibr
-xcc lc vp1 ac VDD sg13_lv_pmos w=560u l=0.5u ng=140 ad=106.4p as=107.6p pd=613.2u ps=621.8u ; cascode
+xrm ar vp1 VDD VDD sg13_lv_pmos w=7u l=4u ng=14 ad=1.33p as=1.48p pd=12.32u ps=13.92u ; ibr 14 units = 0.111 ua (gm 2 us, f's tenth): r and c cancel at any equal value, and their mismatch leaves a net conductance that scales with them; interleaved with ibc
+xrc lr vp1 ar VDD sg13_lv_pmos w=56u l=0.5u ng=14 ad=10.64p as=11.84p pd=61.32u ps=70.72u ; cascode
+xcm ac vp1 VDD VDD sg13_lv_pmos w=7u l=4u ng=14 ad=1.33p as=1.48p pd=12.32u ps=13.92u ; ibc 0.111 ua, matched pair with ibr
+xcc lc vp1 ac VDD sg13_lv_pmos w=56u l=0.5u ng=14 ad=10.64p as=11.84p pd=61.32u ps=70.72u ; cascode
 xfm af vp1 VDD VDD sg13_lv_pmos w=70u l=4u ng=140 ad=13.3p as=13.45p pd=123.2u ps=124.8u ; ibf 1.107 ua
 xfc lf vp1 af VDD sg13_lv_pmos w=560u l=0.5u ng=140 ad=106.4p as=107.6p pd=613.2u ps=621.8u ; cascode
 xhm ah vp1 VDD VDD sg13_lv_pmos w=35u l=4u ng=70 ad=6.65p as=6.8p pd=61.6u ps=63.2u ; ibh 70 units = 0.553 ua: gh 10 us sets the VH node's resistance

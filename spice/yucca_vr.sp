@@ -1,0 +1,34 @@
+.subckt yucca_vr VR PD PDB VDD VSS
+
+* bias string: the followers' gate levels one vgs either side of x, about vdd/2
+xsh st PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; cut in power-down
+xru1 st r1 VSS rhigh w=0.5u l=50u ; unit, about 140 kohm: 8 units above x, 5 below, 0.32 ua at tt; the split offsets the pmos diode's larger vsg, so x sits near vdd/2
+xru2 r1 r2 VSS rhigh w=0.5u l=50u
+xru3 r2 r3 VSS rhigh w=0.5u l=50u
+xru4 r3 r4 VSS rhigh w=0.5u l=50u
+xru5 r4 r5 VSS rhigh w=0.5u l=50u
+xru6 r5 r6 VSS rhigh w=0.5u l=50u
+xru7 r6 r7 VSS rhigh w=0.5u l=50u
+xru8 r7 gn VSS rhigh w=0.5u l=50u
+xnd gn gn x VSS sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; diode: weak inversion at 0.35 ua
+xpd gp gp x VDD sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; diode
+xrd5 gp q4 VSS rhigh w=0.5u l=50u
+xrd4 q4 q3 VSS rhigh w=0.5u l=50u
+xrd3 q3 q2 VSS rhigh w=0.5u l=50u
+xrd2 q2 q1 VSS rhigh w=0.5u l=50u
+xrd1 q1 sb VSS rhigh w=0.5u l=50u
+xsf sb PDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; cut in power-down
+
+* class-ab output: twice the diodes' width, so about 0.7 ua flows and vr sees 1/(gmn + gmp), about 25 kohm.
+* Its sources sit at vr as the diodes' at x, so the body effect cancels; either side turns hard on while vr is
+* away from x, which charges the held states fast on wake
+xno VDD gn VR VSS sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; source follower up
+xpo VSS gp VR VDD sg13_lv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=19.04u ps=25.64u ; source follower down
+
+* power-down: both followers off, vr left to the clamps
+xgnd gn PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xgpu gp PDB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* decoupling above the followers' bandwidth
+xcvr VR VSS cap_cmim w=40u l=40u
+.ends yucca_vr
