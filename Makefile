@@ -11,7 +11,7 @@ LOGIC := build/logic/yucca_ctrl.sp
 # the drawn differentiator core (set before `build`, whose prerequisites are expanded where they are read)
 LAYOUT := build/layout/yucca_diff.gds
 
-.PHONY: all build impedance sim test signoff pending check clean crossings layout layout-png
+.PHONY: all build impedance sim test signoff pending check clean crossings layout layout-png contribution
 
 all: build
 
@@ -58,6 +58,18 @@ crossings: build
 	  echo; echo "## Figures"; echo; echo '```'; grep -E '^[a-z]+ [a-z_]+(:| alpha)' build/crossings.log; echo '```'; \
 	  echo; echo "## Rows"; echo; cat build/crossings/spec/table.md; } > doc/crossings.md
 	@tail -n 3 build/crossings.log
+
+# outside CI: one line of the mismatch contribution table, zac's 30 samples at slow on the schematic with mismatch on
+# the cells of GROUP alone (the kit's mm_ok=0 on every other device, in copies of the netlists), and their spread
+GROUP ?= yucca_port
+space := $(subst ,, )
+GROUP_DIR := build/contribution/$(subst $(space),+,$(strip $(GROUP)))
+contribution: build
+	rm -rf $(GROUP_DIR)
+	PYTHONPATH=python $(PYTHON) -m yucca.contribution copies --keep $(GROUP) --out $(GROUP_DIR)/spice spice/*.sp
+	-$(SIGNOFF) sim $(CONFIG) zac --corner slow --samples 30 --schematic -j 4 -D netlists=$(GROUP_DIR)/spice \
+	  --out $(GROUP_DIR)/run > $(GROUP_DIR)/sim.log 2>&1
+	PYTHONPATH=python $(PYTHON) -m yucca.contribution spread $(GROUP_DIR)/run/spec/zac | tee $(GROUP_DIR)/spread.txt
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider

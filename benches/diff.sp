@@ -39,7 +39,7 @@ vp p cm dc 0 ac 1m
 vn n cm dc 0
 
 xbias iref sel3 sel5 sel7 boost pd ibr ibc ibf ibh ibin ibl ibb ibi1 ibi2 ibbeta ibgam vdd 0 yucca_bias
-xvr vr pd pdb vdd 0 yucca_vr
+xvr vr n pd pdb vdd 0 yucca_vr
 xpd pd pdb boost ibr ibc ibf ibh ibin ibl ibb ibi1 ibi2 ibbeta ibgam vh vbp vlp vr vdd 0 yucca_pd
 xdut p n vr vh vh vh vbp vlp ibh ibin ibl ibb ibi1 ibi2 ibbeta ibgam pd vdd 0 yucca_diff
 * next stage: the port's F units (inputs on VH), outputs into P and N as in yucca_emu

@@ -141,7 +141,7 @@ Review of the first cut
      - high
      - Mirror inversion level and area tried; the states' DC, not the ratios, sets the worst sample (design notes, yield).
      - the yield row, 30 fixed-seed samples at slow; zac's DC prints of VH, VBP, VLP and P against N
-     - As DR7: the worst sample is set by the states' DC, which larger mirrors do not move; missed, three attempts, in signoff/pending.
+     - As DR7: the worst sample is set by the states' DC, which larger mirrors do not move; missed, three attempts, in signoff/pending. Corrected by R4.3: the ratios' mismatch alone also reads up to 12.1 deg with every state held, so the states' DC is not the whole cause.
    * - R3.4
      - The sequencer leaked 669.6 nA in power-down at fast with its clock gated.
      - high
@@ -216,3 +216,34 @@ Review of the plan's second revision
      - Stability is checked to a decade above the last downward crossing, and margins are read at upward crossings too; a loop that never reaches 1 is refused.
      - two tests with DC gain below 1: a known margin, and a right-half-plane pole that must fail
      - tests/test_measure.py: the loop with DC gain 0.86 and a right-half-plane pole at 20 kHz fails; a loop starting below 1 gives its known margin; both pass in CI.
+
+Review of the corners work
+--------------------------
+
+The corners work met every locked row but two at the three corners with the core extracted. Its review found
+faults that the rows did not all show; the plan's third revision (architecture, Third revision) answers them.
+R4.1 and R4.3 are answered here; R4.2 and R4.4 (offsets and the operating point, the DC servo) follow with
+the servo.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 6 22 18 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Answered by
+     - Result
+   * - R4.1
+     - The element floats only with N held. zac with its terminals reversed (the source into N, P on the common mode through 100 Ohm) reads +43.5 deg at 31.6 kHz at tt where the forward drive reads -43.9 deg, while the currents at P and N agree within 0.5 %: the states sit on capacitors to VSS but are sensed against N, so a moving N enters them as a common-mode input of about (s/w0)*v(N).
+     - high
+     - An internal reference VR (``yucca_vr``, a class-AB follower near vdd/2); every input that sensed N as a reference senses VR, F senses VH - VR, only the input units, R and C sense P - N, and the hold clamps VH, VBP and VLP to VR.
+     - float at every corner: the reversed drive and the balanced one (the source across P and N, each terminal to the common mode through 2 MOhm), rows floating_reversed and floating_balanced with their \|Z\| rows; the planted fault tests/faults/diff_lp_sense_on_n.patch (the low-pass integrator sensing VBP against N), which floating_reversed must catch
+     - RESULT_R41
+   * - R4.3
+     - Ratio mismatch alone still reads 2.5 to 12.1 deg with every state held within 10 mV (ideal holds on P, VBP and VLP, schematic; architecture, Third revision, 3), so R3.3's result, that the worst sample comes from the states' DC alone, is wrong. The largest share at 10 kHz is the port's R - C pair: two 20 uS units that cancel leave their mismatch as a net conductance across the port.
+     - high
+     - R and C at gm/10 (their lines at 14 units, 2 uS each), which cancel at any equal value; the integrator units' mirrors, the rest, are left to the precision work (architecture, Third revision, 3).
+     - ``make contribution GROUP=yucca_port`` (zac's 30 samples at slow, schematic, mismatch on the port units alone) with R and C at gm and at gm/10; the yield row
+     - RESULT_R43

@@ -20,7 +20,7 @@ cwn    N    VSS  20f
 * bench can hold or read them
 .subckt yucca_core P PS N VR VH VHI VHR VBP VLP IREF PD PDB BOOST SEL3 SEL5 SEL7 VDD VSS
 xbias  IREF SEL3 SEL5 SEL7 BOOST PD IBR IBC IBF IBH IBIN IBL IBB IBI1 IBI2 IBBETA IBGAM VDD VSS yucca_bias
-xvr    VR PD PDB VDD VSS yucca_vr
+xvr    VR N PD PDB VDD VSS yucca_vr
 xpd    PD PDB BOOST IBR IBC IBF IBH IBIN IBL IBB IBI1 IBI2 IBBETA IBGAM VH VBP VLP VR VDD VSS yucca_pd
 xdiff  PS N VR VH VHI VHR VBP VLP IBH IBIN IBL IBB IBI1 IBI2 IBBETA IBGAM PD VDD VSS yucca_diff
 xports P PS N VR VH IBR IBC IBF PD VDD VSS yucca_ports

@@ -1,4 +1,4 @@
-.subckt yucca_vr VR PD PDB VDD VSS
+.subckt yucca_vr VR N PD PDB VDD VSS
 
 * bias string: the followers' gate levels one vgs either side of x, about vdd/2
 xsh st PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; cut in power-down
@@ -25,9 +25,15 @@ xsf sb PDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u p
 xno VDD gn VR VSS sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; source follower up
 xpo VSS gp VR VDD sg13_lv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=19.04u ps=25.64u ; source follower down
 
-* power-down: both followers off, vr left to the clamps
+* power-down: both followers off and the string held; vr, and the states that the clamps tie to it, follow N
+* through a transmission gate, the level that they held before there was a vr, so a wake starts from N. Pulled
+* to vss or to vdd instead, the units' inputs leave their inner nodes undriven, and idd's operating point failed
+* through gmin and source stepping and the transient fallback (tt, schematic)
 xgnd gn PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xgpu gp PDB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xxnd x PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xvrn VR PD N VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; holds about 12 pf, open in operation
+xvrp VR PDB N VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * decoupling above the followers' bandwidth
 xcvr VR VSS cap_cmim w=40u l=40u

@@ -8,17 +8,22 @@ between tests. The orders 0.3 and 0.7 are selected by two pins and set by bias r
 The element is Z = 1/(gm·H(s)), where H is the second-order approximant of the fractional differentiator
 (tau·s)^alpha with 1/tau = 2·pi·31.6 kHz, built as an OTA-C biquad. Three port OTAs close it around the
 terminals: R and C cancel each other, and F drives gm·H(s)·(vP − vN) into P and the same current out of N.
+The element floats: either terminal may move. Inside the macro every node is referenced to an internal
+reference VR, near vdd/2; only the input units sense P − N, and only the port OTAs drive P and N.
 
 ```
             +- yucca_emu (analog) ------------------------------------------------------+
  IREF ----->| +----------+ IB lines +------------------------------+ VH +------------+ |
             | |yucca_bias|--------->| yucca_diff: OTA-C biquad     |--->| port OTAs  |<+-- P
-            | +--^-------+          | H(s)*(vP-vN), states to VSS, |    | R, C, F    | |
-            |    | SEL, BOOST       | sensed against N             |    | (floating) |<+-- N
-            |    |  +---------+     +--^---------------------------+    +------------+ |
-            |    |  |yucca_pd |--------+ clamps: lines off, VH/VBP/VLP held at N         |
-            |    |  +--^------+                                                         |
-            +----+-----+----------------------------------------------------------------+
+            | +--^-------+          | H(s)*(vP-vN); states on caps |    | R, C sense | |
+            |    | SEL              | to VSS, sensed against VR    |    | P-N; F     |<+-- N
+            |    |  +--------+  VR  +--^-------------^-------------+    | senses     | |
+            |    |  |yucca_vr|------+--|-------------|------------------>| VH-VR      | |
+            |    |  +--------+         | clamps: VH, VBP, VLP at VR     +------------+ |
+            |    |  +---------+        | bias lines off                                |
+            |    |  |yucca_pd |--------+                                               |
+            |    |  +--^------+                                                        |
+            +----+-----+---------------------------------------------------------------+
  EN RST_N ->+----+-----+-----------------+ PD PDB BOOST SEL3 SEL5 SEL7 READY, held at their
             | yucca_lsw (on VDD): header  | power-down levels until EN*vlog_ok
             | to VLOG, vlog_ok, the clear |
@@ -113,10 +118,10 @@ While designing, one bench at one corner: `make sim BENCH=thd CORNER=slow`.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file: yucca_ota, yucca_port, yucca_diff, yucca_bias, yucca_pd, yucca_lsw (the logic supply switch), yucca_emu, yucca_phase |
+| spice/ | one block a file: yucca_ota, yucca_port, yucca_diff, yucca_bias, yucca_vr (the internal reference), yucca_pd, yucca_lsw (the logic supply switch), yucca_emu, yucca_phase |
 | rtl/ | yucca_ctrl.sv, the sequencer |
 | layout/ | yucca_diff.py, the differentiator core drawn with the kit's PCells (`make layout`), and the script of its picture (`make layout-png`) |
-| benches/ | ngspice decks: zac, thd, stab, idd, pd, pup, wake, func, blocks, diff (the core alone); cosim/, the sequencer for d_cosim; crossings.toml, the crossings' corners (`make crossings`) |
+| benches/ | ngspice decks: zac, float (the element driven reversed and balanced), thd, stab, idd, pd, pup, wake, func, blocks, diff (the core alone); emu_pins.inc, the supply, pin and reference lines that zac, float, thd and stab share; cosim/, the sequencer for d_cosim; crossings.toml, the crossings' corners (`make crossings`) |
 | python/ | measurements (lock-in, THD, settling, phase margin), the main job's report, and the logic netlist writer |
 | signoff/ | the sign-off configurations (the macro, and the drawn core of kind analog), the locked limits and the pending list |
 | tests/ | pytest tests, and the planted faults in tests/faults/ |

@@ -66,6 +66,47 @@ the float error to 1.64 % and cut the port margin at alpha 0.7 from 54.6 to 48.9
 schematic); it was not kept. Still open: the output needs several times the gain of a plain cascode at
 this current (a regulated cascode, say), within the port loop's margin.
 
+## Floating element
+
+**The element floated only with N held.** Driven as a front end may drive it, the element read another
+impedance: with the bench's Norton source (1 MOhm and 10 pF) into N and P returned to the common mode through
+100 Ohm, the phase read +43.5 deg at 31.6 kHz and the largest error from 10 to 100 kHz was 133.4 deg; with the
+source across P and N and each terminal to the common mode through 2 MOhm, 107.3 deg; |Z| at 31.6 kHz came out
+10.7 % and 38.0 % off the forward drive's, which read 3.79 deg (float at tt, schematic, on the netlists of
+commit b84e0f9). The currents at P and N still agreed within 0.4 %, so the floating row was met. Cause: the
+states sit on capacitors to VSS, but every state, VH and F were sensed against N, so a moving N entered the
+states as a common-mode input of about (s/w0)*v(N), which the forward drive, with N held, never shows. Fix:
+an internal reference VR (yucca_vr). Every input that sensed N as a reference senses VR: the summing node's load
+unit, the band-pass and low-pass units that sense the states, the integrators' minus inputs and F; only the
+input units (K*gh, beta, gamma), R and C sense P - N, and the hold clamps VH, VBP and VLP to VR. float gives
+3.36 / 3.37 / 3.32 deg forward, reversed and balanced at tt, |Z| within 0.06 % of the forward drive (schematic,
+R and C at gm/10).
+
+**A divider for VR cost 0.71 deg at 100 kHz.** VR from two 400 kOhm halves of VDD, with 5 pF to VSS, gave
+3.99 deg at tt against 3.28 deg with an ideal VR (zac, schematic, ngspice runs on copies of the netlists). The
+states' units couple about 0.74 nA into VR at 100 kHz for each microampere at the port (read with an ideal VR),
+and VR is then a common-mode input of the states as N was: 20 kOhm behind an ideal source cost 0.05 deg, 50 kOhm
+0.13 deg, the divider's 170 kOhm at 100 kHz 0.71 deg. A capacitor does not help at 100 kHz (24 kOhm takes about
+66 pF), and an OTA follower with 1/gm of 25 kOhm needs about 8 uA of supply. Fix: a class-AB source follower,
+NMOS up and PMOS down, its gates one vgs either side of a resistor-diode string; 0.7 uA flows in the output and
+VR sees about 25 kOhm. 3.35 deg at tt, 0.07 deg over the ideal VR. Either side turns hard on while VR is away
+from its level, so the held states are charged quickly on wake.
+
+**With a symmetric string VR sat 76 mV above vdd/2, and the operating point needed source stepping.** The PMOS
+diode's vsg exceeds the NMOS diode's vgs by about 150 mV at 0.35 uA, and the string's midpoint moves by half
+of it (zac at tt, schematic: gmin stepping failed, source stepping converged). Fix: eight resistor units above
+the diodes and five below: VR sits 21.8 / 33.6 / 3.7 mV above vdd/2 at tt / slow / fast (zac, schematic), and
+the operating point converges by gmin stepping again.
+
+**idd's operating point failed once the states were held at VR.** In power-down the clamps tie VH, VBP and VLP
+to VR, whose followers are off. Floating there, or pulled to VSS, or to VDD, the island of VR and the states left
+the differentiator's units with their inputs off and their inner nodes undriven, and idd's operating point (the
+macro in power-down at its start, with a transistor copy of the sequencer preset by .ic) failed through dynamic
+and true gmin stepping, source stepping and the transient fallback (idd at tt, schematic, four variants; the
+committed netlists of commit b84e0f9 converged by dynamic gmin stepping). Fix: in power-down a transmission gate
+ties VR to N, the level that the states were held at before, so the units' inputs sit where they did and a wake
+starts from N: dynamic gmin stepping converges again. In operation the gate is open, so the element still floats.
+
 ## Benches
 
 **The differentiator's loop, opened on VH's sense line, read a sign error.** VH also closes loops through
