@@ -48,7 +48,7 @@ sim: build
 # outside CI: each block's shortest benches once at every crossing of benches/crossings.toml; the table, misses
 # included, goes to doc/crossings.md with the command that made it
 CROSSINGS := ss_hot,ff_lowv_hot,ff_cold,ss_cold_rc_bcs,ff_hot_rc_wcs,tt_rc_bcs,tt_rc_wcs
-CROSSING_BENCHES := zac blocks stab thd
+CROSSING_BENCHES := zac float blocks stab thd
 crossings: build
 	rm -rf build/crossings
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 \

@@ -66,7 +66,7 @@ xdut p n iref en clk rst_n alpha1 alpha0 ready vdd 0 yucca_phase
 .control
 set wr_singlescale
 set wr_vecnames
-save v(p) v(n) v(en) v(ready) v(xdut.pd) v(xdut.boost) v(xdut.sel5) v(xdut.vlog) v(xdut.xlsw.vok)
+save v(p) v(n) v(xdut.xemu.vr) v(en) v(ready) v(xdut.pd) v(xdut.boost) v(xdut.sel5) v(xdut.vlog) v(xdut.xlsw.vok)
 save @n.xdut.xemu.xcore.xports.xr1.xb.nsg13_lv_nmos[ids] @n.xdut.xemu.xcore.xports.xc1.xb.nsg13_lv_nmos[ids]
 save @n.xdut.xemu.xcore.xports.xf1.xb.nsg13_lv_nmos[ids]
 * the differentiator is drawn and extracted flat, so its lines are read where yucca_bias drives them: the sum of
@@ -88,7 +88,8 @@ let ib_i1 = @n.xdut.xemu.xcore.xbias.xi1c.nsg13_lv_pmos[ids]
 let ib_i2 = @n.xdut.xemu.xcore.xbias.xi2c.nsg13_lv_pmos[ids]
 let ib_beta = @n.xdut.xemu.xcore.xbias.xt35c.nsg13_lv_pmos[ids]
 let ib_gam = @n.xdut.xemu.xcore.xbias.xgc.nsg13_lv_pmos[ids] + @n.xdut.xemu.xcore.xbias.xg35c.nsg13_lv_pmos[ids] + @n.xdut.xemu.xcore.xbias.xg5c.nsg13_lv_pmos[ids]
-wrdata wake.txt v(en) v(p) v(n) ib_r ib_c ib_f ib_h ib_in ib_l ib_b ib_i1 ib_i2 ib_beta ib_gam
+let vr = v(xdut.xemu.vr)
+wrdata wake.txt v(en) v(p) v(n) vr ib_r ib_c ib_f ib_h ib_in ib_l ib_b ib_i1 ib_i2 ib_beta ib_gam
 * the aborted wake: the rail's peak, the power-good and the outputs held at their power-down levels
 meas tran abort_vlog_v max v(xdut.vlog) from=14u to=14.5u
 meas tran abort_ok_v max v(xdut.xlsw.vok) from=14u to=19.9u

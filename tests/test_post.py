@@ -122,9 +122,10 @@ def wake_table(tmp_path, slow_line):
     fast = np.where(t > 60e-6, 2e-6 * (1 - np.exp(-after / 1e-6)), 0.0)
     slow = np.where(t > 60e-6, 0.1e-6 * (1 - np.exp(-after / 3e-6)), 0.0)
     port = np.where(t > 60e-6, 20e-3 * np.exp(-after / 40e-6), 20e-3)
+    reference = np.where(t > 60e-6, 0.62 - 20e-3 * np.exp(-after / 0.5e-6), 0.6)
     columns = {"ib_f": fast, "ib_beta": slow} if slow_line else {"ib_f": fast}
-    write(tmp_path / "wake.txt", ["time", "v(en)", "v(p)", "v(n)", *columns],
-          [t, enable, 0.6 + port, np.full_like(t, 0.6), *columns.values()])
+    write(tmp_path / "wake.txt", ["time", "v(en)", "v(p)", "v(n)", "vr", *columns],
+          [t, enable, 0.6 + port, np.full_like(t, 0.6), reference, *columns.values()])
 
 
 def test_wake_settling_of_the_second_wake(tmp_path, capsys):
@@ -133,6 +134,16 @@ def test_wake_settling_of_the_second_wake(tmp_path, capsys):
     assert code == 0
     assert figures["bias_settle_us"] == pytest.approx(3 * np.log(100), rel=1e-2)
     assert figures["port_settle_us"] == pytest.approx(40 * np.log(10), rel=1e-2)
+    assert figures["vr_settle_us"] == pytest.approx(0.5 * np.log(20), rel=1e-2)
+
+
+def test_wake_fails_without_the_reference_column(tmp_path, capsys):
+    t = np.linspace(0, 100e-6, 1001)
+    enable = np.where(t > 10e-6, 1.2, 0.0)
+    write(tmp_path / "wake.txt", ["time", "v(en)", "v(p)", "v(n)", "ib_f"],
+          [t, enable, np.full_like(t, 0.6), np.full_like(t, 0.6), np.where(t > 10e-6, 1e-6, 0.0)])
+    code, _, err = run(capsys, ["--dir", str(tmp_path), "wake", "--edge", "1"])
+    assert code == 1 and "vr" in err
 
 
 def test_wake_fails_with_one_wake_only(tmp_path, capsys):
@@ -147,10 +158,13 @@ def test_wake_follows_the_third_edge_after_an_aborted_rise(tmp_path, capsys):
     after = np.clip(t - 60e-6, 0, None)
     line = np.where(t > 60e-6, 2e-6 * (1 - np.exp(-after / 2e-6)), 0.0)
     port = np.where(t > 60e-6, 20e-3 * np.exp(-after / 30e-6), 20e-3)
-    write(tmp_path / "wake.txt", ["time", "v(en)", "v(p)", "v(n)", "ib_f"], [t, enable, 0.6 + port, np.full_like(t, 0.6), line])
+    reference = np.where(t > 60e-6, 0.6 + 30e-3 * (1 - np.exp(-after / 1e-6)), 0.6)
+    write(tmp_path / "wake.txt", ["time", "v(en)", "v(p)", "v(n)", "vr", "ib_f"],
+          [t, enable, 0.6 + port, np.full_like(t, 0.6), reference, line])
     code, figures, _ = run(capsys, ["--dir", str(tmp_path), "wake", "--edge", "3"])
     assert code == 0
     assert figures["bias_settle_us"] == pytest.approx(2 * np.log(100), rel=1e-2)
     assert figures["port_settle_us"] == pytest.approx(30 * np.log(10), rel=1e-2)
+    assert figures["vr_settle_us"] == pytest.approx(np.log(30), rel=1e-2)
     code, figures, _ = run(capsys, ["--dir", str(tmp_path), "wake", "--edge", "2"])
     assert code == 0 and figures["port_settle_us"] > 30 * np.log(10) + 25

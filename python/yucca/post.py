@@ -81,6 +81,8 @@ def wake(args):
     figures = {f"settle_{name}_us": value * 1e6 for name, value in bias.items()}
     figures["bias_settle_us"] = max(bias.values()) * 1e6
     figures["port_settle_us"] = measure.settle_time(t, port, start, args.port_tolerance) * 1e6
+    reference = wrdata.column(data, "vr", path)
+    figures["vr_settle_us"] = measure.settle_time(t, reference, start, args.vr_tolerance) * 1e6
     return figures
 
 
@@ -119,6 +121,7 @@ def main(argv=None):
     one.add_argument("--edge", type=int, default=2, help="which rising edge of EN the figures follow")
     one.add_argument("--bias-tolerance", type=float, default=0.01, help="relative band of a bias current")
     one.add_argument("--port-tolerance", type=float, default=2e-3, help="band of the port voltage, V")
+    one.add_argument("--vr-tolerance", type=float, default=1e-3, help="band of the internal reference VR, V")
     one = benches.add_parser("stab")
     one.add_argument("--groups", nargs="+", default=["port", "diff"], help="loop groups whose least margin is printed")
     args = parser.parse_args(argv)
