@@ -25,7 +25,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/yucca_diff.py
+$(LAYOUT): layout/yucca_diff.py spice/yucca_ota.sp spice/yucca_diff.sp
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/yucca_diff.py $@
 
 layout-png: $(LAYOUT)

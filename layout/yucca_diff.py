@@ -4,12 +4,15 @@ Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $PYTHON_EXE layout/yucc
 
 One OTA unit (spice/yucca_ota.sp) is drawn once as cell yucca_ota and placed 26 times, in three
 columns; C1 and C2 (spice/yucca_diff.sp) are four unit cap_cmim each, in one common-centroid array over
-the units. Every device size is in the tables below: a resize of the schematic is an edit of these
-tables and a rerun (`make layout`).
+the units. The unit's device sizes and connections, the core's units, their nets and the capacitors are
+read from the two netlists; only the placement (ROWS, COLUMNS, BUS_ORDER, CAP_ORDER) is here. A resize
+of the unit is an edit of spice/yucca_ota.sp and a rerun (`make layout`); a device that ROWS places and
+the netlist lacks, or a netlist that can't be read, stops the script with its reason.
 
 Drawing style. A device is one PCell; its sources join on a Metal1 bus below the active, its gate
 fingers on a poly strap above it, its drains on a Metal1 bus beyond the strap. Each terminal drops one
-Via1 and a straight Metal2 stub to its net's Metal3 track; the tracks run over the rows. A unit has
+Via1 and a straight Metal2 stub to its net's Metal3 track; the tracks run over the rows, the ports'
+and the mirror nodes' with free slots beside them (SPACED, gap). A unit has
 eight rows (ROWS): the L = 32 um mirror in four thin rows over the VSS tap, xkb's thin row, the
 cascodes' row, the input pair and small NMOS, and PMOS in one n-well under the VDD tap. The stubs'
 columns are found by a fixed-seed search over the rows' x offsets: the same drawing on every run.
@@ -20,48 +23,137 @@ import os
 import sys
 
 # ---------------------------------------------------------------------------------------------------
-# Device tables (schematic sizes; w and l in um).  name: (type, w, l, ng, D, G, S)
+# Netlists: the unit's devices and the core's units and capacitors come from the schematic
 # ---------------------------------------------------------------------------------------------------
-OTA = {
-    # power down
-    "xhd":   ("p", 1.0, 0.5, 1, "vdi", "PD", "VDD"),
-    "xivp":  ("p", 0.15, 1.0, 1, "pdb", "PD", "VDD"),
-    "xivn":  ("n", 0.15, 0.13, 1, "pdb", "PD", "VSS"),
-    "xpd":   ("n", 0.15, 0.13, 1, "IB", "PD", "VSS"),
-    "xpdm":  ("n", 0.15, 0.13, 1, "tg", "PD", "VSS"),
-    "xpu":   ("p", 0.15, 0.5, 1, "vbp", "pdb", "vdi"),
-    # bias
-    "xbc":   ("n", 16.0, 1.0, 8, "IB", "IB", "tg"),
-    "xb":    ("n", 1.2, 32.0, 2, "tg", "IB", "VSS"),
-    "xt1":   ("n", 0.6, 32.0, 1, "m1", "IB", "VSS"),
-    "xt1c":  ("n", 8.0, 1.0, 4, "s1", "IB", "m1"),
-    "xt2":   ("n", 0.6, 32.0, 1, "m2", "IB", "VSS"),
-    "xt2c":  ("n", 8.0, 1.0, 4, "s2", "IB", "m2"),
-    "xkb":   ("n", 0.15, 32.0, 1, "kd", "IB", "VSS"),
-    "xkbs":  ("n", 0.15, 0.13, 1, "vbp", "pdb", "ke"),
-    "xkbs2": ("n", 0.15, 0.13, 1, "ke", "pdb", "kd"),
-    "xbp":   ("p", 0.4, 10.0, 1, "vbp", "vbp", "vdi"),
-    # input pair, split tails, degeneration; x1 and x2 are drawn as two halves each, common centroid
-    "x1":    ("n", 8.0, 0.5, 4, "g1", "INP", "s1"),
-    "x2":    ("n", 8.0, 0.5, 4, "g2", "INM", "s2"),
-    "xd1":   ("n", 6.0, 0.5, 3, "s1", "INP", "s2"),
-    "xd2":   ("n", 6.0, 0.5, 3, "s2", "INM", "s1"),
-    # pmos mirrors and cascodes
-    "xp1":   ("p", 2.0, 0.5, 1, "y1", "g1", "vdi"),
-    "xp1c":  ("p", 4.0, 0.5, 1, "g1", "vbp", "y1"),
-    "xp2":   ("p", 2.0, 0.5, 1, "y2", "g2", "vdi"),
-    "xp2c":  ("p", 4.0, 0.5, 1, "g2", "vbp", "y2"),
-    # output
-    "xpa":   ("p", 2.0, 0.5, 1, "ya", "g2", "vdi"),
-    "xpac":  ("p", 4.0, 0.5, 1, "gc", "vbp", "ya"),
-    "xnac":  ("n", 0.3, 2.0, 1, "gc", "gc", "ga"),
-    "xna":   ("n", 0.3, 2.0, 1, "ga", "ga", "VSS"),
-    "xpo":   ("p", 4.0, 0.5, 2, "yo", "g1", "vdi"),
-    "xpoc":  ("p", 8.0, 0.5, 2, "OUT", "vbp", "yo"),
-    "xno":   ("n", 0.6, 2.0, 2, "xo", "ga", "VSS"),
-    "xnoc":  ("n", 0.6, 2.0, 2, "OUT", "gc", "xo"),
-}
-OTA_PORTS = ["INP", "INM", "OUT", "IB", "PD", "VDD", "VSS"]
+HERE = os.path.dirname(os.path.abspath(__file__))
+OTA_SP = os.path.normpath(os.path.join(HERE, "..", "spice", "yucca_ota.sp"))
+DIFF_SP = os.path.normpath(os.path.join(HERE, "..", "spice", "yucca_diff.sp"))
+MOS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}   # the PCells drawn here
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def fail(msg):
+    raise SystemExit("yucca_diff.py: " + msg)
+
+
+def subckt(path, name):
+    """The ports and element lines of `.subckt name` in a SPICE file: continuations joined, comments cut."""
+    try:
+        text = open(path).read()
+    except OSError as e:
+        fail("cannot read %s: %s" % (path, e))
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    body, ports = None, None
+    for line in lines:
+        tok = line.split()
+        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1].lower() == name:
+            if body is not None:
+                fail("%s: .subckt %s twice" % (path, name))
+            ports, body = [t for t in tok[2:] if "=" not in t], []
+        elif body is not None and tok[0].lower() == ".ends":
+            break
+        elif body is not None and ports is not None and tok[0].lower().startswith("."):
+            fail("%s: %r inside .subckt %s" % (path, tok[0], name))
+        elif body is not None:
+            body.append(tok)
+    else:
+        if body is None:
+            fail("%s: no .subckt %s" % (path, name))
+        fail("%s: .subckt %s has no .ends" % (path, name))
+    if not ports or not body:
+        fail("%s: .subckt %s has no ports or no elements" % (path, name))
+    return ports, body
+
+
+def value_um(text, where):
+    """A SPICE length in um: 0.6u, 600n, 6e-7."""
+    t = text.lower()
+    for suf in sorted(SCALE, key=len, reverse=True):
+        if t.endswith(suf):
+            t, mult = t[:-len(suf)], SCALE[suf]
+            break
+    else:
+        mult = 1.0
+    try:
+        return round(float(t) * mult * 1e6, 6)
+    except ValueError:
+        fail("%s: cannot read %r as a length" % (where, text))
+
+
+def params(tok, where):
+    out = {}
+    for t in tok:
+        if "=" not in t:
+            fail("%s: expected name=value, found %r" % (where, t))
+        k, v = t.split("=", 1)
+        out[k.lower()] = v
+    return out
+
+
+def read_ota(path):
+    """The unit's MOS devices, name: (type, w, l, ng, D, G, S) with w and l in um, and its ports."""
+    ports, body = subckt(path, "yucca_ota")
+    devs = {}
+    for tok in body:
+        where = "%s: %s" % (os.path.basename(path), tok[0])
+        if len(tok) < 6 or tok[0][0].lower() not in "xm" or tok[5].lower() not in MOS:
+            fail("%s: not a device of %s (x/m NAME D G S B model w= l= ng=)" % (where, ", ".join(MOS)))
+        p = params(tok[6:], where)
+        for k in ("w", "l"):
+            if k not in p:
+                fail("%s: no %s=" % (where, k))
+        if p.get("m", "1") not in ("1", "1.0"):
+            fail("%s: m=%s is not drawn; repeat the device or give it fingers" % (where, p["m"]))
+        try:
+            ng = int(p.get("ng", "1"))
+        except ValueError:
+            fail("%s: ng=%s is not an integer" % (where, p["ng"]))
+        name = tok[0].lower()
+        if name in devs:
+            fail("%s: named twice" % where)
+        devs[name] = (MOS[tok[5].lower()], value_um(p["w"], where), value_um(p["l"], where), ng,
+                      tok[1], tok[2], tok[3])
+    return devs, ports
+
+
+def read_diff(path, ota_ports):
+    """The core's ports, its OTA units (name, INP, INM, OUT, IB) and its MIMs (name, top net, w, l)."""
+    ports, body = subckt(path, "yucca_diff")
+    units, caps = [], []
+    for tok in body:
+        where = "%s: %s" % (os.path.basename(path), tok[0])
+        nets = [t for t in tok[1:] if "=" not in t]
+        if tok[0][0].lower() == "x" and nets and nets[-1].lower() == "yucca_ota":
+            conn = dict(zip(ota_ports, nets[:-1]))
+            if len(nets) - 1 != len(ota_ports):
+                fail("%s: %d nets for yucca_ota's %d ports" % (where, len(nets) - 1, len(ota_ports)))
+            for rail in ("PD", "VDD", "VSS"):   # the unit's rails join the core's own lines
+                if conn.get(rail) != rail:
+                    fail("%s: port %s on %s, drawn only on %s" % (where, rail, conn.get(rail), rail))
+            units.append((tok[0].lower(), conn["INP"], conn["INM"], conn["OUT"], conn["IB"]))
+        elif tok[0][0].lower() == "x" and len(nets) == 3 and nets[-1].lower() == "cap_cmim":
+            p = params([t for t in tok[1:] if "=" in t], where)
+            if nets[1] != "VSS":
+                fail("%s: bottom plate on %s, drawn only on VSS" % (where, nets[1]))
+            if "w" not in p or "l" not in p:
+                fail("%s: no w= or l=" % where)
+            caps.append((tok[0].lower(), nets[0], value_um(p["w"], where), value_um(p["l"], where)))
+        else:
+            fail("%s: neither a yucca_ota unit nor a cap_cmim to VSS; nothing else is drawn" % where)
+    return ports, units, caps
+
+
+OTA, OTA_PORTS = read_ota(OTA_SP)
+DIFF_PORTS, UNITS, _caps = read_diff(DIFF_SP, OTA_PORTS)
+for _p in ("INP", "INM", "OUT", "IB", "PD", "VDD", "VSS"):
+    if _p not in OTA_PORTS:
+        fail("%s: yucca_ota has no port %s" % (OTA_SP, _p))
 
 # Placement of the unit: rows from the VSS tap up, each left to right.  "x1/2" is half of x1 (ng/2
 # fingers, w/2): x1 and x2 as ABBA.  "dn" and "dp" are dummies (gate, source and drain on the rail): the
@@ -86,18 +178,28 @@ ROWS = [
 SAME_X = [("L1", "L2"), ("L1", "L3"), ("L1", "L4")]   # rows drawn at one x offset
 DUMMY = {"dn": ("n", 2.0, 0.5, 1, "VSS", "VSS", "VSS"), "dp": ("p", 2.0, 0.5, 1, "VDD", "VDD", "VDD")}
 
-# The core: which net of yucca_diff each unit's INP INM OUT IB takes (spice/yucca_diff.sp)
-DIFF_PORTS = ["P", "N", "VH", "VHI", "VHR", "VBP", "VLP", "IBH", "IBIN", "IBL", "IBB", "IBI1", "IBI2",
-              "IBBETA", "IBGAM", "PD", "VDD", "VSS"]
-UNITS = ([("xh", "N", "VHR", "VH", "IBH")]
-         + [("xin%d" % i, "P", "N", "VH", "IBIN") for i in range(1, 7)]
-         + [("xb%d" % i, "N", "VBP", "VH", "IBB") for i in range(1, 10)]
-         + [("xl%d" % i, "N", "VLP", "VH", "IBL") for i in range(1, 7)]
-         + [("xi1", "VHI", "N", "VBP", "IBI1"), ("xbeta", "N", "P", "VBP", "IBBETA"),
-            ("xi2", "VBP", "N", "VLP", "IBI2"), ("xgam", "N", "P", "VLP", "IBGAM")])
-# C1 (VBP to VSS) and C2 (VLP to VSS): w = l = CAP_UM each, drawn as CAP_UNITS square units each
-CAPS = [("xc1", "VBP"), ("xc2", "VLP")]
-CAP_UM = 57.68
+
+# every device of ROWS in the netlist, every device of the netlist in ROWS once (a "/2" half twice)
+_placed = {}
+for _r, _names in ROWS:
+    for _n in _names:
+        if _n in DUMMY:
+            continue
+        _base = _n[:-2] if _n.endswith("/2") else _n
+        if _base not in OTA:
+            fail("row %s places %s, which %s's yucca_ota does not have" % (_r, _base, OTA_SP))
+        if _n.endswith("/2") and OTA[_base][3] % 2:
+            fail("row %s places half of %s, whose ng=%d is odd" % (_r, _base, OTA[_base][3]))
+        _placed[_base] = _placed.get(_base, 0) + (0.5 if _n.endswith("/2") else 1)
+_wrong = sorted(n for n in OTA if _placed.get(n) != 1)
+if _wrong:
+    fail("not placed exactly once by ROWS: %s (%s)" % (", ".join(_wrong), OTA_SP))
+
+# C1 (VBP to VSS) and C2 (VLP to VSS): square, one size, each drawn as CAP_UNITS square units
+CAPS = [(c[0], c[1]) for c in _caps]
+if not _caps or any(c[2] != c[3] or c[2] != _caps[0][2] for c in _caps):
+    fail("%s: the capacitors must be square and of one size: %s" % (DIFF_SP, _caps))
+CAP_UM = _caps[0][2]
 CAP_UNITS = 4
 
 # ---------------------------------------------------------------------------------------------------
@@ -158,6 +260,18 @@ GAP = 800         # active-to-active gap between devices in a row: the buses run
 TAB = 570         # gate tab to the left of the active
 TAP = 1000        # tap strips 1 um high (NBL.a)
 MARGIN = 700      # left of the rows: the VSS drop from channel B to the tap
+# Metal3 tracks of the unit's ports and mirror nodes, placed first (OUT, then these), each with free
+# slots beside it: the low-current units' mirror poles and the input-to-mirror coupling set H's phase lead
+SPACED = {"INP", "INM", "OUT", "g1", "g2", "gc", "ga"}
+
+
+def gap(a, b):
+    """Free Metal3 slots between the tracks of nets a and b."""
+    if {a, b} in ({"INP", "INM"}, {"g1", "g2"}):
+        return 4
+    if {a, b} & {"INP", "INM", "OUT"} and {a, b} & {"g1", "g2", "gc", "ga"}:
+        return 3
+    return 1 if a in SPACED or b in SPACED else 0
 
 
 class Device:
@@ -340,14 +454,18 @@ def place_ota(cell, row_cells, row_land, row_w, row_h, ox, rng):
     for cands, net, _ in terms:
         nets.setdefault(net, []).append(cands[0][1])
     tracks = dict(fixed)
-    used = set()
-    order = sorted((n for n in nets if n not in fixed), key=lambda n: (-len(nets[n]) + 2 * rng.random(), n))
+    used = {}
+    order = sorted((n for n in nets if n not in fixed),
+                   key=lambda n: (n != "OUT", n not in SPACED, -len(nets[n]) + 2 * rng.random(), n))
     for net in order:
         yc = sum(nets[net]) / len(nets[net]) + rng.uniform(-1000, 1000)
         lo, hi = min(nets[net]), max(nets[net])
-        slot = min((y for y in slots if y not in used),
-                   key=lambda y: (not lo - 300 <= y <= hi + 300, abs(y - yc)))
-        used.add(slot)
+        free = [y for y in slots if y not in used and all(
+            abs(y - y2) > TRACK * gap(net, n2) for y2, n2 in used.items())]
+        if not free:
+            raise Blocked("no track for " + net)
+        slot = min(free, key=lambda y: (not lo - 300 <= y <= hi + 300, abs(y - yc)))
+        used[slot] = net
         tracks[net] = ("Metal3", slot)
     # stubs: one Metal2 column per terminal, the first free landing; fewest candidates first
     m2 = []
@@ -431,9 +549,12 @@ COLUMNS = [["xb%d" % i for i in range(1, 10)],
            ["xin%d" % i for i in range(1, 7)] + ["xbeta", "xi1", "xh"],
            ["xl%d" % i for i in range(1, 7)] + ["xgam", "xi2"]]
 # Metal4 bus lines left to right over the units' right side, 2.4 um apart: VH and its sense taps
-# between the supplies, the integrating nodes far from them (coupling into VH bends H's phase)
-BUS_ORDER = ["VLP", "IBGAM", "IBI2", "IBL", "IBB", "IBIN", "IBH", "IBI1", "IBBETA", "VBP", "PD", "P",
+# between the supplies, the integrating nodes far from them (coupling into VH bends H's phase); the
+# reference VR (a 25 kOhm source) at the far left, next to a bias line only, in every column
+BUS_ORDER = ["VR", "IBGAM", "VLP", "IBI2", "IBL", "IBB", "IBIN", "IBH", "IBI1", "IBBETA", "VBP", "PD", "P",
              "N", "VDD", "VHI", "VHR", "VH", "VSS"]
+# Metal5 lines joining the columns, bottom to top: VR between PD and VDD
+JOIN_ORDER = ["P", "N", "VH", "VBP", "PD", "VR", "VDD", "VSS"]
 BUS_PITCH = 2400
 JOIN_PITCH = 2000   # Metal5 lines joining the columns' buses: 0.4 um wide (VSS, VDD 1.2 um)
 CAP_ORDER = [["xc1", "xc2", "xc2", "xc1"],   # unit capacitors, common centroid: C1 ABBA over C2 BAAB
@@ -445,6 +566,8 @@ def column_nets(names):
     nets = {"PD", "VDD", "VSS"}
     for n in names:
         nets |= set(conn[n])
+    if nets - set(BUS_ORDER):
+        fail("nets with no place in BUS_ORDER: %s" % ", ".join(sorted(nets - set(BUS_ORDER))))
     return [n for n in BUS_ORDER if n in nets]
 
 
@@ -471,7 +594,9 @@ def build_core(ota, info):
     top = LY.create_cell("yucca_diff")
     W, H = info["width"], info["height"]
     conn_of = {u[0]: u[1:] for u in UNITS}
-    assert sorted(sum(COLUMNS, [])) == sorted(conn_of), "every unit in one column"
+    if sorted(sum(COLUMNS, [])) != sorted(conn_of):
+        fail("COLUMNS must hold every unit of %s once: %s placed, %s in the netlist"
+             % (DIFF_SP, sorted(sum(COLUMNS, [])), sorted(conn_of)))
     rows = max(len(c) for c in COLUMNS)
     colx = [c * (W + 1400) for c in range(len(COLUMNS))]   # the taps' buried layers 1.5 um apart (NBL.b)
     cnets = [column_nets(names) for names in COLUMNS]
@@ -509,9 +634,15 @@ def build_core(ota, info):
     # which nets the capacitor lines reach: their lines are drawn later, each line's bus drop must exist
     for c, net in ((0, "VBP"), (2, "VLP")):
         low[c][net] = 0
-    # Metal5 lines across the columns at the top, for the nets of more than one column; every core net
-    # is labelled at the top: on its Metal5 line, or on its one column's Metal4 line
-    multi = [n for n in DIFF_PORTS if sum(n in b for b in bxs) > 1]
+    # Metal5 lines across the columns at the top, for the nets of more than one column (JOIN_ORDER);
+    # every core net is labelled at the top: on its Metal5 line, or on its one column's Metal4 line
+    multi = [n for n in BUS_ORDER if sum(n in b for b in bxs) > 1]
+    if set(multi) - set(JOIN_ORDER):
+        fail("nets on more than one column, not in JOIN_ORDER: %s"
+             % ", ".join(sorted(set(multi) - set(JOIN_ORDER))))
+    multi = [n for n in JOIN_ORDER if n in multi]
+    if set(DIFF_PORTS) - set().union(*bxs):
+        fail("core ports on no bus: %s" % ", ".join(sorted(set(DIFF_PORTS) - set().union(*bxs))))
     yj = harr - 300 - sum(2800 if n in ("VSS", "VDD") else JOIN_PITCH for n in multi)  # over the top row
     joins = {}
     for net in multi:

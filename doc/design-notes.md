@@ -288,6 +288,26 @@ each line at alpha 0.5. When the fast-corner fix removed tier 2's base beta grou
 wake stopped with 'no such vector ib_beta' (`signoff sim`, wake at slow); the beta line is read at xt35c, its
 one group at alpha 0.5.
 
+**The drawn core missed its phase row once the states sensed VR.** With the units rewired to VR (VR's bus between
+PD and P, VH's Metal5 line between the supplies, the unit as it was): core_phase 1.01 / 1.13 / 0.98 deg at tt /
+slow / fast, extracted (`signoff run signoff/yucca_diff.toml` on branch layout-vr), against 0.63 / 0.71 / 0.58 on
+the schematic; a lead at 94 kHz. Cause: the unit's own wiring in the band-pass integrator xi1. Taken out of the
+extracted netlist at tt, xi1's wiring capacitance alone moved the row from 1.01 to 0.30 deg, and VR's from 1.01
+to 0.82: VR is a 25 kOhm node, where N was held by the bench, and the units' input wiring couples signal into it.
+The unit's input tracks ran beside its mirror nodes (INP-g1 4.1 fF, INM-g2 4.8 fF, g1-vbp 4.6 fF, the unit
+extracted alone). At slow, 5 fF added in the extracted netlist at xi1 moved the row by 0.12 deg per fF of g2-gc,
+0.10 of INP-gc, 0.08 of INP-g1, 0.07 of g1-g2 and 0.04 of gc to ground. Fix: the unit's OUT, input and
+mirror-node tracks are placed first, with free Metal3 slots beside them (four between the inputs and between g1
+and g2, three between a port and a mirror node, one otherwise); the unit stays 43.43 x 26.04 um, and g1 / g2 / gc
+/ ga carry 9.5 / 10.4 / 8.5 / 7.3 fF against 14.0 / 12.8 / 10.0 / 7.8, its output 2.4 fF against 2.9. VR's bus
+runs at each column's far left beside a bias line, its Metal5 line between PD and VDD: VR-VH 1.6 fF against 10.9,
+and VH 126 fF against 136. core_phase 0.62 / 0.74 / 0.62 deg; the planted C1 fault reads 3.89 / 3.95 / 4.37 deg
+and is caught (`signoff run signoff/yucca_diff.toml` on branch layout-vr, extracted). Not kept (`signoff sim
+signoff/yucca_diff.toml diff`, extracted): VR's bus and line moved, the unit as it was, 0.86 / 0.99 / 0.83 deg;
+VH's Metal5 line between the supplies, which removes 4.5 fF of VH-VBP coupling that offsets 0.14 to 0.17 deg of
+the lead, 0.77 / 0.88 / 0.79 deg; OUT's track left to the search, which put it at the unit's foot (9 fF a unit,
+VH 282 fF).
+
 ## Power-down
 
 **The sequencer leaked 669.6 nA in power-down at fast.** Its kit cells leak about 9 nA each at 1.32 V, 85 C
