@@ -25,7 +25,11 @@ vinj1 inj1 0 dc 0 ac 1
 xport p1 ps1 n1 vr1 vh1 vh1 vh1 vbp1 vlp1 iref1 pd pdb boost sel3 sel5 sel7 vdd 0 yucca_core
 
 * the differentiator's integrator loops, opened on VH's sense line to the band-pass integrator;
-* P's sense line is held in AC and N sits on the common mode, so that no loop closes through the port
+* P's sense line is held in AC and N sits on the common mode, so that no loop closes through the port.
+* xi1 senses VHI against VR, and VR, a follower's output, follows VH by about 1e-7 through the gate leakage
+* of the F units' pairs: read from VH alone, that share closes a second loop through the states' 1e7 of DC
+* gain, above 1 at ff, 1.32 V, -10 C, alpha 0.7 (a pole in the right half-plane); read against VR, the loop
+* is the one that passes xi1's input
 xref2 iref2 bench_iref
 rsrc2 p2 cm 1meg
 csrc2 p2 cm 10p
@@ -62,15 +66,22 @@ set wr_vecnames
 foreach digit 3 5 7
   alterparam alpha=0.$digit
   reset
+  * pivots at a tenth of their column's largest: at the default 1e-3 the three copies' 1 F holds and 1e12 H
+  * breaks left diffint at ss, 1.14 V, -10 C, alpha 0.3 as noise from 30 kHz up (clean in a deck of its own)
+  option pivrel=0.1
   * 10 points a decade read every margin within 0.1 deg of 20 (stab at tt, slow and fast). The sweep
   * stays at 1 GHz: cut at 100 MHz, the minimum-phase reference carries the steep slope near a notch
-  * above 50 MHz on for decades, and diffres at tt was refused as unstable
-  ac dec 10 10 1g
+  * above 50 MHz on for decades, and diffres at tt was refused as unstable. It starts at 0.1 Hz, below the
+  * states' leak poles (near 15 Hz at ff, -10 C), so that the sign of each loop at DC is read: from 10 Hz, a
+  * pole in the right half-plane a decade lower leaves about 11 deg of lead and passes. The breaks' own
+  * corners lie near 0.2 mHz
+  ac dec 10 0.1 1g
   let t = -v(p1)/v(ps1)
   wrdata loop_port_a0{$digit}.txt t
-  let t = -v(vh2)/v(vhi2)
+  * the diff loops read at the sensing OTA's differential input: VR carries a share of the return
+  let t = -(v(vh2)-v(vr2))/(v(vhi2)-v(vr2))
   wrdata loop_diffint_a0{$digit}.txt t
-  let t = -v(vh3)/v(vhr3)
+  let t = -(v(vh3)-v(vr3))/(v(vhr3)-v(vr3))
   wrdata loop_diffres_a0{$digit}.txt t
 end
 .endc

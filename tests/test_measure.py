@@ -170,3 +170,28 @@ def test_phase_margin_needs_a_decade_above_the_last_crossing():
     loop = 1e7 / S / (1 + S / (W * 1e7))
     with pytest.raises(MeasureError, match="short of a decade"):
         phase_margin(FREQUENCY[FREQUENCY < 1e7], loop[FREQUENCY < 1e7])
+
+
+# the differentiator's integrator loop at ff, 1.32 V, -10 C, alpha 0.7 (design notes, Benches): two states with
+# leak poles near 15 Hz and 1e7 of DC gain; read from VH alone, a share 1.6/K(0) of the return through VR closes a
+# second, positive loop, and the opened copy has a pole in the right half-plane near 4 Hz
+LOW = np.logspace(-1, 9, 201)
+
+
+def integrator_pair(s):
+    leak = W * 15
+    states = (W * 3e5 * (s + leak) + (W * 1e5) ** 2) / (s + leak) ** 2
+    return states / ((1 + s / (W * 5e6)) * (1 + s / (W * 2e7)))
+
+
+def test_phase_margin_refuses_a_loop_read_with_a_share_of_its_return_closed():
+    loop = integrator_pair(2j * np.pi * LOW)
+    share = 1.6 / integrator_pair(0)
+    with pytest.raises(MeasureError, match="sign"):
+        phase_margin(LOW, loop / (1 - share * loop))
+
+
+def test_phase_margin_of_the_integrator_pair_read_at_its_input():
+    margin, crossing = phase_margin(LOW, integrator_pair(2j * np.pi * LOW))
+    assert margin == pytest.approx(180 - abs(np.degrees(np.angle(integrator_pair(2j * np.pi * crossing)))), abs=0.2)
+    assert 70 < margin < 85

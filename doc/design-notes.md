@@ -73,6 +73,40 @@ the port: F's output current returns through the bench's 100 Ohm on N, and every
 N; with P's sense line closed the port loop runs through VH as well. Fix: the differentiator's loops are
 opened with P's sense line held in AC and N on the common-mode source, so each break opens one loop.
 
+**stab gave no figure at ff, 1.32 V, -10 C, R and C bcs (the crossing ff_cold).** On the schematic at commit
+5b1ae55 the post refused loop_diffint_a07: "the loop's sign is wrong at the lowest frequency: its phase is -83
+degrees off the minimum-phase value" (|T| 1.6e7 at -147 deg at 10 Hz; swept down to 2.5 mHz, 2.17e7 at
+-180.0 deg). The refusal was right about the table: the opened copy had a pole in the right half-plane. Cause:
+the bench opened VH's sense line to xi1 but read the return from VH alone, while xi1 senses VHI against VR. VR is
+a follower's output (about 15 kOhm there) and follows VH by 1.2e-7 through the gate current of the F units'
+pairs: per volt on VHI at 0.1 Hz, VH moved 2.17e7 V and VR 2.66 V, so xi1 saw -1.66 V. With the F units' VR input
+held in AC (scratch copy) VR moved 0.17 V and T at DC turned positive; with P held it still moved 2.66 V, so the
+path is VH through the F pairs, not P. That share, times the states' DC gain of about 1e7, closed a second,
+positive loop of gain 1.6 at DC (0.54 at alpha 0.5, which read). The macro itself is stable there: the same
+copy closed, kicked with 10 pA for 1 ms into VBP, was back at its operating point within 0.5 ms and stayed for
+100 ms. Fix (benches/stab.sp): both differentiator loops are read at the sensing OTA's differential input,
+T = -(VH - VR)/(VHI - VR), and VHR likewise. It gives 81.61, 79.94 and 76.47 deg at alpha 0.3, 0.5, 0.7; where the
+old reading read it agrees within 0.01 deg (81.62, 79.94), and at 10 Hz it agrees with a copy whose VR is held
+in AC (1.185e7 against 1.184e7), which would have dropped VR's share in band (75.31 deg at alpha 0.7). diffres
+moves by +0.4 deg (tt: 63.33 against 62.97 at alpha 0.7). The sweep now starts at 0.1 Hz, below the states' leak
+poles (near 15 Hz at ff, -10 C), so a loop's sign at DC is read: from 10 Hz a pole in the right half-plane a
+decade lower leaves about 11 deg of lead and passes. And pivrel is 0.1: at the default 1e-3 the three copies'
+1 F holds and 1e12 H breaks left diffint at ss, 1.14 V, -10 C, alpha 0.3 (crossing ss_cold_rc_bcs) as noise from
+30 kHz up, refused with the old bench too (51 deg of lead at 3.16 MHz), clean in a deck of its own and with pivrel
+0.1; pivrel moves diffres by up to 0.14 deg. After (schematic): ff_cold diff 61.00 deg, port 36.69; tt 63.38 and
+36.28; ss_cold_rc_bcs 64.68 and 49.31; slow 66.47 and 51.64. The post now names the table that it refuses.
+
+**The same crossing's refusal on the drawn core (commit 723d51b, doc/crossings.md) is a second cause, not mended.**
+At b84e0f9, the last commit before VR, stab at ff_cold reads on the schematic (diff 69.34 deg, port 43.41) but
+not on the extracted core: loop_diffint_a03's phase runs from 0 to +180 deg across a peak of 8.1e6 at 40 Hz, a
+pair of poles in the right half-plane ("leads ... by 81 degrees at 31.6 Hz"). Cause: 26 fF of wiring between VBP
+and VLP (Cw1749 in the extraction). With the loop open, VBP drives VLP through xi2 at the states' DC gain and VLP
+couples back onto VBP; that loop does not pass VHI, so no reading at xi1 opens it. With that capacitor removed
+the table reads 78.32 deg. A break on VBP's sense line opens it: in a scratch copy of the extraction with the 70
+gate devices that sense VBP (xi2, the nine xb) on their own net, diffint read 78.37, 75.18 and 68.30 deg at
+alpha 0.3, 0.5, 0.7 (VHI's break: refused, 75.27, 68.59). Before stab runs on the redrawn core, yucca_diff needs
+a VBP sense pin for that break, or wiring that keeps VLP off VBP; that break was not tried on the VR design.
+
 **Transients with the sequencer stop with 'timestep too small' at clock edges.** Every transient that
 held the gate netlist as transistors with its clock running stopped somewhere from 6 to 217 us in (of those
 run for sign-off, only wake at tt finished), most often 0.6 ns into a rising clock edge, naming whichever
