@@ -58,6 +58,14 @@ def test_stab_fails_without_tables_or_on_an_unstable_loop(tmp_path, capsys):
     assert code == 1 and ("not stable" in err or "sign" in err)
 
 
+def test_stab_names_the_refused_loop(tmp_path, capsys):
+    f, t = loop(3e7)
+    write(tmp_path / "loop_port_a05.txt", ["frequency", "t"], [f, t])
+    write(tmp_path / "loop_diffint_a07.txt", ["frequency", "t"], [f, -t])
+    code, _, err = run(capsys, ["--dir", str(tmp_path), "stab"])
+    assert code == 1 and "loop_diffint_a07.txt" in err and "sign" in err
+
+
 def test_func_phase_magnitude_and_order(tmp_path, capsys):
     t = np.linspace(0, 20 / F, 8001)
     current = 1e-6 * np.sin(2 * np.pi * F * t)

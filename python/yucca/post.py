@@ -95,8 +95,11 @@ def stab(args):
         if not match:
             raise measure.MeasureError(f"{path.name} is not named loop_GROUP_CODE.txt")
         data = wrdata.read(path)
-        margins[(match[1], match[2])], crossing = measure.phase_margin(wrdata.column(data, "frequency", path),
-                                                                     wrdata.column(data, "t", path))
+        try:
+            margins[(match[1], match[2])], crossing = measure.phase_margin(wrdata.column(data, "frequency", path),
+                                                                         wrdata.column(data, "t", path))
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{path.name}: {error}") from error
     figures = {f"pm_{group}_{code}": value for (group, code), value in margins.items()}
     for group in args.groups:
         chosen = [value for (name, _), value in margins.items() if name.startswith(group)]
