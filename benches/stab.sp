@@ -60,6 +60,13 @@ choldb3 vbp3 cm 1
 choldl3 vlp3 cm 1
 xres p3 ps3 cm vr3 vh3 vhi3 vhr3 vbp3 vlp3 iref3 pd pdb boost sel3 sel5 sel7 vdd 0 yucca_core
 
+* every copy's element nodes start from the design's own state, near vdd/2: without this the three copies'
+* operating point at alpha 0.3 failed through gmin and source stepping on the extracted core (tt), where each
+* copy alone converged by gmin stepping
+.nodeset v(vr1)={vdd/2} v(vh1)={vdd/2} v(vbp1)={vdd/2} v(vlp1)={vdd/2} v(p1)={vdd/2}
+.nodeset v(vr2)={vdd/2} v(vh2)={vdd/2} v(vbp2)={vdd/2} v(vlp2)={vdd/2} v(p2)={vdd/2}
+.nodeset v(vr3)={vdd/2} v(vh3)={vdd/2} v(vbp3)={vdd/2} v(vlp3)={vdd/2} v(p3)={vdd/2}
+
 .control
 set wr_singlescale
 set wr_vecnames
