@@ -35,6 +35,7 @@ xxnd x PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u
 xvrn VR PD N VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; holds about 12 pf, open in operation
 xvrp VR PDB N VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* decoupling above the followers' bandwidth
-xcvr VR VSS cap_cmim w=40u l=40u
+* decoupling: about 20 pf, so vr stays quiet where the port loop crosses (3 mhz at alpha 0.7), past the followers'
+* bandwidth; with 2.4 pf the F units' and the summing units' inputs moved vr there and the port loop lost 12 deg
+xcvr VR VSS cap_cmim w=115u l=115u
 .ends yucca_vr

@@ -98,6 +98,13 @@ of it (zac at tt, schematic: gmin stepping failed, source stepping converged). F
 the diodes and five below: VR sits 21.8 / 33.6 / 3.7 mV above vdd/2 at tt / slow / fast (zac, schematic), and
 the operating point converges by gmin stepping again.
 
+**VR cost the port loop 12 deg at alpha 0.7.** With VR from the follower and 2.4 pF on it, stab at tt gave the
+port loop 36.3 deg at alpha 0.7 against 48.1 with an ideal VR (schematic; with R and C back at gm, 36.2, so not
+R and C). The loop crosses near 3 MHz, past the followers' bandwidth, where VR was held only by its capacitor
+(about 22 kOhm) and the inputs of F and of the summing units coupled VH's swing into it; F, sensing VH - VR,
+then lost part of its drive. Fix: about 20 pF on VR (cap_cmim 115 x 115 um): 46.4 deg (10 pF: 44.5). The row
+was already missed before VR (stability_port, pending).
+
 **idd's operating point failed once the states were held at VR.** In power-down the clamps tie VH, VBP and VLP
 to VR, whose followers are off. Floating there, or pulled to VSS, or to VDD, the island of VR and the states left
 the differentiator's units with their inputs off and their inner nodes undriven, and idd's operating point (the
@@ -136,6 +143,14 @@ decade lower leaves about 11 deg of lead and passes. And pivrel is 0.1: at the d
 30 kHz up, refused with the old bench too (51 deg of lead at 3.16 MHz), clean in a deck of its own and with pivrel
 0.1; pivrel moves diffres by up to 0.14 deg. After (schematic): ff_cold diff 61.00 deg, port 36.69; tt 63.38 and
 36.28; ss_cold_rc_bcs 64.68 and 49.31; slow 66.47 and 51.64. The post now names the table that it refuses.
+
+**stab's operating point failed on the extracted core once the element had VR.** At tt, slow and fast the
+first operating point (alpha 0.3) failed through dynamic and true gmin stepping and source stepping and fell to
+the transient, which ran for over 20 minutes (`signoff sim` stab, extracted, the bench before the differential
+reading). Each of the three copies in a deck of its own converged by dynamic gmin stepping in about two minutes,
+and so did the three together at alpha 0.5 and 0.7; at alpha 0.3 they did not (ngspice runs of the operating
+point alone on copies of the run's deck, tt). Fix: nodesets at vdd/2 on every copy's VR, VH, VBP, VLP and P, the
+design's own state; the three copies at alpha 0.3 then converge by dynamic gmin stepping.
 
 **The same crossing's refusal on the drawn core (commit 723d51b, doc/crossings.md) is a second cause, not mended.**
 At b84e0f9, the last commit before VR, stab at ff_cold reads on the schematic (diff 69.34 deg, port 43.41) but
