@@ -64,9 +64,8 @@ rn nret cm 100
 
 xdut p n iref en clk rst_n alpha1 alpha0 ready vdd 0 yucca_phase
 
-* KLU: one run each against the default solver gave the same figures in less time (design notes, CI time); zac
-* keeps the default solver, since a mismatch sample lost its operating point with KLU
-.option klu
+* the default solver: with KLU the operating point at slow failed (thd) or the wake stopped with 'timestep too
+* small' (func), extracted core, once the element had VR
 
 .control
 set wr_singlescale

@@ -25,9 +25,8 @@ rn nret cm 100
 
 xdut p n iref pd pdb boost sel3 sel5 sel7 vdd 0 yucca_emu
 
-* KLU: one run each against the default solver gave the same figures in less time (design notes, CI time); zac
-* keeps the default solver, since a mismatch sample lost its operating point with KLU
-.option klu
+* the default solver: with KLU the operating point at slow failed (thd) or the wake stopped with 'timestep too
+* small' (func), extracted core, once the element had VR
 
 .control
 set wr_singlescale

@@ -397,6 +397,8 @@ signoff/yucca_diff.toml diff`, extracted): VR's bus and line moved, the unit as 
 VH's Metal5 line between the supplies, which removes 4.5 fF of VH-VBP coupling that offsets 0.14 to 0.17 deg of
 the lead, 0.77 / 0.88 / 0.79 deg; OUT's track left to the search, which put it at the unit's foot (9 fF a unit,
 VH 282 fF).
+With 20 pF on VR (Floating element), core_phase reads 0.631 / 0.758 / 0.622 deg (CI run of commit d5115aa on a
+clean clone, the core's configuration, extracted).
 
 ## Power-down
 
