@@ -152,6 +152,18 @@ and so did the three together at alpha 0.5 and 0.7; at alpha 0.3 they did not (n
 point alone on copies of the run's deck, tt). Fix: nodesets at vdd/2 on every copy's VR, VH, VBP, VLP and P, the
 design's own state; the three copies at alpha 0.3 then converge by dynamic gmin stepping.
 
+**With VR, KLU lost operating points at slow, and the default solver spent over 30 minutes on stab at fast.** In
+the CI run of commit d5115aa (extracted core) thd at slow gave no figure (gmin and source stepping and the
+transient fallback failed, with KLU) and func at slow stopped with 'timestep too small' 0.4 us after PD fell
+(with KLU); zac and float, DC-identical to thd but on the default solver, converged by gmin stepping. On the
+default solver thd at slow converges by gmin stepping (-44.01 dBc) and func at slow runs to its end after the
+transient fallback (1.20 deg; `signoff sim` at slow, extracted). Fix: thd and func on the default solver. stab
+went the other way: at fast its operating points needed source stepping on the default solver and the run took
+over 30 CPU-minutes (CI run of commit d5115aa), where KLU took 4.6 minutes with the same margins; but with KLU the
+operating points at tt and slow fell to the transient fallback and ran longer still, so stab keeps the default
+solver. Not mended: the operating point of the element with VR is harder than before at every corner, the subject
+of the DC servo's work (every sample converging), and stab at fast holds CI above 30 minutes.
+
 **The same crossing's refusal on the drawn core (commit 723d51b, doc/crossings.md) is a second cause, not mended.**
 At b84e0f9, the last commit before VR, stab at ff_cold reads on the schematic (diff 69.34 deg, port 43.41) but
 not on the extracted core: loop_diffint_a03's phase runs from 0 to +180 deg across a peak of 8.1e6 at 40 Hz, a
