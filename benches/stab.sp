@@ -75,7 +75,10 @@ foreach digit 3 5 7
   reset
   * pivots at a tenth of their column's largest: at the default 1e-3 the three copies' 1 F holds and 1e12 H
   * breaks left diffint at ss, 1.14 V, -10 C, alpha 0.3 as noise from 30 kHz up (clean in a deck of its own)
-  option pivrel=0.1
+  * reltol at ngspice's 1e-3, for the operating point alone (an AC sweep is linear): at 1e-4, the sign-off's
+  * setting for the transients, the three copies' operating point at ff, 85 C, alpha 0.3 failed through dynamic
+  * and true gmin stepping and took 13 minutes of source stepping; at 1e-3 gmin stepping converged in 1.6 minutes
+  option pivrel=0.1 reltol=1e-3
   * 10 points a decade read every margin within 0.1 deg of 20 (stab at tt, slow and fast). The sweep
   * stays at 1 GHz: cut at 100 MHz, the minimum-phase reference carries the steep slope near a notch
   * above 50 MHz on for decades, and diffres at tt was refused as unstable. It starts at 0.1 Hz, below the

@@ -164,6 +164,18 @@ operating points at tt and slow fell to the transient fallback and ran longer st
 solver. Not mended: the operating point of the element with VR is harder than before at every corner, the subject
 of the DC servo's work (every sample converging), and stab at fast holds CI above 30 minutes.
 
+**stab at fast spent 13 of its 17 minutes on one operating point.** At ff, 85 C, alpha 0.3 the three copies' operating
+point failed through dynamic and true gmin stepping and converged by source stepping; alpha 0.5 and 0.7 took 2
+minutes each by dynamic gmin stepping (`signoff sim` stab at fast, extracted, one thread). Each copy alone
+converged by dynamic gmin stepping in 25 to 28 s, and so did the copies two at a time (1 to 1.8 minutes); the
+same operating point with gmin at 1e-10 in place of 1e-12 moved no node by more than 13 uV, so no node floats:
+the three high-gain element loops together are what gmin stepping loses. Cause: reltol 1e-4, the sign-off's
+setting for the transients, asks the operating point for a tenth of ngspice's default. Fix: stab sets reltol
+to 1e-3 for its runs, where only the operating point uses it (the sweep is linear): every operating point then
+converges by dynamic gmin stepping, stab took 7.1 minutes at fast and 11.4 at tt (14.3 before), and every margin
+read the same to 0.05 deg (diffres at fast 70.94 / 70.94 / 71.17 against 70.98 / 70.98 / 71.19 deg; every other
+loop and both rows identical; at tt every loop within 0.02 deg, both rows identical). At tt each operating point still takes 3.8 minutes of gmin stepping.
+
 **The same crossing's refusal on the drawn core (commit 723d51b, doc/crossings.md) is a second cause, not mended.**
 At b84e0f9, the last commit before VR, stab at ff_cold reads on the schematic (diff 69.34 deg, port 43.41) but
 not on the extracted core: loop_diffint_a03's phase runs from 0 to +180 deg across a peak of 8.1e6 at 40 Hz, a
