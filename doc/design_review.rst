@@ -109,7 +109,7 @@ Second review of the plan
      - medium
      - The crossings run ss, 1.14 V, -10 C with R and C bcs, and ff, 1.32 V, 85 C with R and C wcs, each with zac and stab.
      - ``make crossings``, outside CI, table in doc/crossings.md
-     - ``make crossings`` once, at commit db17c18 (doc/crossings.md, schematic with the core extracted): phase, magnitude, excitation and floating met at all seven crossings; the port loop at alpha 0.7 29.8 deg at ff 1.32 V -10 C and 31.7 deg at tt with R and C wcs. Not rerun since the bias, the OTA unit and stab's hold changed; in signoff/pending.
+     - ``make crossings`` once, at commit db17c18 (doc/crossings.md, schematic with the core extracted): phase, magnitude, excitation and floating met at all seven crossings; the port loop at alpha 0.7 29.8 deg at ff 1.32 V -10 C and 31.7 deg at tt with R and C wcs. Rerun at commit e68b980 (doc/crossings.md; VR, R and C at gm/10, the core redrawn and extracted, float added): phase 3.26 to 3.62 deg, magnitude 45.8 to 50.7 kOhm, excitation -42.2 dBc at worst (ss 1.14 V -10 C, R and C bcs), floating 0.53 % at worst, floating_reversed and floating_balanced 3.60 deg at worst with \|Z\| within 0.42 %, stability_diff 68.8 deg at worst, all met at the seven crossings; stab reads every loop at ff 1.32 V -10 C (the refusal there is mended). The port loop at alpha 0.7 reads 32.4 to 48.3 deg (32.4 at ff 1.14 V 85 C), missed as at the three corners, pending as stability_port.
 
 Review of the first cut
 -----------------------

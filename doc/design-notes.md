@@ -185,7 +185,10 @@ couples back onto VBP; that loop does not pass VHI, so no reading at xi1 opens i
 the table reads 78.32 deg. A break on VBP's sense line opens it: in a scratch copy of the extraction with the 70
 gate devices that sense VBP (xi2, the nine xb) on their own net, diffint read 78.37, 75.18 and 68.30 deg at
 alpha 0.3, 0.5, 0.7 (VHI's break: refused, 75.27, 68.59). Before stab runs on the redrawn core, yucca_diff needs
-a VBP sense pin for that break, or wiring that keeps VLP off VBP; that break was not tried on the VR design.
+a VBP sense pin for that break, or wiring that keeps VLP off VBP; that break was not tried on the VR design. On the
+redrawn core with VR, stab reads every loop at ff_cold (`make crossings` at commit e68b980: diffint 79.48 /
+76.91 / 70.99 deg, diffres 71.84 / 71.95 / 72.10, port 82.24 / 65.14 / 34.34 at alpha 0.3 / 0.5 / 0.7), with the
+loops read at the sensing OTA's differential input; the redrawn core's VBP-to-VLP wiring capacitance was not read.
 
 **Transients with the sequencer stop with 'timestep too small' at clock edges.** Every transient that
 held the gate netlist as transistors with its clock running stopped somewhere from 6 to 217 us in (of those
