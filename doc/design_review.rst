@@ -240,10 +240,10 @@ the servo.
      - high
      - An internal reference VR (``yucca_vr``, a class-AB follower near vdd/2); every input that sensed N as a reference senses VR, F senses VH - VR, only the input units, R and C sense P - N, and the hold clamps VH, VBP and VLP to VR.
      - float at every corner: the reversed drive and the balanced one (the source across P and N, each terminal to the common mode through 2 MOhm), rows floating_reversed and floating_balanced with their \|Z\| rows; the planted fault tests/faults/diff_lp_sense_on_n.patch (the low-pass integrator sensing VBP against N), which floating_reversed must catch
-     - The same float deck on the netlists before VR (commit b84e0f9, tt, schematic): reversed 133.4 deg (+43.5 deg at 31.6 kHz), balanced 107.3 deg, \|Z\| 10.7 and 38.0 % off the forward drive, which read 3.79 deg. With VR (``signoff sim`` float at every corner, schematic), forward / reversed / balanced: tt 3.36 / 3.37 / 3.32; slow 3.46 / 3.45 / 3.40; fast 3.11 / 3.19 / 3.10 deg; \|Z\| within 0.32 % of the forward drive's. The planted fault on a patched copy (float at tt, schematic): forward 3.30, reversed 20.6, balanced 10.6 deg. CI run of commit d5115aa on a clean clone (extracted core), floating_reversed tt 3.514; slow 3.628; fast 3.375 deg, floating_balanced tt 3.513; slow 3.516; fast 3.345 deg, \|Z\| within 0.33 % of the forward drive's; the planted fault was caught (``signoff run``, faults 2 of 2). Met.
+     - The same float deck on the netlists before VR (commit b84e0f9, tt, schematic): reversed 133.4 deg (+43.5 deg at 31.6 kHz), balanced 107.3 deg, \|Z\| 10.7 and 38.0 % off the forward drive, which read 3.79 deg. With VR (``signoff sim`` float at every corner, schematic), forward / reversed / balanced: tt 3.36 / 3.37 / 3.32; slow 3.46 / 3.45 / 3.40; fast 3.11 / 3.19 / 3.10 deg; \|Z\| within 0.32 % of the forward drive's. The planted fault on a patched copy (float at tt, schematic): forward 3.30, reversed 20.6, balanced 10.6 deg. CI run of commit d5115aa on a clean clone (extracted core), floating_reversed tt 3.514; slow 3.628; fast 3.375 deg, floating_balanced tt 3.513; slow 3.516; fast 3.345 deg, \|Z\| within 0.33 % of the forward drive's; the planted fault was caught (``signoff run``, faults 2 of 2); the CI run of commit 03f372a read the same figures and caught it again. Met.
    * - R4.3
      - Ratio mismatch alone still reads 2.5 to 12.1 deg with every state held within 10 mV (ideal holds on P, VBP and VLP, schematic; architecture, Third revision, 3), so R3.3's result, that the worst sample comes from the states' DC alone, is wrong. The largest share at 10 kHz is the port's R - C pair: two 20 uS units that cancel leave their mismatch as a net conductance across the port.
      - high
      - R and C at gm/10 (their lines at 14 units, 2 uS each), which cancel at any equal value; the integrator units' mirrors, the rest, are left to the precision work (architecture, Third revision, 3).
      - ``make contribution GROUP=yucca_port`` (zac's 30 samples at slow, schematic, mismatch on the port units alone) with R and C at gm and at gm/10; the yield row
-     - ``make contribution GROUP=yucca_port`` (zac, 30 samples at slow, schematic, mismatch on the port units alone, no DC servo): with R and C at gm, sigma of the phase 10.7 deg at 10 kHz and 11.4 deg at 100 kHz, worst 44.9 deg, median 9.5 deg; at gm/10, 3.30 and 4.31 deg, worst 22.5 deg, median 4.63 deg. What is left of the port's share is F's offset, which moves the states' DC (sigma of VLP 195 mV) until the DC servo holds it. The yield row with every device mismatched (``signoff sim`` zac at slow, 30 samples, schematic): worst 46.0 deg, median 9.07 deg, 19 of 29 over 6 deg; sample 27's operating point failed. The yield row in the CI run of commit d5115aa (extracted core): worst 44.9 deg, median 17.7 deg, 24 of 30 over 6 deg, sigma of VLP's DC 350 mV. Missed, in signoff/pending: the port's share is taken, the states' DC (the DC servo) and the integrator units' mirrors stand open.
+     - ``make contribution GROUP=yucca_port`` (zac, 30 samples at slow, schematic, mismatch on the port units alone, no DC servo): with R and C at gm, sigma of the phase 10.7 deg at 10 kHz and 11.4 deg at 100 kHz, worst 44.9 deg, median 9.5 deg; at gm/10, 3.30 and 4.31 deg, worst 22.5 deg, median 4.63 deg. What is left of the port's share is F's offset, which moves the states' DC (sigma of VLP 195 mV) until the DC servo holds it. The yield row with every device mismatched (``signoff sim`` zac at slow, 30 samples, schematic): worst 46.0 deg, median 9.07 deg, 19 of 29 over 6 deg; sample 27's operating point failed. The yield row in the CI run of commit d5115aa (extracted core): worst 44.9 deg, median 17.7 deg, 24 of 30 over 6 deg, sigma of VLP's DC 350 mV. The CI run of commit 03f372a read the same worst, median and count (sigma of VLP's DC 344 mV). Missed, in signoff/pending: the port's share is taken, the states' DC (the DC servo) and the integrator units' mirrors stand open.

@@ -39,38 +39,43 @@ reference VR, near vdd/2; only the input units sense P − N, and only the port 
 
 ## Results
 
-Figures from the CI run of commit dc788a0 on a clean clone (`signoff run`, table in
+Figures from the CI run of commit 03f372a on a clean clone (`signoff run`, table in
 `build/signoff/yucca_phase/spec/table.md`): transistors, with the differentiator core drawn and extracted
 (capacitance only) and every other block its schematic with estimated wire loads. `make sim BENCH=NAME
 CORNER=C` reruns one. Rows not met stand in `signoff/pending` with their reasons.
 
 | Row (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| phase (zac), 10 to 100 kHz | at most 5 deg | 4.05 | 4.13 | 3.82 |
-| magnitude (zac), 31.6 kHz | 35 to 65 kOhm | 47.9 | 44.3 | 51.4 |
-| excitation (thd), 1 uA peak | at most -34 dBc | -44.4 | -42.7 | -46.3 |
-| floating (zac), own row | at most 1 % | 0.408 | 0.37 | 0.42 |
-| stability_diff (stab) | at least 45 deg | 69.9 | 70 | 67.4 |
-| stability_port (stab) | at least 45 deg | 31.1 | 42.2 | 29.1 |
-| function (func), logic acting | at most 5 deg | 1.2 | 1.11 | 1.29 |
-| wake_bias (wake), bias lines within 1 % | at most 20 us | 8.5 | 9.91 | 7.18 |
-| wake_port (wake), port within 2 mV | at most 250 us | 13.5 | 46.9 | 67.6 |
+| phase (zac), 10 to 100 kHz | at most 5 deg | 3.53 | 3.58 | 3.39 |
+| magnitude (zac), 31.6 kHz | 35 to 65 kOhm | 48.0 | 44.6 | 51.4 |
+| excitation (thd), 1 uA peak | at most -34 dBc | -44.8 | -44.0 | -46.5 |
+| floating (zac), own row | at most 1 % | 0.492 | 0.455 | 0.514 |
+| floating_reversed (float), own row: source into N | at most 5 deg | 3.51 | 3.63 | 3.38 |
+| floating_reversed_zmag (float), own row | at most 5 % | 0.028 | 0.030 | 0.309 |
+| floating_balanced (float), own row: both terminals move | at most 5 deg | 3.51 | 3.52 | 3.34 |
+| floating_balanced_zmag (float), own row | at most 5 % | 0.131 | 0.090 | 0.324 |
+| stability_diff (stab) | at least 45 deg | 71.8 | 71.1 | 69.5 |
+| stability_port (stab), alpha 0.7 the least | at least 45 deg | 35.2 | 46.8 | 32.5 |
+| function (func), logic acting | at most 5 deg | 1.25 | 1.20 | 1.35 |
+| wake_bias (wake), bias lines within 1 % | at most 20 us | 8.19 | 11.0 | 7.18 |
+| wake_port (wake), port within 2 mV | at most 250 us | 17.0 | 82.3 | 65.6 |
 | pup_cleared (pup), own row | 0 | 0 | 0 | 0 |
-| pup_pd_held / pup_ctl_held (pup), own rows | at most 50 mV | 1.09 / 1.29 | 1.07 / 0.434 | 0.965 / 1.23 |
-| unit_gm (blocks), stretch | 17 to 23 uS | 20 | 21.6 | 18.5 |
+| pup_pd_held / pup_ctl_held (pup), own rows | at most 50 mV | 0.978 / 1.29 | 0.953 / 0.419 | 0.854 / 1.23 |
+| port_conductance (blocks), stretch | 0 to 0.2 uS | 0.0143 | 0.0153 | 0.0179 |
+| unit_gm (blocks), stretch | 17 to 23 uS | 20.0 | 21.6 | 18.5 |
 | gm_ratio (blocks), stretch | 0.049 to 0.051 | 0.0506 | 0.0507 | 0.0502 |
 
 | Row (bench), one corner | Limit | Result |
 |---|---|---|
-| function_tt (func) | at most 5 deg | 1.2 deg |
-| function_alpha (func), ALPHA 01 / 10 | at most 6 deg | 0.957 / 1.01 deg |
-| stretch_alpha (zac), alpha 0.3 / 0.7 | at most 6 deg | 2.84 / 4.34 deg |
-| budget (idd), largest of the three codes, tt | at most 150 uA | 108 uA: the macro's supply pin plus a clocked transistor copy of the sequencer |
-| power_down (pd), fast | at most 200 nA | 49.8 nA |
-| yield (zac), worst of 30 samples at slow | at most 6 deg | 47.3 deg worst of 29 (median 13.0, 25 over 6 deg); sample 12's operating point failed |
-| core_phase (diff, the drawn core's own configuration), tt / slow / fast | at most 0.9 deg | 0.70 / 0.70 / 0.73 deg |
+| function_tt (func) | at most 5 deg | 1.25 deg |
+| function_alpha (func), ALPHA 01 / 10 | at most 6 deg | 0.977 / 1.19 deg |
+| stretch_alpha (zac), alpha 0.3 / 0.7 | at most 6 deg | 2.87 / 3.42 deg |
+| budget (idd), largest of the three codes, tt | at most 150 uA | 98.6 uA: the macro's supply pin plus a clocked transistor copy of the sequencer |
+| power_down (pd), fast | at most 200 nA | 56.3 nA |
+| yield (zac), worst of 30 samples at slow | at most 6 deg | 44.9 deg worst of 30 (median 17.7, 24 over 6 deg; samples 17 and 20 by ngspice's transient fallback) |
+| core_phase (diff, the drawn core's own configuration), tt / slow / fast | at most 0.9 deg | 0.631 / 0.758 / 0.622 deg |
 
-That CI run took 29.96 minutes of wall time and 186.8 CPU-minutes on 8 cores, from the clone to the pending list. The core's own configuration (DRC, LVS, extraction, core_phase and its planted layout fault) ends SIGNOFF PASS; the macro's ends SIGNOFF OPEN, every missed or unbuilt row standing in `signoff/pending`.
+That CI run took 25.5 minutes of wall time and 165.5 CPU-minutes on 8 cores, from the clone to the pending list. The core's own configuration (DRC, LVS, extraction, core_phase and its planted layout fault) ends SIGNOFF PASS; the macro's ends SIGNOFF OPEN, every missed or unbuilt row standing in `signoff/pending`, and both of its planted circuit faults are caught. The crossings (`make crossings`, outside CI) are in doc/crossings.md.
 
 In func, wake and idd the sequencer runs as its synthesised gate netlist in Icarus under ngspice's d_cosim,
 between bridges on the pin nets and the logic supply switch's always-on gates, which stay transistors with the

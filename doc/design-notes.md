@@ -174,7 +174,8 @@ setting for the transients, asks the operating point for a tenth of ngspice's de
 to 1e-3 for its runs, where only the operating point uses it (the sweep is linear): every operating point then
 converges by dynamic gmin stepping, stab took 7.1 minutes at fast and 11.4 at tt (14.3 before), and every margin
 read the same to 0.05 deg (diffres at fast 70.94 / 70.94 / 71.17 against 70.98 / 70.98 / 71.19 deg; every other
-loop and both rows identical; at tt every loop within 0.02 deg, both rows identical). At tt each operating point still takes 3.8 minutes of gmin stepping.
+loop and both rows identical; at tt every loop within 0.02 deg, both rows identical). At tt each operating point still takes 3.8 minutes of gmin stepping. With it, and the benches listed longest first, CI on a clean clone
+(commit 03f372a) took 25.5 minutes and 165.5 CPU-minutes on 8 cores, against 39.2 minutes and 167 at d5115aa.
 
 **The same crossing's refusal on the drawn core (commit 723d51b, doc/crossings.md) is a second cause, not mended.**
 At b84e0f9, the last commit before VR, stab at ff_cold reads on the schematic (diff 69.34 deg, port 43.41) but
