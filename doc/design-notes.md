@@ -453,3 +453,36 @@ pup, CLK is held low through its 1 kOhm without the route capacitor.
 **A clear formed on VLOG never shows a low.** The power-up run with the clear taken from VLOG left all 20
 registers uncleared at tt (pup, transistors): the case DR9 of the second revision's review. The clear now
 comes from VDD.
+
+## DC servo
+
+**First cut (spice/yucca_servo.sp, block bench benches/servo.sp, schematic, ideal VR, IBS 20 nA, IBO 0.3 uA, P
+and N on vdd/2; `make servo CORNER=...`), tt / slow / fast:** gm_s 13.5 / 17.0 / 9.6 nS settled and 979 / 1131 /
+878 nS with ACQ (x72 / x67 / x91); gm_o 3.57 / 2.90 / 4.71 uS, the same out of N within 0.02 %; the servo's own
+admittance at 10 kHz (loop part plus P's conductance, P's 110 fF left to the port capacitance row) 9.1 / 12.7 /
+11.9 nS against 44; P's conductance with the loop cut 15.4 / 18.3 / 12.9 nS; capture 1.29 / 1.00 / 1.52 uA (the
+smaller of the two signs, sx held at VR +- 0.5 V); standing current 5.01 / 4.93 / 5.14 uA settled, 5.14 / 5.06 /
+5.27 uA with ACQ, the 0.32 uA of bias included, against 6; power-down supply current 0.77 / 0.05 / 17.4 nA, of
+which 5.3 nA into each of P and N at fast. Open: power-down at fast (a few nA is the servo's share of the
+60 nA analog budget), capture at slow (1.00 uA, no margin), P's conductance (part of the port's net-conductance
+window of 0 to +0.2 uS), the offset (1.01 mV sigma by Pelgrom, not yet simulated), the loops' margins and ACQ's
+settling (stab, wake), and the crossings.
+
+**A five-transistor sense OTA had no output range.** At 1 nA the pair's sources sat about 50 mV below VR, so
+the output device left saturation as soon as sx fell below VR (vds 53 mV, tt). Fix: a symmetrical OTA, the
+output on a PMOS copy and a self-cascoded NMOS copy.
+
+**The long-l NMOS have little output resistance.** With self-cascoded mirrors P read 138 to 150 nS of
+conductance with the loop cut (tt): NMOS at l 1 um showed an early voltage near 1 V, and 3 V at l 16 um, while
+the PMOS at l 2 um reach about 30 V. Fix: the NMOS sinks on stacked diodes (the cascode one vgs above the
+bottom), bottoms at l 16 um, PMOS self-cascode tops at l 2 um: 15.4 nS at tt. More would need a regulated
+cascode or a lower standing current.
+
+**The settled gm_s doubled at ff, 85 C.** The acquisition branch's two series switches at l 0.5 um leaked
+1.35 nA into the 1 nA tail (26.3 nS at fast against 13.5 at tt). Fix: the switches at minimum l, whose vth is
+the highest, and the acquisition tail's gate tied to VSS while ACQ = 0: 9.6 nS at fast. The settled tail (w/l
+0.0025 against the IBS diode's 0.2) runs 1/23 of IBS, not 1/80, by its narrow width; gm_s was set by its length.
+
+**Power-down leaked 44.5 nA at fast.** The output unit's long-l tails and sinks at vgs 0 leaked 20 nA each
+from the PMOS pull-ups through the pair and 15 nA from each of P and N. Fix: the output unit's NMOS sources on
+a minimum-l foot switch (about 3 mV of drop, common to every ratio): 17.4 nA, still too much.
