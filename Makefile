@@ -41,18 +41,9 @@ impedance:
 	cd $(RUN) && PDK=ihp-sg13g2 ngspice -b ../../benches/zac.sp > run.log 2>&1 || { tail -n 20 run.log; exit 1; }
 	PYTHONPATH=python $(PYTHON) -m yucca.impedance $(RUN)
 
-# the DC servo's block bench at one corner (CORNER=tt, slow or fast): the deck's corner lines, vdd and .temp swapped
-SERVO_SED_tt :=
-SERVO_SED_slow := -e 's/^\.param vdd=1.2/.param vdd=1.14/' -e 's/^\.temp 27/.temp -10/' -e 's/mos_tt/mos_ss/' -e 's/cap_typ/cap_wcs/' -e 's/res_typ/res_wcs/'
-SERVO_SED_fast := -e 's/^\.param vdd=1.2/.param vdd=1.32/' -e 's/^\.temp 27/.temp 85/' -e 's/mos_tt/mos_ff/' -e 's/cap_typ/cap_bcs/' -e 's/res_typ/res_bcs/'
-SERVO_RUN := build/servo/$(CORNER)
+# outside CI: the DC servo's block bench at one corner (benches/servo.toml, not a sign-off configuration)
 servo:
-	rm -rf $(SERVO_RUN) && mkdir -p $(SERVO_RUN)/benches
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(SERVO_RUN)/.spiceinit
-	echo "set num_threads=1" >> $(SERVO_RUN)/.spiceinit
-	sed $(SERVO_SED_$(CORNER)) -e 's#\.\./spice/#$(CURDIR)/spice/#' benches/servo.sp > $(SERVO_RUN)/servo.sp
-	cd $(SERVO_RUN) && PDK=ihp-sg13g2 ngspice -b servo.sp > run.log 2>&1 || { tail -n 20 run.log; exit 1; }
-	@grep -E '^[a-z0-9_]+ = ' $(SERVO_RUN)/run.log
+	$(SIGNOFF) sim benches/servo.toml servo --corner $(CORNER) --schematic -j 1 --out build/servo/$(CORNER)
 
 # one bench at one corner while designing: make sim BENCH=thd CORNER=slow
 sim: build

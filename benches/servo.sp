@@ -1,7 +1,7 @@
 yucca-phase servo: the DC servo alone, ideal VR, ideal bias currents, P and N on DC sources around vdd/2
-* corners: swap the three .lib lines, vdd and .temp (tt 1.2 V 27 C; slow ss wcs 1.14 V -10 C; fast ff bcs 1.32 V 85 C)
+* run by `make servo CORNER=C` through `signoff sim benches/servo.toml`, which supplies each corner's models,
+* vdd and temperature (tt 1.2 V 27 C; slow ss wcs 1.14 V -10 C; fast ff bcs 1.32 V 85 C)
 .param vdd=1.2
-.temp 27
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
