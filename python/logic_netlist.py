@@ -28,9 +28,9 @@ WIRE_BASE = 1.0
 WIRE_PER_PIN = 0.5
 TOP = "yucca_ctrl"
 PORTS = ["CLK", "CLR_N", "EN", "ALPHA1", "ALPHA0",
-         "PD", "PDB", "BOOST", "SEL3", "SEL5", "SEL7", "READY", "VDD", "VSS"]
+         "PD", "PDB", "BOOST", "ACQ", "SEL3", "SEL5", "SEL7", "READY", "VDD", "VSS"]
 SUPPLY_PINS = ("VDD", "VSS")
-OUTPUTS = ("PD", "PDB", "BOOST", "SEL3", "SEL5", "SEL7", "READY")
+OUTPUTS = ("PD", "PDB", "BOOST", "ACQ", "SEL3", "SEL5", "SEL7", "READY")
 REPO = Path(__file__).resolve().parent.parent
 COSIM_WRAPPER = REPO / "benches" / "cosim" / "yucca_ctrl_cosim.v"
 COSIM_TOP = "yucca_ctrl_cosim"
@@ -260,20 +260,21 @@ def to_spice(netlist_json, subckt_ports, source):
 # the slave latch of sg13g2_dfrbpq_1: Q follows net5, net2 is its complement; with CLK low the slave holds
 PRESET_NODES = {"sg13g2_dfrbpq_1": ("net5", "net2")}
 
-# enabled, four cycles after the synchronised enable rose: BOOST high, the count at 4, order 0.5. A register
+# enabled, four cycles after the synchronised enable rose: BOOST and ACQ high, the count at 4, order 0.5. A register
 # that drives a port directly goes by the port's name after synthesis (en_s is PDB, ready_q READY)
 STATE_BOOST = {"en_m": 1, "PDB": 1, "alpha_m": 0, "alpha_s": 0, "SEL3": 0, "sel5_n_q": 0, "SEL7": 0,
-               "cnt": 4, "boost_done_q": 0, "READY": 0, "live_q": 1}
+               "cnt": 4, "boost_done_q": 0, "acq_done_q": 0, "READY": 0, "live_q": 1}
 
-# ready: BOOST over, and the count wrapped to 0 at READY and holds there
-STATE_READY = {**STATE_BOOST, "cnt": 0, "boost_done_q": 1, "READY": 1}
+# ready: BOOST and ACQ over, and the count wrapped to 0 at READY and holds there
+STATE_READY = {**STATE_BOOST, "cnt": 0, "boost_done_q": 1, "acq_done_q": 1, "READY": 1}
 
-# counting, BOOST over, two cycles before the count that the first cut lost its wake at
-STATE_COUNT = {**STATE_BOOST, "cnt": 74, "boost_done_q": 1}
+# counting, BOOST over, ACQ still high (it ends at 192), two cycles before the count that the first cut lost
+# its wake at
+STATE_COUNT = {**STATE_BOOST, "cnt": 74, "boost_done_q": 1, "acq_done_q": 0}
 
 # every flip-flop opposite its clear (each clears to 0), for the power-up run
 STATE_SET = {"en_m": 1, "PDB": 1, "alpha_m": 3, "alpha_s": 3, "SEL3": 1, "sel5_n_q": 1, "SEL7": 1,
-             "cnt": 255, "boost_done_q": 1, "READY": 1, "live_q": 1}
+             "cnt": 255, "boost_done_q": 1, "acq_done_q": 1, "READY": 1, "live_q": 1}
 
 
 def preset(netlist_json, insts, state):

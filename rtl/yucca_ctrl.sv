@@ -4,9 +4,11 @@
 // at once; its output en_s clears every other register. CLR_N is
 // EN & RST_N & vlog_ok, formed on VDD by the logic supply switch, so the
 // clear is low while the switched rail rises.
-// On en_s = 1: PD falls, BOOST is high for 8 cycles, READY rises 256 cycles
-// after en_s rose. ALPHA is synchronised and decoded to one-hot SEL; a change
-// while on restarts BOOST and the count and drops READY.
+// On en_s = 1: PD falls, BOOST is high for 8 cycles, ACQ (the DC servo's
+// acquisition) until the count reaches 192, READY rises 256 cycles after
+// en_s rose; ACQ is low otherwise and in power-down. ALPHA is synchronised
+// and decoded to one-hot SEL; a change while on restarts BOOST, ACQ and the
+// count and drops READY.
 
 module yucca_ctrl (
   input  logic CLK,
@@ -17,6 +19,7 @@ module yucca_ctrl (
   output logic PD,
   output logic PDB,
   output logic BOOST,
+  output logic ACQ,
   output logic SEL3,
   output logic SEL5,
   output logic SEL7,
@@ -24,6 +27,7 @@ module yucca_ctrl (
 );
 
   localparam int BOOST_CYCLES = 8;
+  localparam int ACQ_CYCLES   = 192;
   localparam int READY_CYCLES = 256;
 
   // clock gate: the first cell after the CLK pin, enabled by raw EN
@@ -93,21 +97,24 @@ module yucca_ctrl (
 
   // wake count: cnt = n at the n-th edge after en_s rose (or after a restart)
   logic [7:0] cnt;
-  logic boost_done_q, ready_q;
+  logic boost_done_q, acq_done_q, ready_q;
 
   always_ff @(posedge gclk or negedge en_s) begin
     if (!en_s) begin
       cnt          <= '0;
       boost_done_q <= 1'b0;
+      acq_done_q   <= 1'b0;
       ready_q      <= 1'b0;
       live_q       <= 1'b0;
     end else if (restart) begin
       cnt          <= '0;
       boost_done_q <= 1'b0;
+      acq_done_q   <= 1'b0;
       ready_q      <= 1'b0;
     end else begin
       if (!ready_q) cnt <= cnt + 8'd1;
       if (cnt == 8'(BOOST_CYCLES - 1)) boost_done_q <= 1'b1;
+      if (cnt == 8'(ACQ_CYCLES - 1)) acq_done_q <= 1'b1;
       if (cnt == 8'(READY_CYCLES - 1)) ready_q <= 1'b1;
       if (cnt == 8'd2) live_q <= 1'b1;
     end
@@ -116,6 +123,7 @@ module yucca_ctrl (
   assign PD    = !en_s;
   assign PDB   = en_s;
   assign BOOST = en_s && !boost_done_q;
+  assign ACQ   = en_s && !acq_done_q;
   assign SEL3  = sel3_q;
   assign SEL5  = !sel5_n_q;
   assign SEL7  = sel7_q;

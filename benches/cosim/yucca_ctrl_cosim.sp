@@ -2,7 +2,7 @@
 * always-on gates of the logic supply switch, which stay transistors; same ports as the transistor netlist.
 * VLOG (the VDD port here) carries the gates as transistors held static, so the rail's rise, decay,
 * capacitance and leakage are those of the real sequencer
-.subckt yucca_ctrl CLK CLR_N EN ALPHA1 ALPHA0 PD PDB BOOST SEL3 SEL5 SEL7 READY VDD VSS
+.subckt yucca_ctrl CLK CLR_N EN ALPHA1 ALPHA0 PD PDB BOOST ACQ SEL3 SEL5 SEL7 READY VDD VSS
 xheld VDD VSS yucca_ctrl_held
 
 * input pins loaded as the cells load them (the kit's Liberty, typical); CLK is left bare, see the benches
@@ -18,6 +18,6 @@ ca0 ALPHA0 VSS 1.4f ; flip-flop D
 .model yucca_ctrl_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n)
 
 ain [CLK CLR_N EN ALPHA1 ALPHA0 VDD] [dclk dclr den dal1 dal0 drail] yucca_ctrl_in
-alogic [dclk dclr den dal1 dal0 drail] [dpd dpdb dboost dsel3 dsel5 dsel7 dready] yucca_ctrl_logic
-aout [dpd dpdb dboost dsel3 dsel5 dsel7 dready] [PD PDB BOOST SEL3 SEL5 SEL7 READY] yucca_ctrl_out
+alogic [dclk dclr den dal1 dal0 drail] [dpd dpdb dboost dacq dsel3 dsel5 dsel7 dready] yucca_ctrl_logic
+aout [dpd dpdb dboost dacq dsel3 dsel5 dsel7 dready] [PD PDB BOOST ACQ SEL3 SEL5 SEL7 READY] yucca_ctrl_out
 .ends yucca_ctrl

@@ -13,6 +13,7 @@ module yucca_ctrl_cosim (
   output PD,
   output PDB,
   output BOOST,
+  output ACQ,
   output SEL3,
   output SEL5,
   output SEL7,
@@ -20,13 +21,13 @@ module yucca_ctrl_cosim (
 );
 
   wire clk_rail = CLK & RAIL;
-  wire pd, pdb, boost, sel3, sel5, sel7, ready;
+  wire pd, pdb, boost, acq, sel3, sel5, sel7, ready;
 
   yucca_ctrl u_ctrl (
     .CLK(clk_rail), .CLR_N(CLR_N), .EN(EN), .ALPHA1(ALPHA1), .ALPHA0(ALPHA0),
-    .PD(pd), .PDB(pdb), .BOOST(boost), .SEL3(sel3), .SEL5(sel5), .SEL7(sel7), .READY(ready)
+    .PD(pd), .PDB(pdb), .BOOST(boost), .ACQ(acq), .SEL3(sel3), .SEL5(sel5), .SEL7(sel7), .READY(ready)
   );
 
-  assign {PD, PDB, BOOST, SEL3, SEL5, SEL7, READY} = RAIL === 1'b1 ? {pd, pdb, boost, sel3, sel5, sel7, ready} : 7'bx;
+  assign {PD, PDB, BOOST, ACQ, SEL3, SEL5, SEL7, READY} = RAIL === 1'b1 ? {pd, pdb, boost, acq, sel3, sel5, sel7, ready} : 8'bx;
 
 endmodule
