@@ -3,16 +3,18 @@
 vdd vdd 0 {vdd}
 vcm cm 0 {vdd/2}
 
-* control pins held by kit buffers: on, SEL from alpha
+* control pins held by kit buffers: on, ACQ low (the settled on-state, acquisition over), SEL from alpha
 vpdin pdin 0 0
 vpdbin pdbin 0 {vdd}
 vboostin boostin 0 0
+vacqin acqin 0 0
 vsel3in sel3in 0 {vdd*(alpha<0.4)}
 vsel5in sel5in 0 {vdd*(alpha>=0.4)*(alpha<=0.6)}
 vsel7in sel7in 0 {vdd*(alpha>0.6)}
 xbpd pd pdin vdd 0 sg13g2_buf_1
 xbpdb pdb pdbin vdd 0 sg13g2_buf_1
 xbboost boost boostin vdd 0 sg13g2_buf_1
+xbacq acq acqin vdd 0 sg13g2_buf_1
 xbsel3 sel3 sel3in vdd 0 sg13g2_buf_1
 xbsel5 sel5 sel5in vdd 0 sg13g2_buf_1
 xbsel7 sel7 sel7in vdd 0 sg13g2_buf_1

@@ -22,7 +22,7 @@ rsrcf srcf cm 1meg
 csrcf srcf cm 10p
 vportf srcf pf 0
 rnf nf cm 100
-xfwd pf nf ireff pd pdb boost sel3 sel5 sel7 vdd 0 yucca_emu
+xfwd pf nf ireff pd pdb boost acq sel3 sel5 sel7 vdd 0 yucca_emu
 
 * reversed: the same source into N, P to the common mode through 100 ohm
 xrefr irefr bench_iref
@@ -31,7 +31,7 @@ rsrcr srcr cm 1meg
 csrcr srcr cm 10p
 vportr srcr nr 0
 rpr pr cm 100
-xrev pr nr irefr pd pdb boost sel3 sel5 sel7 vdd 0 yucca_emu
+xrev pr nr irefr pd pdb boost acq sel3 sel5 sel7 vdd 0 yucca_emu
 
 * balanced: the source across P and N, each terminal to the common mode through 2 Mohm, so both move
 xrefb irefb bench_iref
@@ -42,7 +42,7 @@ rspb spb cm 2meg
 rsnb snb cm 2meg
 vportb spb pb 0
 vnretb nb snb 0
-xbal pb nb irefb pd pdb boost sel3 sel5 sel7 vdd 0 yucca_emu
+xbal pb nb irefb pd pdb boost acq sel3 sel5 sel7 vdd 0 yucca_emu
 
 .control
 ac dec 40 1k 1meg

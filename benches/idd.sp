@@ -71,7 +71,7 @@ vclkl clklin 0 pulse(0 {vdd} 0.25u 2n 2n 498n 1u 2)
 rclkl clklin clkl 1k
 rclrl vddl clrl 1k
 renl vddl enl 1k
-xlogic clkl clrl enl alpha1 alpha0 lpd lpdb lboost lsel3 lsel5 lsel7 lready vddl 0 yucca_ctrl_ready
+xlogic clkl clrl enl alpha1 alpha0 lpd lpdb lboost lacq lsel3 lsel5 lsel7 lready vddl 0 yucca_ctrl_ready
 cwclkl clkl 0 0.5p
 cwclrl clrl 0 0.5p
 cwenl enl 0 0.5p
@@ -79,6 +79,7 @@ cwenl enl 0 0.5p
 clpd lpd 0 3f
 clpdb lpdb 0 3f
 clboost lboost 0 3f
+clacq lacq 0 3f
 clsel3 lsel3 0 3f
 clsel5 lsel5 0 3f
 clsel7 lsel7 0 3f

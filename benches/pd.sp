@@ -52,17 +52,19 @@ csrc p cm 10p
 rn n cm 100
 
 xdut p n iref en clk rst_n alpha1 alpha0 ready vdd 0 yucca_phase
-xlogic en rst_n clrl lpdb lboost lsel3 lsel5 lsel7 lready lpd2 lpdb2 lboost2 lsel32 lsel52 lsel72 lready2 vlogl vddl 0 yucca_lsw
-xlogicq clk clrl en alpha1 alpha0 lpd lpdb lboost lsel3 lsel5 lsel7 lready vlogl 0 yucca_ctrl
-* the switch preset with the sequencer: enabled, rail up, power-good and clear high, BOOST passed to the
-* emulator. From the flip-flops' preset alone the operating point failed at fast (no solution after gmin and
-* source stepping)
+xlogic en rst_n clrl lpdb lboost lacq lsel3 lsel5 lsel7 lready lpd2 lpdb2 lboost2 lacq2 lsel32 lsel52 lsel72 lready2 vlogl vddl 0 yucca_lsw
+xlogicq clk clrl en alpha1 alpha0 lpd lpdb lboost lacq lsel3 lsel5 lsel7 lready vlogl 0 yucca_ctrl
+* the switch preset with the sequencer: enabled, rail up, power-good and clear high, BOOST and ACQ passed to
+* the emulator. From the flip-flops' preset alone the operating point failed at fast (no solution after gmin
+* and source stepping)
 .ic v(xdut.vlog)={vdd} v(xdut.xlsw.vok)={vdd} v(xdut.clr_n)={vdd} v(xdut.pd)=0 v(xdut.pdb)={vdd} v(xdut.boost)={vdd}
-.ic v(vlogl)={vdd} v(xlogic.vok)={vdd} v(clrl)={vdd} v(lpd2)=0 v(lpdb2)={vdd} v(lboost2)={vdd}
+.ic v(xdut.acq)={vdd}
+.ic v(vlogl)={vdd} v(xlogic.vok)={vdd} v(clrl)={vdd} v(lpd2)=0 v(lpdb2)={vdd} v(lboost2)={vdd} v(lacq2)={vdd}
 * its outputs loaded as the emulator's control inputs load them
 clpd lpd2 0 100f
 clpdb lpdb2 0 10f
 clboost lboost2 0 10f
+clacq lacq2 0 10f
 clsel3 lsel32 0 10f
 clsel5 lsel52 0 10f
 clsel7 lsel72 0 10f

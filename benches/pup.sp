@@ -47,11 +47,12 @@ xdut p n iref en clk rst_n alpha1 alpha0 ready vdd 0 yucca_phase
 
 .control
 save i(vdd) v(vdd) v(en) v(xdut.vlog) v(xdut.xlsw.vok) v(xdut.clr_n) v(xdut.pd) v(xdut.pdb) v(xdut.boost) v(xdut.sel3)
-save v(xdut.sel5) v(xdut.sel7) v(ready)
+save v(xdut.sel5) v(xdut.sel7) v(ready) v(xdut.acq)
 save v(xdut.xctrl.en_m) v(xdut.pdbl) v(xdut.xctrl.alpha_m_0) v(xdut.xctrl.alpha_m_1) v(xdut.xctrl.alpha_s_0)
 save v(xdut.xctrl.alpha_s_1) v(xdut.sel3l) v(xdut.xctrl.sel5_n_q) v(xdut.sel7l) v(xdut.xctrl.cnt_0)
 save v(xdut.xctrl.cnt_1) v(xdut.xctrl.cnt_2) v(xdut.xctrl.cnt_3) v(xdut.xctrl.cnt_4) v(xdut.xctrl.cnt_5)
 save v(xdut.xctrl.cnt_6) v(xdut.xctrl.cnt_7) v(xdut.xctrl.boost_done_q) v(xdut.readyl) v(xdut.xctrl.live_q)
+save v(xdut.xctrl.acq_done_q)
 * maximum step 1 ns: at 5 ns the run at slow stopped with 'timestep too small' at 14.45 ns (node clk, CI run of
 * commit d3837c1), also with 50 fF on CLK; at 1 ns it ran to its end (a trial at slow, 574 s of CPU)
 tran 1n 1.5u 0 1n
@@ -89,10 +90,14 @@ foreach line boost_max sel3_max sel5_max sel7_max ready_max
 end
 let ctl_high_mv = ctl_high_mv*1e3
 print pd_low_mv ctl_high_mv
+* ACQ, the DC servo's acquisition, held low the same way (its own figure; ctl_high_mv keeps its five outputs)
+meas tran acq_max max v(xdut.acq) from=0 to=ok_at
+let acq_high_mv = acq_max*1e3
+print acq_high_mv
 
 * every register cleared, read 0.5 us after the clear released with CLK still low
 let uncleared = 0
-foreach q xdut.xctrl.en_m xdut.pdbl xdut.xctrl.alpha_m_0 xdut.xctrl.alpha_m_1 xdut.xctrl.alpha_s_0 xdut.xctrl.alpha_s_1 xdut.sel3l xdut.xctrl.sel5_n_q xdut.sel7l xdut.xctrl.cnt_0 xdut.xctrl.cnt_1 xdut.xctrl.cnt_2 xdut.xctrl.cnt_3 xdut.xctrl.cnt_4 xdut.xctrl.cnt_5 xdut.xctrl.cnt_6 xdut.xctrl.cnt_7 xdut.xctrl.boost_done_q xdut.readyl xdut.xctrl.live_q
+foreach q xdut.xctrl.en_m xdut.pdbl xdut.xctrl.alpha_m_0 xdut.xctrl.alpha_m_1 xdut.xctrl.alpha_s_0 xdut.xctrl.alpha_s_1 xdut.sel3l xdut.xctrl.sel5_n_q xdut.sel7l xdut.xctrl.cnt_0 xdut.xctrl.cnt_1 xdut.xctrl.cnt_2 xdut.xctrl.cnt_3 xdut.xctrl.cnt_4 xdut.xctrl.cnt_5 xdut.xctrl.cnt_6 xdut.xctrl.cnt_7 xdut.xctrl.boost_done_q xdut.xctrl.acq_done_q xdut.readyl xdut.xctrl.live_q
   unlet qv
   meas tran qv find v($q) at=1.45u
   if qv > vhalf
@@ -101,9 +106,10 @@ foreach q xdut.xctrl.en_m xdut.pdbl xdut.xctrl.alpha_m_0 xdut.xctrl.alpha_m_1 xd
   end
 end
 print uncleared
-* the cleared sequencer's own levels with CLK still low: PD high, BOOST and READY low, order 0.5
+* the cleared sequencer's own levels with CLK still low: PD high, BOOST, ACQ and READY low, order 0.5
 meas tran ctrl_pd_v find v(xdut.pd) at=1.45u
 meas tran ctrl_boost_v find v(xdut.boost) at=1.45u
+meas tran ctrl_acq_v find v(xdut.acq) at=1.45u
 meas tran ctrl_sel5_v find v(xdut.sel5) at=1.45u
 meas tran ctrl_ready_v find v(ready) at=1.45u
 .endc

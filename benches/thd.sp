@@ -23,7 +23,7 @@ vport src p 0
 vnret n nret 0
 rn nret cm 100
 
-xdut p n iref pd pdb boost sel3 sel5 sel7 vdd 0 yucca_emu
+xdut p n iref pd pdb boost acq sel3 sel5 sel7 vdd 0 yucca_emu
 
 * the default solver: with KLU the operating point at slow failed (thd) or the wake stopped with 'timestep too
 * small' (func), extracted core, once the element had VR

@@ -24,7 +24,7 @@ vport src p 0
 vnret n nret 0
 rn nret cm 100
 
-xdut p n iref pd pdb boost sel3 sel5 sel7 vdd 0 yucca_emu
+xdut p n iref pd pdb boost acq sel3 sel5 sel7 vdd 0 yucca_emu
 
 * keepopinfo keeps the operating point that the AC analysis solves as a plot of its own (op1), from which the
 * states' DC against VR is printed: a separate op solved the same point again (by gmin stepping, about 20 s)

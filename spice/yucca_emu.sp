@@ -18,17 +18,20 @@ cwn    N    VSS  20f
 * PS is P's sense line and VHI, VHR are VH's: one net each in the macro, kept apart here so that a
 * loop can be opened on its sense line; the states VBP and VLP and the reference VR are pins so that a
 * bench can hold or read them
-.subckt yucca_core P PS N VR VH VHI VHR VBP VLP IREF PD PDB BOOST SEL3 SEL5 SEL7 VDD VSS
+.subckt yucca_core P PS N VR VH VHI VHR VBP VLP IREF PD PDB BOOST ACQ SEL3 SEL5 SEL7 VDD VSS
 xbias  IREF SEL3 SEL5 SEL7 BOOST PD IBR IBC IBF IBH IBIN IBL IBB IBI1 IBI2 IBBETA IBGAM VDD VSS yucca_bias
 xvr    VR N PD PDB VDD VSS yucca_vr
 xpd    PD PDB BOOST IBR IBC IBF IBH IBIN IBL IBB IBI1 IBI2 IBBETA IBGAM VH VBP VLP VR VDD VSS yucca_pd
 xdiff  PS N VR VH VHI VHR VBP VLP IBH IBIN IBL IBB IBI1 IBI2 IBBETA IBGAM PD VDD VSS yucca_diff
 xports P PS N VR VH IBR IBC IBF PD VDD VSS yucca_ports
 
-* estimated wire load
+* ACQ: the DC servo's acquisition input, reaching nothing else here yet (the servo block comes next)
+
+* estimated wire loads
 cwvr   VR   VSS  50f
+cwacq  ACQ  VSS  5f
 .ends yucca_core
 
-.subckt yucca_emu P N IREF PD PDB BOOST SEL3 SEL5 SEL7 VDD VSS
-xcore  P P N vr VH VH VH VBP VLP IREF PD PDB BOOST SEL3 SEL5 SEL7 VDD VSS yucca_core
+.subckt yucca_emu P N IREF PD PDB BOOST ACQ SEL3 SEL5 SEL7 VDD VSS
+xcore  P P N vr VH VH VH VBP VLP IREF PD PDB BOOST ACQ SEL3 SEL5 SEL7 VDD VSS yucca_core
 .ends yucca_emu

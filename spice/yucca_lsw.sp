@@ -21,7 +21,7 @@ xnand A B yb VDD VSS yucca_lsw_nand2 wn=1u wp=1u
 xinv  yb Y VDD VSS yucca_lsw_inv wn=0.5u wp=1.5u
 .ends yucca_lsw_and2
 
-.subckt yucca_lsw EN RST_N CLR_N PDBI BOOSTI SEL3I SEL5I SEL7I READYI PD PDB BOOST SEL3 SEL5 SEL7 READY VLOG VDD VSS
+.subckt yucca_lsw EN RST_N CLR_N PDBI BOOSTI ACQI SEL3I SEL5I SEL7I READYI PD PDB BOOST ACQ SEL3 SEL5 SEL7 READY VLOG VDD VSS
 
 * header and rail pull-down
 xenb  EN enb VDD VSS yucca_lsw_inv wn=1u wp=2u
@@ -52,6 +52,7 @@ xclr  vok RST_N CLR_N VDD VSS yucca_lsw_and2
 xpd   vok PDBI PD VDD VSS yucca_lsw_nand2 wn=2u wp=4u ; pd loads every ota's header and pull-downs
 xpdb  PD PDB VDD VSS yucca_lsw_inv wn=1u wp=4u
 xbst  vok BOOSTI BOOST VDD VSS yucca_lsw_and2
+xacq  vok ACQI ACQ VDD VSS yucca_lsw_and2 ; the dc servo's acquisition, low in power-down
 xsel3 vok SEL3I SEL3 VDD VSS yucca_lsw_and2
 xsel5 vok SEL5I SEL5 VDD VSS yucca_lsw_and2
 xsel7 vok SEL7I SEL7 VDD VSS yucca_lsw_and2
@@ -61,6 +62,7 @@ xrdy  vok READYI READY VDD VSS yucca_lsw_and2
 cwpd    PD    VSS 10f
 cwpdb   PDB   VSS 5f
 cwboost BOOST VSS 5f
+cwacq   ACQ   VSS 5f
 cwsel3  SEL3  VSS 5f
 cwsel5  SEL5  VSS 5f
 cwsel7  SEL7  VSS 5f

@@ -24,7 +24,7 @@ reference VR, near vdd/2; only the input units sense P − N, and only the port 
             |    |  |yucca_pd |--------+                                               |
             |    |  +--^------+                                                        |
             +----+-----+---------------------------------------------------------------+
- EN RST_N ->+----+-----+-----------------+ PD PDB BOOST SEL3 SEL5 SEL7 READY, held at their
+ EN RST_N ->+----+-----+-----------------+ PD PDB BOOST ACQ SEL3 SEL5 SEL7 READY, held at their
             | yucca_lsw (on VDD): header  | power-down levels until EN*vlog_ok
             | to VLOG, vlog_ok, the clear |
  READY <----| EN*RST_N*vlog_ok, isolation |
