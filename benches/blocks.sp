@@ -9,6 +9,7 @@ yucca-phase blocks: the port stage's net conductance, the port OTA's gm and the 
 .include ../spice/yucca_bias.sp
 .include ../spice/yucca_pd.sp
 .include ../spice/yucca_vr.sp
+.include ../spice/yucca_servo.sp
 .include ../spice/yucca_emu.sp
 
 * supply and common mode
@@ -31,7 +32,7 @@ xbsel7 sel7 pdin vdd 0 sg13g2_buf_1
 iref 0 iref dc 10u
 rref iref 0 10meg
 cref iref 0 1p
-xbias iref sel3 sel5 sel7 boost pd ibr ibc ibf ibh ibin ibl ibb ibi1 ibi2 ibbeta ibgam vdd 0 yucca_bias
+xbias iref sel3 sel5 sel7 boost pd ibr ibc ibf ibh ibin ibl ibb ibi1 ibi2 ibbeta ibgam ibs ibo vdd 0 yucca_bias
 xpd pd pdb boost ibr ibc ibf ibh ibin ibl ibb ibi1 ibi2 ibbeta ibgam cm cm cm cm vdd 0 yucca_pd
 
 * port stage: P with its sense line, and F's input, each swept about N in turn

@@ -11,6 +11,7 @@ yucca-phase diff: the differentiator core alone, H = v(VH)/(v(P)-v(N)) against i
 .include ../spice/yucca_bias.sp
 .include ../spice/yucca_pd.sp
 .include ../spice/yucca_vr.sp
+.include ../spice/yucca_servo.sp
 .include ../spice/yucca_diff.sp
 
 * supply and common mode
@@ -38,7 +39,7 @@ cref iref 0 1p
 vp p cm dc 0 ac 1m
 vn n cm dc 0
 
-xbias iref sel3 sel5 sel7 boost pd ibr ibc ibf ibh ibin ibl ibb ibi1 ibi2 ibbeta ibgam vdd 0 yucca_bias
+xbias iref sel3 sel5 sel7 boost pd ibr ibc ibf ibh ibin ibl ibb ibi1 ibi2 ibbeta ibgam ibs ibo vdd 0 yucca_bias
 xvr vr n pd pdb vdd 0 yucca_vr
 xpd pd pdb boost ibr ibc ibf ibh ibin ibl ibb ibi1 ibi2 ibbeta ibgam vh vbp vlp vr vdd 0 yucca_pd
 xdut p n vr vh vh vh vbp vlp ibh ibin ibl ibb ibi1 ibi2 ibbeta ibgam pd vdd 0 yucca_diff

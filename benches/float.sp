@@ -10,6 +10,7 @@ yucca-phase float: the element driven forward, reversed and balanced, each emula
 .include ../spice/yucca_bias.sp
 .include ../spice/yucca_pd.sp
 .include ../spice/yucca_vr.sp
+.include ../spice/yucca_servo.sp
 .include ../spice/yucca_diff.sp
 .include ../spice/yucca_emu.sp
 

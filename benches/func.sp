@@ -12,6 +12,7 @@ yucca-phase func: the macro with its logic acting, impedance at 31.6 kHz once re
 .include ../spice/yucca_bias.sp
 .include ../spice/yucca_pd.sp
 .include ../spice/yucca_vr.sp
+.include ../spice/yucca_servo.sp
 .include ../spice/yucca_diff.sp
 .include ../spice/yucca_emu.sp
 .include ../spice/yucca_lsw.sp

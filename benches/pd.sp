@@ -10,6 +10,7 @@ yucca-phase pd: supply current in power-down, entered during BOOST with the cloc
 .include ../spice/yucca_bias.sp
 .include ../spice/yucca_pd.sp
 .include ../spice/yucca_vr.sp
+.include ../spice/yucca_servo.sp
 .include ../spice/yucca_diff.sp
 .include ../spice/yucca_emu.sp
 .include ../spice/yucca_lsw.sp

@@ -11,6 +11,7 @@ yucca-phase pup: power-up of the switched rail with every flip-flop opposite its
 .include ../spice/yucca_bias.sp
 .include ../spice/yucca_pd.sp
 .include ../spice/yucca_vr.sp
+.include ../spice/yucca_servo.sp
 .include ../spice/yucca_diff.sp
 .include ../spice/yucca_emu.sp
 .include ../spice/yucca_lsw.sp

@@ -21,7 +21,7 @@ vn n 0 dc {vdd/2} ac 0
 vacqc acqc 0 0
 vpdc pdc 0 0
 bacq acq 0 v={vdd}*v(acqc)
-bacqb acqb 0 v={vdd}*(1-v(acqc))
+* ACQB is made inside the servo
 bpd pd 0 v={vdd}*v(pdc)
 bpdb pdb 0 v={vdd}*(1-v(pdc))
 
@@ -32,14 +32,20 @@ vdsx f2 f 0
 rf f2 f3 1m
 lf f3 xdut.sx 1e-9
 
-xdut p n vr acq acqb ibs ibo pd pdb vdd 0 yucca_servo
+xdut p p n vr acq ibs ibo pd pdb vdd 0 yucca_servo
 
 .control
+* the sense OTA's own offset: the current into sx held at vr with P on N, over its gm below
+op
+let isx0 = i(vsxf)
+set isx0 = $&isx0
 * gm of the sense OTA, settled (ACQ = 0) and in acquisition: sx held, P driven, current into the holding source
 alter @vp[acmag] = 1
 ac lin 1 1 1
 let gm_s_settled_ns = 1e9*abs(i(vsxf))
 echo "gm_s_settled_ns = $&gm_s_settled_ns"
+let offset_sys_mv = 1e3*abs($isx0)/abs(i(vsxf))
+echo "offset_sys_mv = $&offset_sys_mv"
 * P's own conductance and capacitance with sx held (the loop cut): they belong to the port's rows
 let gp_ns = -1e9*real(i(vp))
 echo "gp_ns = $&gp_ns"

@@ -9,6 +9,7 @@ yucca-phase stab: loop gains of the port and the differentiator, each loop opene
 .include ../spice/yucca_bias.sp
 .include ../spice/yucca_pd.sp
 .include ../spice/yucca_vr.sp
+.include ../spice/yucca_servo.sp
 .include ../spice/yucca_diff.sp
 .include ../spice/yucca_emu.sp
 

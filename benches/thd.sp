@@ -9,6 +9,7 @@ yucca-phase thd: port voltage distortion at 1 uA peak, 31.6 kHz
 .include ../spice/yucca_bias.sp
 .include ../spice/yucca_pd.sp
 .include ../spice/yucca_vr.sp
+.include ../spice/yucca_servo.sp
 .include ../spice/yucca_diff.sp
 .include ../spice/yucca_emu.sp
 

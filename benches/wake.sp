@@ -11,6 +11,7 @@ yucca-phase wake: bias and port settling from enable, second wake after EN fell 
 .include ../spice/yucca_bias.sp
 .include ../spice/yucca_pd.sp
 .include ../spice/yucca_vr.sp
+.include ../spice/yucca_servo.sp
 .include ../spice/yucca_diff.sp
 .include ../spice/yucca_emu.sp
 .include ../spice/yucca_lsw.sp

@@ -10,6 +10,7 @@ yucca-phase zac: impedance of the emulator, current-driven into P, N on the comm
 .include ../spice/yucca_bias.sp
 .include ../spice/yucca_pd.sp
 .include ../spice/yucca_vr.sp
+.include ../spice/yucca_servo.sp
 .include ../spice/yucca_diff.sp
 .include ../spice/yucca_emu.sp
 
@@ -37,7 +38,11 @@ let vbp_mv = 1000*(op1.v(xdut.vbp)-op1.v(xdut.vr))
 let vlp_mv = 1000*(op1.v(xdut.vlp)-op1.v(xdut.vr))
 let vp_mv = 1000*(op1.v(p)-op1.v(n))
 let vr_mv = 1000*(op1.v(xdut.vr)-op1.v(n))
-print vh_mv vbp_mv vlp_mv vp_mv vr_mv
+* the DC servo: the residual v(P) - v(N) that it leaves (servo_offset) and the current it pushes into P (its
+* capture is sized against the largest of these)
+let servo_offset_mv = abs(vp_mv)
+let servo_ua = 1e6*op1.i(v.xdut.xcore.vsrv)
+print vh_mv vbp_mv vlp_mv vp_mv vr_mv servo_offset_mv servo_ua
 let z = (v(p)-v(n))/i(vport)
 let ph = cph(z)*180/pi
 let err = abs(ph + 90*alphacs)

@@ -1,4 +1,4 @@
-.subckt yucca_bias IREF SEL3 SEL5 SEL7 BOOST PD IBR IBC IBF IBH IBIN IBL IBB IBI1 IBI2 IBBETA IBGAM VDD VSS
+.subckt yucca_bias IREF SEL3 SEL5 SEL7 BOOST PD IBR IBC IBF IBH IBIN IBL IBB IBI1 IBI2 IBBETA IBGAM IBS IBO VDD VSS
 
 * control: pdb = not pd; pdbs = a slow copy for the line cuts; boost is not used, the lines settle unaided in about 5 us
 xi0p pdb PD VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; longer l: this device is open in power-down
@@ -64,6 +64,8 @@ xb5m ab5 vp1 VDD VDD sg13_lv_pmos w=120u l=4u ng=240 ad=22.8p as=22.95p pd=211.2
 xb5c db5 vp1 ab5 VDD sg13_lv_pmos w=960u l=0.5u ng=240 ad=182.4p as=183.6p pd=1051.2u ps=1059.8u ; cascode, drain switched to the line
 xb7m ab7 vp1 VDD VDD sg13_lv_pmos w=280u l=4u ng=560 ad=53.2p as=53.35p pd=492.8u ps=494.4u ; ibb +560 in 0.7: 1260 units, 9.960 ua
 xb7c db7 vp1 ab7 VDD sg13_lv_pmos w=2240u l=0.5u ng=560 ad=425.6p as=426.8p pd=2452.8u ps=2461.4u ; cascode, drain switched to the line
+xom ao vp1 VDD VDD sg13_lv_pmos w=19u l=4u ng=38 ad=3.61p as=4.02p pd=33.44u ps=37.78u ; ibo 38 units = 0.300 ua: the dc servo's output unit (two tails of 2x)
+xoc lo vp1 ao VDD sg13_lv_pmos w=152u l=0.5u ng=38 ad=28.88p as=32.14p pd=166.44u ps=191.95u ; cascode
 
 * tier-2 lines
 xgm ag vp2 VDD VDD sg13_lv_pmos w=8.4u l=6u ng=56 ad=1.596p as=1.605p pd=29.68u ps=29.86u ; ibgam base 56 units: 77.2 na in 0.7
@@ -80,6 +82,8 @@ xt35m at35 vp2 VDD VDD sg13_lv_pmos w=1.2u l=6u ng=8 ad=0.238p as=0.238p pd=4.44
 xt35c dt35 vp2 at35 VDD sg13_lv_pmos w=4u l=0.5u ng=8 ad=0.76p as=0.76p pd=7.36u ps=7.36u ; cascode, drain switched to the line
 xt3m at3 vp2 VDD VDD sg13_lv_pmos w=1.2u l=6u ng=8 ad=0.238p as=0.238p pd=4.44u ps=4.44u ; ibbeta +8 in 0.3: 16 units, 22.1 na
 xt3c dt3 vp2 at3 VDD sg13_lv_pmos w=4u l=0.5u ng=8 ad=0.76p as=0.76p pd=7.36u ps=7.36u ; cascode, drain switched to the line
+xsvm as vp2 VDD VDD sg13_lv_pmos w=2.25u l=6u ng=15 ad=0.437p as=0.437p pd=8.14u ps=8.14u ; ibs 15 units = 20.7 na: the dc servo's sense amplifier (its settled tail about 1/23, its acquisition tail 2x)
+xsvc ls vp2 as VDD sg13_lv_pmos w=7.5u l=0.5u ng=15 ad=1.457p as=1.457p pd=13.54u ps=13.54u ; cascode
 
 * mode switches in the group drains: an open group's drain floats to vdd, so the open switch sees vgs = -vline and leaks nothing
 xw57a din5 SEL5 lin VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; ibin +174 in 0.5: wide enough to pass 0.45 v at the slow corner
@@ -122,6 +126,10 @@ xqlta lt pdbs qlt VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.
 xqltb qlt pdbs IBBETA VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; stacked: the open pair leaks little at 85 c
 xqlga lg pdbs qlg VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; small line
 xqlgb qlg pdbs IBGAM VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; stacked: the open pair leaks little at 85 c
+xqloa lo pdbs qlo VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; the servo's output line, 0.3 ua
+xqlob qlo pdbs IBO VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; stacked: the open pair leaks little at 85 c
+xqlsa ls pdbs qls VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; small line
+xqlsb qls pdbs IBS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; stacked: the open pair leaks little at 85 c
 
 * estimated wire loads
 cw1 vp1 VDD 300f ; tier-1 gate line across the mirror array

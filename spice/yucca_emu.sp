@@ -15,17 +15,20 @@ cwp    P    VSS  20f
 cwn    N    VSS  20f
 .ends yucca_ports
 
-* PS is P's sense line and VHI, VHR are VH's: one net each in the macro, kept apart here so that a
-* loop can be opened on its sense line; the states VBP and VLP and the reference VR are pins so that a
+* PS is P's sense line to the element, PSS P's sense line to the DC servo, and VHI, VHR are VH's: one net each
+* in the macro, kept apart here so that a loop can be opened on its sense line; the states VBP and VLP and the reference VR are pins so that a
 * bench can hold or read them
-.subckt yucca_core P PS N VR VH VHI VHR VBP VLP IREF PD PDB BOOST ACQ SEL3 SEL5 SEL7 VDD VSS
-xbias  IREF SEL3 SEL5 SEL7 BOOST PD IBR IBC IBF IBH IBIN IBL IBB IBI1 IBI2 IBBETA IBGAM VDD VSS yucca_bias
+.subckt yucca_core P PS PSS N VR VH VHI VHR VBP VLP IREF PD PDB BOOST ACQ SEL3 SEL5 SEL7 VDD VSS
+xbias  IREF SEL3 SEL5 SEL7 BOOST PD IBR IBC IBF IBH IBIN IBL IBB IBI1 IBI2 IBBETA IBGAM IBS IBO VDD VSS yucca_bias
 xvr    VR N PD PDB VDD VSS yucca_vr
 xpd    PD PDB BOOST IBR IBC IBF IBH IBIN IBL IBB IBI1 IBI2 IBBETA IBGAM VH VBP VLP VR VDD VSS yucca_pd
 xdiff  PS N VR VH VHI VHR VBP VLP IBH IBIN IBL IBB IBI1 IBI2 IBBETA IBGAM PD VDD VSS yucca_diff
 xports P PS N VR VH IBR IBC IBF PD VDD VSS yucca_ports
 
-* ACQ: the DC servo's acquisition input, reaching nothing else here yet (the servo block comes next)
+* the DC servo: holds v(P) - v(N) below the band; ACQ raises its gain during the wake-up. vsrv reads its current
+* into P (0 V: the benches print it)
+xservo psrv PSS N VR ACQ IBS IBO PD PDB VDD VSS yucca_servo
+vsrv   psrv P 0
 
 * estimated wire loads
 cwvr   VR   VSS  50f
@@ -33,5 +36,5 @@ cwacq  ACQ  VSS  5f
 .ends yucca_core
 
 .subckt yucca_emu P N IREF PD PDB BOOST ACQ SEL3 SEL5 SEL7 VDD VSS
-xcore  P P N vr VH VH VH VBP VLP IREF PD PDB BOOST ACQ SEL3 SEL5 SEL7 VDD VSS yucca_core
+xcore  P P P N vr VH VH VH VBP VLP IREF PD PDB BOOST ACQ SEL3 SEL5 SEL7 VDD VSS yucca_core
 .ends yucca_emu
