@@ -15,7 +15,7 @@ yucca-phase stab: loop gains of the port and the differentiator, each loop opene
 
 .include emu_pins.inc
 
-* the port loop, opened on P's sense line: every input that senses P is beyond the break
+* the port loop, opened on P's sense line: every input that senses P is beyond the break, the DC servo's too
 xref1 iref1 bench_iref
 rsrc1 p1 cm 1meg
 csrc1 p1 cm 10p
@@ -23,7 +23,7 @@ rn1 n1 cm 100
 lbrk1 p1 ps1 1e12
 cinj1 inj1 ps1 1
 vinj1 inj1 0 dc 0 ac 1
-xport p1 ps1 n1 vr1 vh1 vh1 vh1 vbp1 vlp1 iref1 pd pdb boost acq sel3 sel5 sel7 vdd 0 yucca_core
+xport p1 ps1 ps1 n1 vr1 vh1 vh1 vh1 vbp1 vlp1 iref1 pd pdb boost acq sel3 sel5 sel7 vdd 0 yucca_core
 
 * the differentiator's integrator loops, opened on VH's sense line to the band-pass integrator;
 * P's sense line is held in AC and N sits on the common mode, so that no loop closes through the port.
@@ -39,7 +39,7 @@ chold2 ps2 cm 1
 lbrk2 vh2 vhi2 1e12
 cinj2 inj2 vhi2 1
 vinj2 inj2 0 dc 0 ac 1
-xint p2 ps2 cm vr2 vh2 vhi2 vh2 vbp2 vlp2 iref2 pd pdb boost acq sel3 sel5 sel7 vdd 0 yucca_core
+xint p2 ps2 ps2 cm vr2 vh2 vhi2 vh2 vbp2 vlp2 iref2 pd pdb boost acq sel3 sel5 sel7 vdd 0 yucca_core
 
 * the summing node's load OTA, opened on its sense line; the states VBP and VLP held in AC, so that no
 * integrator loop closes, and the port held as above. VHI stays on VH in AC and loads it as in the macro.
@@ -59,7 +59,7 @@ lvhi3 vh3 vhi3 1e12
 cvhi3 vh3 vhi3 1
 choldb3 vbp3 cm 1
 choldl3 vlp3 cm 1
-xres p3 ps3 cm vr3 vh3 vhi3 vhr3 vbp3 vlp3 iref3 pd pdb boost acq sel3 sel5 sel7 vdd 0 yucca_core
+xres p3 ps3 ps3 cm vr3 vh3 vhi3 vhr3 vbp3 vlp3 iref3 pd pdb boost acq sel3 sel5 sel7 vdd 0 yucca_core
 
 * every copy's element nodes start from the design's own state, near vdd/2: without this the three copies'
 * operating point at alpha 0.3 failed through gmin and source stepping on the extracted core (tt), where each
