@@ -132,8 +132,9 @@ def wake_table(tmp_path, slow_line):
     port = np.where(t > 60e-6, 20e-3 * np.exp(-after / 40e-6), 20e-3)
     reference = np.where(t > 60e-6, 0.62 - 20e-3 * np.exp(-after / 0.5e-6), 0.6)
     columns = {"ib_f": fast, "ib_beta": slow} if slow_line else {"ib_f": fast}
-    write(tmp_path / "wake.txt", ["time", "v(en)", "v(p)", "v(n)", "vr", *columns],
-          [t, enable, 0.6 + port, np.full_like(t, 0.6), reference, *columns.values()])
+    acq = np.where((t > 60e-6) & (t < 252e-6), 1.2, 0.0)
+    write(tmp_path / "wake.txt", ["time", "v(en)", "v(p)", "v(n)", "vr", "v(xdut.acq)", "final", *columns],
+          [t, enable, 0.6 + port, np.full_like(t, 0.6), reference, acq, np.zeros_like(t), *columns.values()])
 
 
 def test_wake_settling_of_the_second_wake(tmp_path, capsys):
@@ -143,6 +144,50 @@ def test_wake_settling_of_the_second_wake(tmp_path, capsys):
     assert figures["bias_settle_us"] == pytest.approx(3 * np.log(100), rel=1e-2)
     assert figures["port_settle_us"] == pytest.approx(40 * np.log(10), rel=1e-2)
     assert figures["vr_settle_us"] == pytest.approx(0.5 * np.log(20), rel=1e-2)
+
+
+def acquisition_table(tmp_path, final, tail):
+    """One wake at 60 us: ACQ high for 192 us; the port settles towards final with 40 us and, if tail, a slow part
+    of 3 mV with the settled servo's 3 ms, so that the run's last sample is not final."""
+    t = np.linspace(0, 400e-6, 40001)
+    enable = np.where(t > 60e-6, 1.2, 0.0)
+    after = np.clip(t - 60e-6, 0, None)
+    port = final + 20e-3 * np.exp(-after / 40e-6) + (3e-3 * np.exp(-after / 3e-3) if tail else 0.0)
+    acq = np.where((t > 60e-6) & (t < 252e-6), 1.2, 0.0)
+    line = np.where(t > 60e-6, 2e-6 * (1 - np.exp(-after / 1e-6)), 0.0)
+    reference = np.where(t > 60e-6, 0.62 - 20e-3 * np.exp(-after / 0.5e-6), 0.6)
+    write(tmp_path / "wake.txt", ["time", "v(en)", "v(p)", "v(n)", "vr", "v(xdut.acq)", "final", "ib_f"],
+          [t, enable, 0.6 + port, np.full_like(t, 0.6), reference, acq, np.full_like(t, final), line])
+
+
+def test_wake_acquisition_readings(tmp_path, capsys):
+    acquisition_table(tmp_path, final=0.5e-3, tail=False)
+    code, figures, _ = run(capsys, ["--dir", str(tmp_path), "wake", "--edge", "1"])
+    assert code == 0
+    assert figures["acq_fall_us"] == pytest.approx(192, abs=0.05)
+    assert figures["port_final_mv"] == pytest.approx(0.5)
+    assert figures["acq_settle_err_mv"] == pytest.approx(20 * np.exp(-192 / 40), rel=1e-3)
+    assert figures["acq_step_mv"] == pytest.approx(20 * (np.exp(-192 / 40) - np.exp(-202 / 40)), rel=1e-3)
+    assert figures["port_at_250us_mv"] == pytest.approx(0.5 + 20 * np.exp(-250 / 40), rel=1e-3)
+    assert figures["port_settle_us"] == pytest.approx(40 * np.log(10), rel=1e-2)
+
+
+def test_wake_port_against_the_settled_state_not_the_last_sample(tmp_path, capsys):
+    # with the slow tail the port ends 2.7 mV from the settled state: it has not settled within 2 mV, although it
+    # stays within 2 mV of its own last sample from about 100 us on
+    acquisition_table(tmp_path, final=0.0, tail=True)
+    code, _, err = run(capsys, ["--dir", str(tmp_path), "wake", "--edge", "1"])
+    assert code == 1 and "outside its band at the end" in err
+
+
+def test_wake_fails_without_the_final_column(tmp_path, capsys):
+    t = np.linspace(0, 400e-6, 4001)
+    enable = np.where(t > 60e-6, 1.2, 0.0)
+    write(tmp_path / "wake.txt", ["time", "v(en)", "v(p)", "v(n)", "vr", "v(xdut.acq)", "ib_f"],
+          [t, enable, np.full_like(t, 0.6), np.full_like(t, 0.6), np.full_like(t, 0.6), enable,
+           np.where(t > 60e-6, 1e-6, 0.0)])
+    code, _, err = run(capsys, ["--dir", str(tmp_path), "wake", "--edge", "1"])
+    assert code == 1 and "final" in err
 
 
 def test_wake_fails_without_the_reference_column(tmp_path, capsys):
@@ -167,8 +212,9 @@ def test_wake_follows_the_third_edge_after_an_aborted_rise(tmp_path, capsys):
     line = np.where(t > 60e-6, 2e-6 * (1 - np.exp(-after / 2e-6)), 0.0)
     port = np.where(t > 60e-6, 20e-3 * np.exp(-after / 30e-6), 20e-3)
     reference = np.where(t > 60e-6, 0.6 + 30e-3 * (1 - np.exp(-after / 1e-6)), 0.6)
-    write(tmp_path / "wake.txt", ["time", "v(en)", "v(p)", "v(n)", "vr", "ib_f"],
-          [t, enable, 0.6 + port, np.full_like(t, 0.6), reference, line])
+    acq = np.where((t > 60e-6) & (t < 252e-6), 1.2, 0.0)
+    write(tmp_path / "wake.txt", ["time", "v(en)", "v(p)", "v(n)", "vr", "v(xdut.acq)", "final", "ib_f"],
+          [t, enable, 0.6 + port, np.full_like(t, 0.6), reference, acq, np.zeros_like(t), line])
     code, figures, _ = run(capsys, ["--dir", str(tmp_path), "wake", "--edge", "3"])
     assert code == 0
     assert figures["bias_settle_us"] == pytest.approx(2 * np.log(100), rel=1e-2)

@@ -78,12 +78,38 @@ def wake(args):
             raise measure.MeasureError(f"{path}: the bias current {name} ends at zero")
         bias[name] = measure.settle_time(t, current, start, args.bias_tolerance * abs(current[-1]))
     port = wrdata.column(data, "v(p)", path) - wrdata.column(data, "v(n)", path)
+    reference = wrdata.column(data, "vr", path)
+    # "final" is the settled on-state, an operating point of its own (the bench's column final), never the run's
+    # last sample: the settled servo moves P for milliseconds after the run ends
+    final = wrdata.column(data, "final", path)
     figures = {f"settle_{name}_us": value * 1e6 for name, value in bias.items()}
     figures["bias_settle_us"] = max(bias.values()) * 1e6
-    figures["port_settle_us"] = measure.settle_time(t, port, start, args.port_tolerance) * 1e6
-    reference = wrdata.column(data, "vr", path)
+    figures["port_settle_us"] = measure.settle_time(t, port, start, args.port_tolerance, final=final[0]) * 1e6
+    figures["port_final_mv"] = final[0] * 1e3
+    figures["final_drift_mv"] = float(np.max(np.abs(final - final[0]))) * 1e3
     figures["vr_settle_us"] = measure.settle_time(t, reference, start, args.vr_tolerance) * 1e6
+    figures.update(_acquisition(t, port, wrdata.column(data, "v(xdut.acq)", path), start, final[0], args, path))
     return figures
+
+
+def _acquisition(t, port, acq, start, final, args, path):
+    """The servo's acquisition in the measured wake: v(P) - v(N) where ACQ falls, its step over the fall, at a
+    fixed time after the enable, against the settled on-state."""
+    falls = [edge for edge in _edges(t, -acq, -(acq.max() + acq.min()) / 2) if edge > start]
+    if not falls or acq.max() - acq.min() < args.logic_swing:
+        raise measure.MeasureError(f"{path}: ACQ does not fall after the measured enable")
+    fall = falls[0]
+    if fall + args.step_window > t[-1] or start + args.at > t[-1]:
+        raise measure.MeasureError(f"{path}: the run ends before the readings after ACQ's fall")
+    at_fall = float(np.interp(fall, t, port))
+    after = float(np.interp(fall + args.step_window, t, port))
+    at_time = float(np.interp(start + args.at, t, port))
+    return {"acq_fall_us": (fall - start) * 1e6,
+            "port_at_acq_fall_mv": at_fall * 1e3,
+            "port_at_250us_mv": at_time * 1e3,
+            "acq_settle_err_mv": abs(at_fall - final) * 1e3,
+            "acq_step_mv": abs(after - at_fall) * 1e3,
+            "port_250us_err_mv": abs(at_time - final) * 1e3}
 
 
 def stab(args):
@@ -125,6 +151,9 @@ def main(argv=None):
     one.add_argument("--bias-tolerance", type=float, default=0.01, help="relative band of a bias current")
     one.add_argument("--port-tolerance", type=float, default=2e-3, help="band of the port voltage, V")
     one.add_argument("--vr-tolerance", type=float, default=1e-3, help="band of the internal reference VR, V")
+    one.add_argument("--at", type=float, default=250e-6, help="time after the enable of the fixed reading of the port, s")
+    one.add_argument("--step-window", type=float, default=10e-6, help="time after ACQ's fall of the reading of its step, s")
+    one.add_argument("--logic-swing", type=float, default=0.5, help="least swing of ACQ that counts as a fall, V")
     one = benches.add_parser("stab")
     one.add_argument("--groups", nargs="+", default=["port", "diff"], help="loop groups whose least margin is printed")
     args = parser.parse_args(argv)
