@@ -11,7 +11,7 @@ LOGIC := build/logic/yucca_ctrl.sp
 # the drawn differentiator core (set before `build`, whose prerequisites are expanded where they are read)
 LAYOUT := build/layout/yucca_diff.gds
 
-.PHONY: all build impedance servo sim test signoff pending check clean crossings layout layout-png contribution
+.PHONY: all build impedance servo servo-inband sim test signoff pending check clean crossings layout layout-png contribution
 
 all: build
 
@@ -68,6 +68,19 @@ crossings: build
 GROUP ?= yucca_port
 space := $(subst ,, )
 GROUP_DIR := build/contribution/$(subst $(space),+,$(strip $(GROUP)))
+# the DC servo's in-band cost: zac's phase at 10 kHz with and without the servo (its instance taken out of a copy
+# of the netlists), nominal devices, every corner and ALPHA code, schematic; outside CI, about 18 runs of a minute
+INBAND_DIR := build/servo-inband
+servo-inband: build
+	rm -rf $(INBAND_DIR)
+	PYTHONPATH=python $(PYTHON) -m yucca.inband copies --out $(INBAND_DIR)/spice spice/*.sp
+	-$(SIGNOFF) sim $(CONFIG) zac --corner tt,slow,fast --samples 0 --at alpha=0.3,0.5,0.7 --schematic -j 4 \
+	  --out $(INBAND_DIR)/with > $(INBAND_DIR)/with.log 2>&1
+	-$(SIGNOFF) sim $(CONFIG) zac --corner tt,slow,fast --samples 0 --at alpha=0.3,0.5,0.7 --schematic -j 4 \
+	  -D netlists=$(INBAND_DIR)/spice --out $(INBAND_DIR)/without > $(INBAND_DIR)/without.log 2>&1
+	PYTHONPATH=python $(PYTHON) -m yucca.inband table $(INBAND_DIR)/with/spec/zac $(INBAND_DIR)/without/spec/zac \
+	  | tee $(INBAND_DIR)/table.txt
+
 contribution: build
 	rm -rf $(GROUP_DIR)
 	PYTHONPATH=python $(PYTHON) -m yucca.contribution copies --keep $(GROUP) --out $(GROUP_DIR)/spice spice/*.sp

@@ -55,8 +55,10 @@ save v(xdut.xctrl.cnt_1) v(xdut.xctrl.cnt_2) v(xdut.xctrl.cnt_3) v(xdut.xctrl.cn
 save v(xdut.xctrl.cnt_6) v(xdut.xctrl.cnt_7) v(xdut.xctrl.boost_done_q) v(xdut.readyl) v(xdut.xctrl.live_q)
 save v(xdut.xctrl.acq_done_q)
 * maximum step 1 ns: at 5 ns the run at slow stopped with 'timestep too small' at 14.45 ns (node clk, CI run of
-* commit d3837c1), also with 50 fF on CLK; at 1 ns it ran to its end (a trial at slow, 574 s of CPU)
-tran 1n 1.5u 0 1n
+* commit d3837c1), also with 50 fF on CLK; at 1 ns it ran to its end (a trial at slow, 574 s of CPU). With the DC
+* servo and ACQ the run at slow stopped again, at 14.34 ns (node clk, 1 ns); at 0.5 ns it ran to its end in 393 s
+* (a trial at slow, schematic). Trapezoidal integration at 1 ns ran slow in 260 s but stopped at tt at 12.1 ns
+tran 0.5n 1.5u 0 0.5n
 
 * the rail, the power-good and the clear, from the enable
 meas tran en_at when v(en)=$&vhalf rise=1

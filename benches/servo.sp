@@ -25,28 +25,32 @@ bacq acq 0 v={vdd}*v(acqc)
 bpd pd 0 v={vdd}*v(pdc)
 bpdb pdb 0 v={vdd}*(1-v(pdc))
 
-* the integrator's node sx held at vr (+ dsx) through rf and lf: at DC always; in AC too while lf is small (gm
-* runs), free while lf is 1e12 H (the admittance run, Cs in place); rf opens it in power-down
+* the integrator's nodes held: sa at vr (+ dsx) through rf and lf, sb at vr through rfb and lfb; at DC always, in
+* AC too while lf and lfb are small (gm runs), free while they are 1e12 H (the admittance run, Cs in place); rf and
+* rfb open them in power-down. The sense OTA's current is that into sa's hold less that into sb's
 vsxf f 0 {vdd/2}
 vdsx f2 f 0
 rf f2 f3 1m
-lf f3 xdut.sx 1e-9
+lf f3 xdut.sa 1e-9
+vsxb fb 0 {vdd/2}
+rfb fb fb3 1m
+lfb fb3 xdut.sb 1e-9
 
 xdut p p n vr acq ibs ibo pd pdb vdd 0 yucca_servo
 
 .control
-* the sense OTA's own offset: the current into sx held at vr with P on N, over its gm below
+* the sense OTA's own offset: the current into the holds at vr with P on N, over its gm below
 op
-let isx0 = i(vsxf)
+let isx0 = i(vsxf) - i(vsxb)
 set isx0 = $&isx0
-* gm of the sense OTA, settled (ACQ = 0) and in acquisition: sx held, P driven, current into the holding source
+* gm of the sense OTA, settled (ACQ = 0) and in acquisition: sa and sb held, P driven, current into the holds
 alter @vp[acmag] = 1
 ac lin 1 1 1
-let gm_s_settled_ns = 1e9*abs(i(vsxf))
+let gm_s_settled_ns = 1e9*abs(i(vsxf) - i(vsxb))
 echo "gm_s_settled_ns = $&gm_s_settled_ns"
-let offset_sys_mv = 1e3*abs($isx0)/abs(i(vsxf))
+let offset_sys_mv = 1e3*abs($isx0)/abs(i(vsxf) - i(vsxb))
 echo "offset_sys_mv = $&offset_sys_mv"
-* P's own conductance and capacitance with sx held (the loop cut): they belong to the port's rows
+* P's own conductance and capacitance with sa and sb held (the loop cut): they belong to the port's rows
 let gp_ns = -1e9*real(i(vp))
 echo "gp_ns = $&gp_ns"
 ac lin 1 10k 10k
@@ -58,10 +62,10 @@ let cp_ff = 1e15*yh_im/(2*pi*10k)
 echo "cp_ff = $&cp_ff"
 alter @vacqc[dc] = 1
 ac lin 1 1 1
-let gm_s_acq_ns = 1e9*abs(i(vsxf))
+let gm_s_acq_ns = 1e9*abs(i(vsxf) - i(vsxb))
 echo "gm_s_acq_ns = $&gm_s_acq_ns"
 alter @vacqc[dc] = 0
-* gm of the output unit: sx driven against vr, current into P and out of N
+* gm of the output unit: sa driven against sb, current into P and out of N
 alter @vp[acmag] = 0
 alter @vsxf[acmag] = 1
 ac lin 1 1 1
@@ -69,10 +73,11 @@ let gm_o_us = 1e6*real(i(vp))
 echo "gm_o_us = $&gm_o_us"
 let gm_on_us = -1e6*real(i(vn))
 echo "gm_on_us = $&gm_on_us"
-* the admittance at 10 kHz, settled, Cs in place: sx free above a few uHz, N held, P driven; and its curve
+* the admittance at 10 kHz, settled, Cs in place: sa and sb free above a few uHz, N held, P driven; and its curve
 alter @vsxf[acmag] = 0
 alter @vp[acmag] = 1
 alter @lf[inductance] = 1e12
+alter @lfb[inductance] = 1e12
 ac lin 1 10k 10k
 * y10k_ns: the servo's own admittance, the loop's part (free less held) plus P's conductance; P's capacitance is
 * left to the port capacitance row. yall10k_ns: everything that P sees, as read
@@ -89,7 +94,8 @@ ac dec 10 10 1meg
 wrdata servo_y.txt 1e9*abs(i(vp)) 180/pi*cph(i(vp))
 alter @vp[acmag] = 0
 alter @lf[inductance] = 1e-9
-* capture: sx held at vr + 0.5 V and vr - 0.5 V, the current into P and out of N
+alter @lfb[inductance] = 1e-9
+* capture: sa held at vr + 0.5 V and vr - 0.5 V against sb at vr, the current into P and out of N
 alter @vdsx[dc] = 0.5
 op
 let cap_p_hi = 1e6*i(vp)
@@ -118,11 +124,12 @@ op
 let standing_acq_ua = -1e6*i(vvdd)
 echo "standing_acq_ua = $&standing_acq_ua"
 alter @vacqc[dc] = 0
-* power-down: bias currents off (the bias block opens them), sx let go, Cs on its clamp
+* power-down: bias currents off (the bias block opens them), sa and sb let go, each Cs on its clamp
 alter @vpdc[dc] = 1
 alter @ibs[dc] = 0
 alter @ibo[dc] = 0
 alter @rf[resistance] = 1e15
+alter @rfb[resistance] = 1e15
 op
 let pd_leak_na = -1e9*i(vvdd)
 echo "pd_leak_na = $&pd_leak_na"
@@ -132,6 +139,8 @@ let pd_in_pa = 1e12*i(vn)
 echo "pd_in_pa = $&pd_in_pa"
 let pd_sc_mv = 1000*(v(xdut.sc) - v(vr))
 echo "pd_sc_mv = $&pd_sc_mv"
+let pd_sb_mv = 1000*(v(xdut.sb) - v(vr))
+echo "pd_sb_mv = $&pd_sb_mv"
 
 .endc
 .end

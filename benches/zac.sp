@@ -54,6 +54,10 @@ meas ac phase_10k_deg find ph at=10k
 meas ac phase_31k6_deg find ph at=31.6k
 meas ac phase_100k_deg find ph at=100k
 meas ac float_err_pct max floatpct from=10k to=100k
+* the DC servo's own admittance in band: its current into P over v(P) - v(N), against the element's, at 10 kHz
+let yservo = i(v.xdut.xcore.vsrv)/(v(p)-v(n))
+let ypct = 100*mag(yservo)/mag(i(vport)/(v(p)-v(n)))
+meas ac servo_y10k_pct find ypct at=10k
 * |Z| and its phase against frequency, for the main job's table
 set wr_singlescale wr_vecnames
 wrdata impedance.txt zk ph

@@ -486,4 +486,22 @@ the highest, and the acquisition tail's gate tied to VSS while ACQ = 0: 9.6 nS a
 
 **Power-down leaked 44.5 nA at fast.** The output unit's long-l tails and sinks at vgs 0 leaked 20 nA each
 from the PMOS pull-ups through the pair and 15 nA from each of P and N. Fix: the output unit's NMOS sources on
-a minimum-l foot switch (about 3 mV of drop, common to every ratio): 17.4 nA, still too much.
+a minimum-l foot switch (about 3 mV of drop, common to every ratio): 17.4 nA, still too much (below).
+
+**In the emulator the servo left 6.2 mV at tt with nominal devices** (zac at tt, schematic, first run with the
+servo built in). The sense OTA's NMOS mirror was self-cascoded: at 0.42 nA the thin-oxide NMOS run at vgs 44 to
+120 mV, so the diode's top device (w/l 64 times its bottom's) sat at vgs = vds of 6 mV, out of saturation, and
+its copy, whose drain is at sx near 0.6 V, ran 19 % high (offset 6.3 mV at tt in the block bench, which now
+prints it as offset_sys_mv). Narrower and longer thin-oxide devices took it to 0.13 mV at tt but left 7 to 12
+mV at fast, 85 C, where no lv NMOS at 0.4 nA has 4 ut of vds. Fix: a thick-oxide NMOS mirror (sg13_hv_nmos
+2u/100u, vgs about 0.4 V, so diode and copy are both saturated; 200 um2 for 0.70 mV of sigma), no pull-ups on
+the sense diodes (their two open devices leaked 225 pA each at ff, 85 C) and a thick-oxide pull-down on the
+mirror's gate. Block bench offset 0.36 / 0.21 / 0.02 mV at fast / tt / slow; in the emulator 0.25 mV at tt and
+0.04 mV at slow (zac, schematic, nominal).
+
+**Power-down: P and N still leaked 5.3 nA each at fast behind the foot.** The sinks' and tails' gates were
+pulled to VSS while their sources sat on the foot's node, so the current went round the foot: P, the sink, the
+foot's node, the sinks' diodes backwards into their pulled-down gates. Fix: every pull-down of the output
+unit (IBO, the sinks' gates, the diodes' bottoms) goes to the foot's node, and the foot is two devices in
+series; only the foot then joins the unit to VSS. Block bench at fast: 5.2 nA from the supply (was 17.4), P
+and N 0.93 nA each.
