@@ -505,3 +505,26 @@ foot's node, the sinks' diodes backwards into their pulled-down gates. Fix: ever
 unit (IBO, the sinks' gates, the diodes' bottoms) goes to the foot's node, and the foot is two devices in
 series; only the foot then joins the unit to VSS. Block bench at fast: 5.2 nA from the supply (was 17.4), P
 and N 0.93 nA each.
+
+**ACQ's fall moved P by millivolts: the first cut switched the sense OTA's tail.** With ACQ as a 2x tail of
+40 nA beside a settled tail of 0.86 nA, a transient of the emulator (tt, schematic: PD released at 5 us, BOOST to
+13 us, ACQ to 197 us) read v(P) - v(N) at -0.98 mV before ACQ's fall and -7.9 mV 200 us after it, against -0.25
+mV settled. Two causes. The mirrors' gates slewed for 100 to 200 us at 0.4 nA after the fall, the NMOS side a
+stage later than the PMOS side, and the imbalance pulled Cs by 7 mV. And the PI's zero (Rz 2.1 Mohm, 2.5 kHz)
+leaves a closed-loop pole beside it that settled in about 65 us, so 2.3 mV still stood across Rz at the fall and
+its short stepped the output by 8 nA. Fixes: the tail at 40 nA in both modes, ACQ steering a 1:1 copy set
+between the integrator and the rails, a settled set of 1/128 copies always on; Rz 0.84 Mohm (6.3 kHz).
+
+**A single-ended settled set came up in milliseconds.** Its NMOS mirror at 0.16 nA on 1.5 pF, pulled to VSS in
+power-down, needed milliseconds to reach its bias, and P drifted by 3 mV after ACQ's fall (the same transient).
+A 1/128 division inside the NMOS mirror would put the ratio of a thin-oxide PMOS copy against a thick-oxide
+NMOS copy into the offset ((delta r / r) x n UT, 0.34 mV a percent). Fix: the settled set drives a differential
+integrator (side A's copy into sa, side B's into sb, each on 30 pF), whose common mode a slow loop (about 20 Hz)
+holds at VR with two matched thick-oxide sinks; the slow start is then common mode, which the output unit (now
+on sa and sb) does not see. The same transient: -0.09 mV at ACQ's fall, -0.13 mV 10 us later, -0.19 mV at 1.2 ms.
+
+**Steered into VR, the acquisition set moved the states.** In the settled mode the 1:1 copies first went to VR,
+whose signal current (the pair's gm times v(P) - v(N)) moved VR: zac at slow read 5.79 deg against 3.52 (schematic,
+nominal). Steered to the rails instead, one open switch with its far side on a rail leaked 0.35 nA out of sa at
+ff, 85 C (block bench offset 31.5 mV). Fix: two switches in series toward sa, their midpoint on VR while ACQ = 0:
+block bench offset 0.41 / 0.20 / 0.02 mV at fast / tt / slow, zac at slow 3.525 deg.
