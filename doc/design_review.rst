@@ -4,8 +4,9 @@ Design review
 The design reviews of yucca-phase, with each failing case, the fix taken into the design, the test or run
 that answers it, and its result. Two reviews read the plan before any circuit existed (the first review,
 DR1 to DR8, and the plan's second review, R2.1 to R2.4); one read the first cut's results (R3.1 to R3.8); one
-read the plan's second revision (DR9 to DR13), and ran no simulation. Each case held for the design as it
-stood. Results name the bench, the corner and whether they come from the schematic or the extracted core
+read the plan's second revision (DR9 to DR13), and ran no simulation; one read the corners work's results
+(R4.1 to R4.4); one read the plan's third revision (DR14 to DR18), and ran no simulation. Each case held for the
+design as it stood. Results name the bench, the corner and whether they come from the schematic or the extracted core
 (yucca_diff drawn by layout/yucca_diff.py and extracted by signoff, capacitance only; every other block is
 its schematic with junction areas and estimated wire loads). "CI" in a result means the CI run of commit dc788a0 on a clean clone (``.ci/run``, ``signoff run`` of both
 configurations); other results name their ``signoff sim`` runs. A case whose part is not built, or
@@ -65,7 +66,7 @@ First review of the plan
      - medium
      - Mismatch gets 1.9 degrees: sigma of the phase at most 0.5 degrees at either edge.
      - the yield row; worst, median and spread of the 30 samples
-     - CI, zac over 30 fixed-seed samples at slow, extracted core: sample 12's operating point failed (gmin and source stepping and the transient fallback), so no figure there; the other 29 samples: phase error worst 47.3 deg, median 13.0, best 4.05, 25 over 6 deg; |Z| 38.2 to 1072 kOhm, median 51.3. Missed; three attempts in the design notes; in signoff/pending.
+     - CI, zac over 30 fixed-seed samples at slow, extracted core: sample 12's operating point failed (gmin and source stepping and the transient fallback), so no figure there; the other 29 samples: phase error worst 47.3 deg, median 13.0, best 4.05, 25 over 6 deg; \|Z\| 38.2 to 1072 kOhm, median 51.3. Missed; three attempts in the design notes; in signoff/pending.
    * - DR8
      - \|Z\| holds only if integrator and port gm move together.
      - medium
@@ -222,8 +223,7 @@ Review of the corners work
 
 The corners work met every locked row but two at the three corners with the core extracted. Its review found
 faults that the rows did not all show; the plan's third revision (architecture, Third revision) answers them.
-R4.1 and R4.3 are answered here; R4.2 and R4.4 (offsets and the operating point, the DC servo) follow with
-the servo.
+R4.1 and R4.3 are answered by the internal reference and R and C at gm/10; R4.2 and R4.4 by the DC servo.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +247,62 @@ the servo.
      - R and C at gm/10 (their lines at 14 units, 2 uS each), which cancel at any equal value; the integrator units' mirrors, the rest, are left to the precision work (architecture, Third revision, 3).
      - ``make contribution GROUP=yucca_port`` (zac's 30 samples at slow, schematic, mismatch on the port units alone) with R and C at gm and at gm/10; the yield row
      - ``make contribution GROUP=yucca_port`` (zac, 30 samples at slow, schematic, mismatch on the port units alone, no DC servo): with R and C at gm, sigma of the phase 10.7 deg at 10 kHz and 11.4 deg at 100 kHz, worst 44.9 deg, median 9.5 deg; at gm/10, 3.30 and 4.31 deg, worst 22.5 deg, median 4.63 deg. What is left of the port's share is F's offset, which moves the states' DC (sigma of VLP 195 mV) until the DC servo holds it. The yield row with every device mismatched (``signoff sim`` zac at slow, 30 samples, schematic): worst 46.0 deg, median 9.07 deg, 19 of 29 over 6 deg; sample 27's operating point failed. The yield row in the CI run of commit d5115aa (extracted core): worst 44.9 deg, median 17.7 deg, 24 of 30 over 6 deg, sigma of VLP's DC 350 mV. The CI run of commit 03f372a read the same worst, median and count (sigma of VLP's DC 344 mV). Missed, in signoff/pending: the port's share is taken, the states' DC (the DC servo) and the integrator units' mirrors stand open.
+   * - R4.2
+     - Offsets move the states: over the 30 samples at slow v(P) - v(N) had sigma 76 mV and VLP 392 mV (zac, schematic), since the element's DC conductance is only H(0)*gm (4 uS at alpha 0.5) against offset currents of about gm*sigma_os; one sample had no operating point at all.
+     - high
+     - The DC servo (``yucca_servo``): a sense OTA integrates v(P) - v(N) onto a differential integrator (two 30 pF Cs), an output unit drives equal and opposite currents into P and out of N; in band it is at most 0.5 % of the element's admittance at 10 kHz.
+     - zac's 30 samples at slow print the residual v(P) - v(N) and the servo's current (own row servo_offset, and servo_offset_nominal at every corner); servo_inband (the servo's admittance at 10 kHz against the element's, every ALPHA code and corner); ``make servo-inband`` (zac's phase at 10 kHz with the servo and with its Cs made 1 F, which keeps the operating point); the yield row
+     - Before the servo (CI run of commit 03f372a, extracted core, 30 samples at slow): phase worst 44.9 deg (sample 17), median 17.7 deg, 24 over 6 deg; \|Z\| 31.6 to 86.9 kOhm, sigma 10.1; sigma of v(P) - v(N) 147 mV, of VLP 344 mV, of VBP 144 mV, of VH 127 mV. With the servo (``signoff sim`` zac at slow, 30 samples, schematic): residual v(P) - v(N) at most 3.65 mV (sample 4), sigma 1.62 mV; the servo's current at most 0.555 uA (sample 13), against a capture of 1.00 uA at slow (block bench), 1.81 times; phase worst 24.0 deg (sample 6), median 5.78 deg, 14 over 6 deg; \|Z\| 33.2 to 86.4 kOhm, sigma 11.3; sigma of VLP 91.8 mV (458 mV in sample 6), of VBP 20.8 mV, of VH 10.2 mV. servo_inband at most 0.18 % (slow, alpha 0.7; schematic, every corner and code); ``make servo-inband``: the phase at 10 kHz moves by at most 0.060 deg (fast, alpha 0.3). servo_offset met; the yield stays missed (signoff/pending): the rest is the integrator units' mirrors (architecture, Third revision, 3).
+   * - R4.4
+     - The operating points of zac's samples 17 and 20, and of wake, func and pup, were reached only by ngspice's transient fallback; sample 12's search alone had taken 13 to 18 minutes of CI.
+     - medium
+     - The DC servo gives v(P) - v(N) a DC path (its integrator is the one floating state, and the operating point solves it); every other node of the power-down state has a DC path through the clamps.
+     - every run's log (signoff's notes name a transient fallback)
+     - ``signoff sim`` zac at slow, 30 samples, schematic: every operating point by dynamic gmin stepping, none by the transient fallback; wake and pup at tt (schematic) likewise; the 30 samples ran in 3.3 minutes on 4 cores (12 CPU-minutes). Figures of the extracted core in the CI run below.
+
+Review of the plan's third revision
+-----------------------------------
+
+The plan's third revision (architecture, Third revision) was read by one reviewer, by hand arithmetic with a small
+linear model of the element and the servo; no circuit was simulated. Each case is answered here by the DC servo.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 6 22 18 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Answered by
+     - Result
+   * - DR14
+     - ACQ as a plain integrator at x100 crosses at 4.1 to 6.4 kHz, where the element's angle is 22 to 59 deg: margins 68, 49 and 31 deg before any lag; it settles too slowly (2 mV at 200 to 370 us against 184 us from BOOST's end to count 192), from P drifting to about 0.4 V while the states are held.
+     - high
+     - ACQ's loop is proportional-plus-integral (Rz 0.84 Mohm in series with side A's Cs while ACQ = 1, a zero near 6.3 kHz); Cs is released with PD, so the servo holds P while BOOST holds the states.
+     - sstab: the servo's loop opened at its sense input with ACQ high and low at every ALPHA code and corner (own row stability_servo); wake's readings at ACQ's fall
+     - ``signoff sim`` sstab at tt, schematic: settled 90.1 / 89.7 / 88.7 deg, in acquisition 94.7 / 84.6 / 71.6 deg (alpha 0.3 / 0.5 / 0.7); wake at tt (schematic): P within 0.31 mV of the settled state when ACQ falls (count 192). Every corner in the CI run below. The wake of the worst mismatch sample is not run.
+   * - DR15
+     - After ACQ falls the settled servo's time constant is milliseconds, and wake read "final" as its last sample, 85 us after the fall, so a port still drifting by millivolts read as settled.
+     - high
+     - ACQ within 1 mV by count 192, its fall at most 0.3 mV; "final" is the settled on-state: a second emulator in the wake deck held at the levels that the sequencer leaves once READY is high, read at its operating point.
+     - wake prints v(P) - v(N) at ACQ's fall, at 250 us and final (port_at_acq_fall_mv, port_at_250us_mv, port_final_mv, acq_settle_err_mv, acq_step_mv); tests/test_post.py holds a port whose last sample is not final, which must fail
+     - ``signoff sim`` wake at tt, schematic: at ACQ's fall (193.3 us after the enable) -0.083 mV, 0.31 mV from final; its step over 10 us 0.044 mV; at 250 us -0.158 mV, 0.23 mV from final; final -0.389 mV; port_settle 16.0 us. Transients of the emulator before the fixes (design notes) stepped by 2 to 7 mV. Every corner in the CI run below.
+   * - DR16
+     - Bias units grown by area for matching put about 30 pF on the tier-2 gate line, which its 0.2 uA feed slews in about 70 us on wake.
+     - medium
+     - BOOST adds feed current to each tier during its 8 us; each line's wake time budgeted beside its sigma.
+     - a yucca_bias wake run at slow with the resized arrays; wake's settle_ib_* figures
+     - Not built yet: the arrays are not resized (the precision work after the model, signoff/pending: yield). wake prints settle_ib_* for the present arrays.
+   * - DR17
+     - The revision's precision budget of sigma at most 0.8 deg leaves 1.9 deg of room at 2.4 sigma: the worst of 30 fixed samples misses it about one time in three.
+     - medium
+     - Sigma of the phase at most 0.5 deg at either edge, from the contribution table's root-sum-square.
+     - the contribution table's RSS at 10 and 100 kHz; one more 30-sample run with other seeds outside CI
+     - Not built yet: the precision work after the model (signoff/pending: yield).
+   * - DR18
+     - A servo that captures about 1.4 to 2 uA with equal and opposite currents needs about 5 uA standing as class A, with the sense amplifier's ACQ current on top: the plan's 3 uA fails.
+     - medium
+     - At most 6 uA standing, capture sized from the 30 samples' largest offset current; the supply budget re-split.
+     - the servo's block bench (``make servo CORNER=...``: standing current in both modes, capture at P and N); idd at every code with the servo
+     - ``make servo`` (schematic, ideal VR and bias): standing 5.20 / 5.12 / 5.34 uA at tt / slow / fast in both modes (the bias lines' 0.32 uA included); capture 1.29 / 1.00 / 1.52 uA, the smaller of P's two signs (N's within 2 %); the largest offset current of the 30 samples at slow 0.555 uA (capture 1.81 times). idd with the servo in the CI run below.
