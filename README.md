@@ -9,7 +9,10 @@ The element is Z = 1/(gm·H(s)), where H is the second-order approximant of the 
 (tau·s)^alpha with 1/tau = 2·pi·31.6 kHz, built as an OTA-C biquad. Three port OTAs close it around the
 terminals: R and C cancel each other, and F drives gm·H(s)·(vP − vN) into P and the same current out of N.
 The element floats: either terminal may move. Inside the macro every node is referenced to an internal
-reference VR, near vdd/2; only the input units sense P − N, and only the port OTAs drive P and N.
+reference VR, near vdd/2; only the input units sense P − N, and only the port OTAs drive P and N. A DC servo
+(yucca_servo) holds v(P) − v(N) at its own offset below the band, against the units' offsets, which the
+element's small DC conductance would otherwise turn into tens of millivolts at P; during the wake-up its
+acquisition mode (ACQ, from the sequencer, until count 192) raises its gain about a hundredfold.
 
 ```
             +- yucca_emu (analog) ------------------------------------------------------+
@@ -20,9 +23,11 @@ reference VR, near vdd/2; only the input units sense P − N, and only the port 
             |    |  +--------+  VR  +--^-------------^-------------+    | senses     | |
             |    |  |yucca_vr|------+--|-------------|------------------>| VH-VR      | |
             |    |  +--------+         | clamps: VH, VBP, VLP at VR     +------------+ |
-            |    |  +---------+        | bias lines off                                |
-            |    |  |yucca_pd |--------+                                               |
-            |    |  +--^------+                                                        |
+            |    |  +---------+        | bias lines off               +------------+ |
+            |    |  |yucca_pd |--------+                              |yucca_servo |<+-- P, N
+            |    |  +--^------+                                       | P-N held   | |
+            |    |     |          ACQ ------------------------------->| below band | |
+            |    |     |                                              +------------+ |
             +----+-----+---------------------------------------------------------------+
  EN RST_N ->+----+-----+-----------------+ PD PDB BOOST ACQ SEL3 SEL5 SEL7 READY, held at their
             | yucca_lsw (on VDD): header  | power-down levels until EN*vlog_ok
@@ -104,7 +109,9 @@ The project needs `signoff`, the project's sign-off tool, installed on the machi
 verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on
 the pending list.
 
-While designing, one bench at one corner: `make sim BENCH=thd CORNER=slow`.
+While designing, one bench at one corner: `make sim BENCH=thd CORNER=slow`. The DC servo alone:
+`make servo CORNER=slow`; its in-band cost, zac's phase at 10 kHz with the servo and with its Cs made 1 F at
+every corner and code: `make servo-inband` (outside CI).
 
 ## Pins
 
@@ -123,10 +130,10 @@ While designing, one bench at one corner: `make sim BENCH=thd CORNER=slow`.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file: yucca_ota, yucca_port, yucca_diff, yucca_bias, yucca_vr (the internal reference), yucca_pd, yucca_lsw (the logic supply switch), yucca_emu, yucca_phase |
+| spice/ | one block a file: yucca_ota, yucca_port, yucca_diff, yucca_bias, yucca_vr (the internal reference), yucca_servo (the DC servo), yucca_pd, yucca_lsw (the logic supply switch), yucca_emu, yucca_phase |
 | rtl/ | yucca_ctrl.sv, the sequencer |
 | layout/ | yucca_diff.py, the differentiator core drawn with the kit's PCells (`make layout`), and the script of its picture (`make layout-png`) |
-| benches/ | ngspice decks: zac, float (the element driven reversed and balanced), thd, stab, idd, pd, pup, wake, func, blocks, diff (the core alone); emu_pins.inc, the supply, pin and reference lines that zac, float, thd and stab share; cosim/, the sequencer for d_cosim; crossings.toml, the crossings' corners (`make crossings`) |
+| benches/ | ngspice decks: zac, float (the element driven reversed and balanced), thd, stab, sstab (the servo's loop), idd, pd, pup, wake, func, blocks, diff (the core alone), servo (the servo alone, `make servo CORNER=...`, with servo.toml); emu_pins.inc, the supply, pin and reference lines that zac, float, thd and stab share; cosim/, the sequencer for d_cosim; crossings.toml, the crossings' corners (`make crossings`) |
 | python/ | measurements (lock-in, THD, settling, phase margin), the main job's report, and the logic netlist writer |
 | signoff/ | the sign-off configurations (the macro, and the drawn core of kind analog), the locked limits and the pending list |
 | tests/ | pytest tests, and the planted faults in tests/faults/ |
