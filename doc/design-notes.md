@@ -528,3 +528,25 @@ whose signal current (the pair's gm times v(P) - v(N)) moved VR: zac at slow rea
 nominal). Steered to the rails instead, one open switch with its far side on a rail leaked 0.35 nA out of sa at
 ff, 85 C (block bench offset 31.5 mV). Fix: two switches in series toward sa, their midpoint on VR while ACQ = 0:
 block bench offset 0.41 / 0.20 / 0.02 mV at fast / tt / slow, zac at slow 3.525 deg.
+
+**Taken out, the servo moved the phase at 10 kHz by 0.30 deg at fast** (zac, alpha 0.5, schematic, the servo's
+instance removed from a copy), more than its own admittance there can account for (0.15 % of the element's,
+servo_inband): without it the states' DC point moved too (P by 11.8 mV at fast), and with it the units' gm.
+`make servo-inband` therefore compares the servo with the same circuit whose Cs is an ideal 1 F: the same
+operating point, no gain in band. With the present servo the phase at 10 kHz moves by at most 0.060 deg
+(fast, alpha 0.3; every corner and code, schematic).
+
+**Every operating point now converges without the transient fallback.** With the servo, v(P) - v(N) has a DC
+path: the servo's integrator is solved by the operating point, and the states follow P. zac's 30 samples at
+slow converge by dynamic gmin stepping (schematic, 3.3 minutes on 4 cores, against a failing sample's 13 to 18
+minutes of CI before), and so do wake and pup at tt and stab at tt. No node is left floating in the power-down
+state: the sequencer's rail VLOG has its pull-down, the servo's foot node sits on its pull-downs' leak.
+
+**pup stopped again at its rail's rise.** With the servo and ACQ, pup at slow stopped at 14.34 ns with
+'timestep too small' on CLK (held low through its 1 kOhm), as the first cut had at a 5 ns step; trapezoidal
+integration ran slow but stopped at tt. Fix: a maximum step of 0.5 ns (slow 393 s, tt 174 s, fast 135 s).
+
+**wake's "final" is a second emulator.** The settled on-state is the operating point of a second yucca_emu in
+the wake deck, its pins held by kit buffers at the levels the sequencer leaves once READY is high, with its own
+reference and port network; the transient carries it at rest (tt: 9.0 minutes, schematic, against 6.6 minutes
+for the extracted core in the CI run of commit 03f372a without it).
