@@ -54,14 +54,24 @@ xsndb hq hq VSS VSS sg13_hv_nmos w=2u l=20u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4
 xsnob dqb hq VSS VSS sg13_hv_nmos w=2u l=20u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; its copy
 * each path to sa is two switches in series whose midpoint goes to VR while ACQ = 0, so the open switch next to sa
 * sees no voltage: one switch alone, its far side on a rail, leaked 0.35 nA out of sa at ff, 85 c (31 mV of offset)
-xqa1 dqa ACQ mqa VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; acq: toward sa
-xqa2 mqa ACQ sa VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; acq: into sa; min l, the kit's highest vth
+xqa1n dqa ACQ mqa VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; acq: toward sa, a transmission gate: near mid-rail at slow a 0.3 um nmos pair alone left the copies out of saturation, and the loop's gain in acquisition fell 10 to 25 times
+xqa1p dqa ACQB mqa VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; its pmos half
+xqa2n mqa ACQ sa VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; acq: into sa; min l, the kit's highest vth
+xqa2p mqa ACQB sa VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; its pmos half
 xqam mqa ACQB VR VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; settled: the midpoint to VR, which takes only the outer switch's leak
 xqa0 dqa ACQB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; settled: the copy's current to VSS; the copy stays saturated, so its gate da does not move
-xqb1 dqb ACQ mqb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; acq: toward sa
-xqb2 mqb ACQ sa VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; acq: out of sa
+xqb1n dqb ACQ mqb VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; acq: toward sa, as xqa1
+xqb1p dqb ACQB mqb VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; its pmos half
+xqb2n mqb ACQ sa VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; acq: out of sa
+xqb2p mqb ACQB sa VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; its pmos half
 xqbm mqb ACQB VR VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; settled: the midpoint to VR
 xqb0 dqb ACQ VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; settled: the copy's current from VDD, pmos on while ACQ = 0
+* dummies on sb, open always, for the junctions and the leak that the four switch devices put on sa: without them
+* the offset at ff, 85 c read 1.27 mV (block bench), with them 0.47 mV
+xdqan sb VSS VR VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xqa2n, gate off
+xdqap sb VDD VR VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xqa2p, gate off
+xdqbn sb VSS VR VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xqb2n, gate off
+xdqbp sb VDD VR VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xqb2p, gate off
 * offset referred to the input, settled: sqrt(0.69^2 + 2*0.35^2 + 0.70^2 x (gm/I of the hv sinks over the pair's,
 * below 1)) = at most 1.1 mV sigma (every device in weak inversion)
 * sense tail from IBS, the same in both modes
