@@ -8,7 +8,7 @@
 *   PS        the sense of P, one net with P in the macro (a pin of its own so that a bench can open the loop there)
 *   PD PDB    power-down (PD = 1, PDB its complement): both Cs clamped to VR, P and N high impedance, every bias off
 * Offsets (Pelgrom, sigma of a pair's dVt = 3.9 mV.um/sqrt(WL) lv NMOS, 2.2 lv PMOS, 9.9 hv NMOS): the sense OTA's
-* input offset at most 1.13 mV sigma (its devices' lines below), within the 1.5 mV that 5 mV in 30 samples allows
+* input offset at most 1.1 mV sigma (its devices' lines below), within the 1.5 mV that 5 mV in 30 samples allows
 .subckt yucca_servo P PS N VR ACQ IBS IBO PD PDB VDD VSS
 
 * ACQB, the complement of ACQ: ACQ is low in power-down (the supply switch's always-on gate), so ACQB is high
