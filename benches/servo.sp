@@ -49,6 +49,8 @@ ac lin 1 1 1
 let gm_s_settled_ns = 1e9*abs(i(vsxf) - i(vsxb))
 echo "gm_s_settled_ns = $&gm_s_settled_ns"
 let offset_sys_mv = 1e3*abs($isx0)/abs(i(vsxf) - i(vsxb))
+let offset_set_mv = 1e3*$isx0/abs(i(vsxf) - i(vsxb))
+echo "offset_set_mv = $&offset_set_mv"
 echo "offset_sys_mv = $&offset_sys_mv"
 * P's own conductance and capacitance with sa and sb held (the loop cut): they belong to the port's rows
 let gp_ns = -1e9*real(i(vp))
@@ -61,9 +63,15 @@ set yh_im = $&yh_im
 let cp_ff = 1e15*yh_im/(2*pi*10k)
 echo "cp_ff = $&cp_ff"
 alter @vacqc[dc] = 1
+op
+let isx1 = i(vsxf) - i(vsxb)
+set isx1 = $&isx1
 ac lin 1 1 1
 let gm_s_acq_ns = 1e9*abs(i(vsxf) - i(vsxb))
 echo "gm_s_acq_ns = $&gm_s_acq_ns"
+* the same in acquisition, and the step between the two that ACQ's fall leaves for the settled loop
+let offset_acq_mv = 1e3*$isx1/abs(i(vsxf) - i(vsxb))
+echo "offset_acq_mv = $&offset_acq_mv"
 alter @vacqc[dc] = 0
 * gm of the output unit: sa driven against sb, current into P and out of N
 alter @vp[acmag] = 0

@@ -13,13 +13,14 @@
 
 * ACQB, the complement of ACQ: ACQ is low in power-down (the supply switch's always-on gate), so ACQB is high
 * and this inverter's nmos, open, is its only leak; minimum l has the kit's highest vth
-xai ACQB ACQ VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; drives only five small gates
+xai ACQB ACQ VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; drives only three small gates
 xap ACQB ACQ VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; pull-up, twice the nmos for about equal edges
 
 * sense OTA, symmetrical, at one current in both modes: NMOS pair in weak inversion (gm = I/(n UT)), PMOS diodes,
 * and two sets of copies. The settled set, 1/128 of each diode, drives a differential integrator, side A (N's)
 * into sa and side B (P's) into sb, each on its own Cs, with a common-mode loop holding their mean at VR; the
-* acquisition set, 1 to 1, drives sa (A's copy in, B's mirrored copy out) while ACQ = 1 and the rails while ACQ = 0.
+* acquisition set, 1 to 1, drives sa (A's copy in, B's mirrored copy out) while ACQ = 1 and is cut at its sources
+* while ACQ = 0.
 * So gm across sa - sb is x100 in acquisition, and no bias node moves when ACQ falls. Failed before: with the tail
 * switched from 40 to 0.86 nA the mirrors' gates slewed for 100 to 200 us after ACQ's fall, the NMOS side a stage
 * later than the PMOS side, and pulled Cs by 7 mV; with a single-ended settled set, its NMOS mirror (0.16 nA on
@@ -45,33 +46,23 @@ xcmp cmd cmd VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4
 xcmq cmg cmd VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; its copy into the sinks' diode: cmg up, the sinks pull sa and sb down (the common-mode loop's sign)
 xcmr2 cmr cmr VDD VDD sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; VR's side's load
 xcmd cmg cmg VSS VSS sg13_hv_nmos w=12u l=10u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u ; the sinks' diode, about 10 nA: w/l 60 times the sinks', so they carry about 0.2 nA; its ratio needs no precision, the loop sets the mean
-* acquisition set: 1 to 1, 20 nA, steered to sa while ACQ = 1 and to the rails while ACQ = 0. Steered into VR, their
-* signal current (gm of the pair times v(P) - v(N)) moved VR and with it the states: the phase at slow read 5.8 deg
-* against 3.5 (zac, schematic)
-xscab dqa da VDD VDD sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; copy of N's side
-xscbb hq db VDD VDD sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; copy of P's side to the nmos diode
-xsndb hq hq VSS VSS sg13_hv_nmos w=2u l=20u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; nmos diode, thick oxide, 20 nA: 40 um2, the acquisition's offset only; about 0.3 pF, a pole near 300 kHz
-xsnob dqb hq VSS VSS sg13_hv_nmos w=2u l=20u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; its copy
-* each path to sa is two switches in series whose midpoint goes to VR while ACQ = 0, so the open switch next to sa
-* sees no voltage: one switch alone, its far side on a rail, leaked 0.35 nA out of sa at ff, 85 c (31 mV of offset)
-xqa1n dqa ACQ mqa VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; acq: toward sa, a transmission gate: near mid-rail at slow a 0.3 um nmos pair alone left the copies out of saturation, and the loop's gain in acquisition fell 10 to 25 times
-xqa1p dqa ACQB mqa VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; its pmos half
-xqa2n mqa ACQ sa VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; acq: into sa; min l, the kit's highest vth
-xqa2p mqa ACQB sa VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; its pmos half
-xqam mqa ACQB VR VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; settled: the midpoint to VR, which takes only the outer switch's leak
-xqa0 dqa ACQB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; settled: the copy's current to VSS; the copy stays saturated, so its gate da does not move
-xqb1n dqb ACQ mqb VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; acq: toward sa, as xqa1
-xqb1p dqb ACQB mqb VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; its pmos half
-xqb2n mqb ACQ sa VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; acq: out of sa
-xqb2p mqb ACQB sa VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; its pmos half
-xqbm mqb ACQB VR VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; settled: the midpoint to VR
-xqb0 dqb ACQ VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; settled: the copy's current from VDD, pmos on while ACQ = 0
-* dummies on sb, open always, for the junctions and the leak that the four switch devices put on sa: without them
-* the offset at ff, 85 c read 1.27 mV (block bench), with them 0.47 mV
-xdqan sb VSS VR VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xqa2n, gate off
-xdqap sb VDD VR VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xqa2p, gate off
-xdqbn sb VSS VR VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xqb2n, gate off
-xdqbp sb VDD VR VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xqb2p, gate off
+* acquisition set: 1 to 1, 20 nA, into sa while ACQ = 1, its two copies cut at their sources while ACQ = 0; their
+* gates (da, and hq, which xscbb keeps at its 20 nA) do not move. Failed before: steered into VR, their signal
+* current (the pair's gm times v(P) - v(N)) moved VR and with it the states (phase at slow 5.8 against 3.5 deg,
+* zac, schematic); steered to the rails through switches, the open switch next to sa leaked as sa moved off VR
+* with the servo's current (P at fast settled 1.8 mV from where acquisition had left it, wake, schematic)
+xscab sa da sqa VDD sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; copy of N's side into sa
+xqa sqa ACQB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; its source switch, on while ACQ = 1, thick oxide: open it leaks almost nothing (a thin-oxide switch leaked about 1 nA through the copy at ff, 85 c, and its dummy on sb left 1.2 mV of offset in acquisition); its gate at VSS or VDD, so it is well on
+xscbb hq db VDD VDD sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; copy of P's side to the nmos diode, on in both modes
+xsndb hq hq VSS VSS sg13_hv_nmos w=1u l=40u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; nmos diode, thick oxide, 20 nA: 40 um2, the acquisition's offset only; w/l 1/40 puts hq nearer sa's level, so its pmos feed and xscab see alike drains (0.15 mV less offset in acquisition at fast than at 2u/20u); about 0.3 pF, a pole near 300 kHz
+xsnob sa hq sqb VSS sg13_hv_nmos w=1u l=40u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; its copy, out of sa
+xqb sqb ACQ VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; its source switch, on while ACQ = 1, thick oxide as xqa
+* dummies on sb: the same two copies with their source switches always open, so that sb carries the junctions and
+* the leak that the acquisition set leaves on sa in the settled mode
+xdsa sb da sda VDD sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as xscab
+xdqa sda VDD VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xqa, always open
+xdsb sb hq sdb VSS sg13_hv_nmos w=1u l=40u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xsnob
+xdqb sdb VSS VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xqb, always open
 * offset referred to the input, settled: sqrt(0.69^2 + 2*0.35^2 + 0.70^2 x (gm/I of the hv sinks over the pair's,
 * below 1)) = at most 1.1 mV sigma (every device in weak inversion)
 * sense tail from IBS, the same in both modes
