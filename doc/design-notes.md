@@ -550,3 +550,20 @@ integration ran slow but stopped at tt. Fix: a maximum step of 0.5 ns (slow 393 
 the wake deck, its pins held by kit buffers at the levels the sequencer leaves once READY is high, with its own
 reference and port network; the transient carries it at rest (tt: 9.0 minutes, schematic, against 6.6 minutes
 for the extracted core in the CI run of commit 03f372a without it).
+
+**Steered to the rails, the acquisition set's open switch leaked as sa moved.** With its copies' drains switched
+between sa and the rails (two switches in series, their midpoint on VR while settled), the switch next to sa saw
+sa - VR, half the output unit's input, once the servo carried current: wake at fast (schematic) read P at +0.73
+mV when ACQ fell against -1.10 mV settled. Fix: the copies' drains on sa in both modes, each cut at its source
+by a thick-oxide switch (a thin-oxide one leaked about 1 nA through the copy at ff, 85 C), with the same copies
+and open switches on sb as dummies. Block bench, settled / acquisition offset: tt -0.20 / -0.29, slow -0.02 /
+-0.32, fast +0.47 / -0.33 mV.
+
+**The power-down state's operating point at slow needs a shunt.** The emulator alone with PD high (the zac deck
+at slow, schematic) failed through dynamic and true gmin and source stepping; with a 1 Tohm shunt on every node
+(ngspice's rshunt) it converged by dynamic gmin stepping, and with 100 Tohm it failed again: in power-down at
+-10 C the nodes behind open switches (the bias arrays behind their line cuts, the units' nodes behind their open
+headers and feet, the servo's foot node and cut copies) are set by leakage alone, femtoamperes at slow. In wake
+the transient fallback then brought the second emulator up latched (v(P) - v(N) -0.54 V). wake, func and pup,
+whose operating point is the power-down state, carry rshunt = 1e12; it moves wake's settled state at slow from
+-0.08 to -0.29 mV. zac, thd, float and stab, whose operating point is the on-state, converge without it.
