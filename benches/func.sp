@@ -68,10 +68,6 @@ xdut p n iref en clk rst_n alpha1 alpha0 ready vdd 0 yucca_phase
 * the default solver: with KLU the operating point at slow failed (thd) or the wake stopped with 'timestep too
 * small' (func), extracted core, once the element had VR
 
-* a 1 Tohm shunt from every node to ground (ngspice's rshunt), as in wake: the macro's power-down state at slow,
-* -10 C, has nodes behind open switches set by leakage alone, and its operating point failed through gmin and
-* source stepping to the transient fallback
-.option rshunt=1e12
 
 .control
 set wr_singlescale

@@ -46,10 +46,6 @@ rn n cm 100
 xdut p n iref en clk rst_n alpha1 alpha0 ready vdd 0 yucca_phase
 .ic v(xdut.vlog)=0
 
-* a 1 Tohm shunt from every node to ground (ngspice's rshunt), as in wake: the macro's power-down state at slow,
-* -10 C, has nodes behind open switches set by leakage alone, and its operating point failed through gmin and
-* source stepping to the transient fallback
-.option rshunt=1e12
 
 .control
 save i(vdd) v(vdd) v(en) v(xdut.vlog) v(xdut.xlsw.vok) v(xdut.clr_n) v(xdut.pd) v(xdut.pdb) v(xdut.boost) v(xdut.sel3)

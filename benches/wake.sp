@@ -84,13 +84,6 @@ xfin pf nf ireff fpd fpdb fboost facq fsel3 fsel5 fsel7 vdd 0 yucca_emu
 * KLU: one run each against the default solver gave the same figures in less time (design notes, CI time); zac
 * keeps the default solver, since a mismatch sample lost its operating point with KLU
 .option klu
-* a 1 Tohm shunt from every node to ground (ngspice's rshunt): in the power-down state at slow, -10 C, the nodes
-* behind open switches (the bias arrays behind their line cuts, the units' nodes behind their open headers and
-* feet, the servo's foot node) are set by leakage alone, and the operating point of the macro in power-down failed
-* through gmin and source stepping; the transient fallback then brought the second emulator up latched, v(P) -
-* v(N) at -0.54 V. With it the operating point converges by dynamic gmin stepping; it moves the settled state by
-* 0.21 mV at slow (-0.29 against -0.08 mV, both the second emulator's operating point, schematic)
-.option rshunt=1e12
 
 .control
 set wr_singlescale

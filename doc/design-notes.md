@@ -564,6 +564,8 @@ at slow, schematic) failed through dynamic and true gmin and source stepping; wi
 (ngspice's rshunt) it converged by dynamic gmin stepping, and with 100 Tohm it failed again: in power-down at
 -10 C the nodes behind open switches (the bias arrays behind their line cuts, the units' nodes behind their open
 headers and feet, the servo's foot node and cut copies) are set by leakage alone, femtoamperes at slow. In wake
-the transient fallback then brought the second emulator up latched (v(P) - v(N) -0.54 V). wake, func and pup,
-whose operating point is the power-down state, carry rshunt = 1e12; it moves wake's settled state at slow from
--0.08 to -0.29 mV. zac, thd, float and stab, whose operating point is the on-state, converge without it.
+the transient fallback then brought the second emulator up latched (v(P) - v(N) -0.54 V). With the servo in, float
+at fast and stab at slow, whose operating point is the on-state, also spent 20 and 28 minutes in it on the
+extracted core (CI run of commit fcc3d39, 51 minutes and 288 CPU-minutes in all). Every deck now carries rshunt =
+1e12 (the configuration's spice options): float at fast and stab at slow, alpha 0.7, converge by dynamic gmin
+stepping in 2.6 and 2.7 minutes; it moves wake's settled state at slow from -0.08 to -0.29 mV.
