@@ -252,13 +252,13 @@ R4.1 and R4.3 are answered by the internal reference and R and C at gm/10; R4.2 
      - high
      - The DC servo (``yucca_servo``): a sense OTA integrates v(P) - v(N) onto a differential integrator (two 30 pF Cs), an output unit drives equal and opposite currents into P and out of N; in band it is at most 0.5 % of the element's admittance at 10 kHz.
      - zac's 30 samples at slow print the residual v(P) - v(N) and the servo's current (own row servo_offset, and servo_offset_nominal at every corner); servo_inband (the servo's admittance at 10 kHz against the element's, every ALPHA code and corner); ``make servo-inband`` (zac's phase at 10 kHz with the servo and with its Cs made 1 F, which keeps the operating point); the yield row
-     - Before the servo (CI run of commit 03f372a, extracted core, 30 samples at slow): phase worst 44.9 deg (sample 17), median 17.7 deg, 24 over 6 deg; \|Z\| 31.6 to 86.9 kOhm, sigma 10.1; sigma of v(P) - v(N) 147 mV, of VLP 344 mV, of VBP 144 mV, of VH 127 mV. With the servo (``signoff sim`` zac at slow, 30 samples, schematic): residual v(P) - v(N) at most 3.66 mV (sample 4), sigma 1.62 mV; the servo's current at most 0.555 uA (sample 13), against a capture of 1.00 uA at slow (block bench), 1.81 times; phase worst 24.0 deg (sample 6), median 5.78 deg, 14 over 6 deg; \|Z\| 33.2 to 86.4 kOhm, sigma 11.3; sigma of VLP 91.8 mV (458 mV in sample 6), of VBP 20.8 mV, of VH 10.2 mV. servo_inband at most 0.18 % (slow, alpha 0.7); ``make servo-inband`` (schematic, every corner and code, a servo before its last change of the acquisition set, which acts in acquisition only): the phase at 10 kHz moves by at most 0.060 deg (fast, alpha 0.3). servo_offset met; the yield stays missed (signoff/pending): the rest is the integrator units' mirrors (architecture, Third revision, 3).
+     - Before the servo (CI run of commit 03f372a, extracted core, 30 samples at slow): phase worst 44.9 deg (sample 17), median 17.7 deg, 24 over 6 deg; \|Z\| 31.6 to 86.9 kOhm, sigma 10.1; sigma of v(P) - v(N) 147 mV, of VLP 344 mV, of VBP 144 mV, of VH 127 mV. With the servo (``signoff sim`` zac at slow, 30 samples, schematic): residual v(P) - v(N) at most 3.66 mV (sample 4), sigma 1.62 mV; the servo's current at most 0.555 uA (sample 13), against a capture of 1.00 uA at slow (block bench), 1.81 times; phase worst 24.0 deg (sample 6), median 5.78 deg, 14 over 6 deg; \|Z\| 33.2 to 86.4 kOhm, sigma 11.3; sigma of VLP 91.8 mV (458 mV in sample 6), of VBP 20.8 mV, of VH 10.2 mV. servo_inband at most 0.18 % (slow, alpha 0.7); ``make servo-inband`` (schematic, every corner and code, a servo before its last change of the acquisition set, which acts in acquisition only): the phase at 10 kHz moves by at most 0.060 deg (fast, alpha 0.3). CI run of commit 17d1446 (extracted core, 30 samples at slow): residual at most 3.70 mV (sample 15), servo current at most 0.568 uA, phase worst 10.02 deg (sample 30), median 6.17 deg, 17 over 6 deg, \|Z\| 33.6 to 61.5 kOhm, sigma of VLP 32.9 mV, of VBP 16.3 mV, of VH 10.6 mV. servo_offset met; the yield stays missed (signoff/pending): the rest is the integrator units' mirrors (architecture, Third revision, 3).
    * - R4.4
      - The operating points of zac's samples 17 and 20, and of wake, func and pup, were reached only by ngspice's transient fallback; sample 12's search alone had taken 13 to 18 minutes of CI.
      - medium
      - The DC servo gives v(P) - v(N) a DC path (its integrator is the one floating state, and the operating point solves it); every other node of the power-down state has a DC path through the clamps.
      - every run's log (signoff's notes name a transient fallback)
-     - ``signoff sim`` zac at slow, 30 samples, schematic: every operating point by dynamic gmin stepping, none by the transient fallback (3.3 minutes on 4 cores, 12 CPU-minutes). The power-down state, the operating point of wake, func and pup, did not converge at slow even for the emulator alone: its nodes behind open switches are set by leakage alone (design notes); these three decks carry a 1 Tohm shunt on every node (ngspice's rshunt), and wake then converges at tt, slow and fast by dynamic gmin stepping (schematic). The extracted core in the CI run below.
+     - ``signoff sim`` zac at slow, 30 samples, schematic: every operating point by dynamic gmin stepping, none by the transient fallback (3.3 minutes on 4 cores, 12 CPU-minutes). The power-down state, the operating point of wake, func and pup, did not converge at slow even for the emulator alone: its nodes behind open switches are set by leakage alone (design notes); these three decks carry a 1 Tohm shunt on every node (ngspice's rshunt), and wake then converges at tt, slow and fast by dynamic gmin stepping (schematic). The CI run of commit 17d1446 (extracted core, every corner): no run by the transient fallback.
 
 Review of the plan's third revision
 -----------------------------------
@@ -281,13 +281,13 @@ linear model of the element and the servo; no circuit was simulated. Each case i
      - high
      - ACQ's loop is proportional-plus-integral (Rz 0.84 Mohm in series with side A's Cs while ACQ = 1, a zero near 6.3 kHz); Cs is released with PD, so the servo holds P while BOOST holds the states.
      - sstab: the servo's loop opened at its sense input with ACQ high and low at every ALPHA code and corner (own row stability_servo); wake's readings at ACQ's fall
-     - ``signoff sim`` sstab, schematic, settled / in acquisition, the least of alpha 0.3, 0.5, 0.7: tt 88.7 / 71.0, slow 89.1 / 80.8, fast 88.1 / 61.3 deg (acquisition crossings 2 to 4.4 kHz at tt). wake (schematic): P within 0.085 (tt), 0.091 (slow) and 1.21 mV (fast) of the settled state when ACQ falls. The wake of the worst mismatch sample is not run.
+     - ``signoff sim`` sstab, schematic, settled / in acquisition, the least of alpha 0.3, 0.5, 0.7: tt 88.7 / 71.0, slow 89.1 / 80.8, fast 88.1 / 61.3 deg (acquisition crossings 2 to 4.4 kHz at tt). wake (schematic): P within 0.085 (tt), 0.091 (slow) and 1.21 mV (fast) of the settled state when ACQ falls. CI run of commit 17d1446 (extracted core): sstab's least margin 70.0 / 79.8 / 60.3 deg at tt / slow / fast (stability_servo met). The wake of the worst mismatch sample is not run.
    * - DR15
      - After ACQ falls the settled servo's time constant is milliseconds, and wake read "final" as its last sample, 85 us after the fall, so a port still drifting by millivolts read as settled.
      - high
      - ACQ within 1 mV by count 192, its fall at most 0.3 mV; "final" is the settled on-state: a second emulator in the wake deck held at the levels that the sequencer leaves once READY is high, read at its operating point.
      - wake prints v(P) - v(N) at ACQ's fall, at 250 us and final (port_at_acq_fall_mv, port_at_250us_mv, port_final_mv, acq_settle_err_mv, acq_step_mv); tests/test_post.py holds a port whose last sample is not final, which must fail
-     - ``signoff sim`` wake, schematic, tt / slow / fast: at ACQ's fall (193.3 us after the enable) -0.49 / -0.38 / -0.21 mV, 0.085 / 0.091 / 1.21 mV from final; its step over 10 us 0.14 / 0.11 / 0.17 mV; at 250 us 0.20 / 0.35 / 0.83 mV from final; final -0.57 / -0.29 / -1.42 mV; port_settle 23.1 / 35.2 / 73.3 us (wake_port met). The fall is met at every corner; the 1 mV by count 192 is missed at fast by 0.21 mV: the sense OTA's offset differs between its two modes by 0.80 mV at fast (block bench: +0.47 settled, -0.33 mV in acquisition), left by the acquisition set's drains against its diodes'; open, for the precision work (a cascode on the acquisition set). Transients of the emulator before the fixes (design notes) stepped by 2 to 7 mV.
+     - ``signoff sim`` wake, schematic, tt / slow / fast: at ACQ's fall (193.3 us after the enable) -0.49 / -0.38 / -0.21 mV, 0.085 / 0.091 / 1.21 mV from final; its step over 10 us 0.14 / 0.11 / 0.17 mV; at 250 us 0.20 / 0.35 / 0.83 mV from final; final -0.57 / -0.29 / -1.42 mV; port_settle 23.1 / 35.2 / 73.3 us (wake_port met). CI run of commit 17d1446 (extracted core), tt / slow / fast: 0.002 / 0.65 / 1.23 mV from final at ACQ's fall, step 0.14 / 0.18 / 0.16 mV, at 250 us 0.26 / 1.01 / 0.88 mV from final, port_settle 26.4 / 46.3 / 74.4 us. The fall is met at every corner; the 1 mV by count 192 is missed at fast by 0.21 mV: the sense OTA's offset differs between its two modes by 0.80 mV at fast (block bench: +0.47 settled, -0.33 mV in acquisition), left by the acquisition set's drains against its diodes'; open, for the precision work (a cascode on the acquisition set). Transients of the emulator before the fixes (design notes) stepped by 2 to 7 mV.
    * - DR16
      - Bias units grown by area for matching put about 30 pF on the tier-2 gate line, which its 0.2 uA feed slews in about 70 us on wake.
      - medium

@@ -569,3 +569,12 @@ at fast and stab at slow, whose operating point is the on-state, also spent 20 a
 extracted core (CI run of commit fcc3d39, 51 minutes and 288 CPU-minutes in all). Every deck now carries rshunt =
 1e12 (the configuration's spice options): float at fast and stab at slow, alpha 0.7, converge by dynamic gmin
 stepping in 2.6 and 2.7 minutes; it moves wake's settled state at slow from -0.08 to -0.29 mV.
+
+**CI over its time with the servo in.** The CI run of commit 17d1446 on a clean clone (../shared beside it) was
+green (SIGNOFF PASS for the core, SIGNOFF OPEN for the macro, faults 3 of 3) but took 42.5 minutes of wall time and
+263 CPU-minutes on 8 cores, against 30 and 200 (commit fcc3d39, before rshunt: 51.1 minutes, 288 CPU-minutes).
+Its longest runs: stab at fast 24 minutes (extracted core, three copies' operating points), wake 13 to 14
+minutes a corner (the second emulator, for the settled state, costs about 6 of them), idd 11, func 8 to 11 for
+each of its five runs, pup at slow 7 (the 0.5 ns step). Not yet done: cutting wake's second emulator (its
+operating point solved once in a deck of its own), stab at fast's operating point (nodesets from the design's
+own state on the servo's nodes), and func's alpha runs.
