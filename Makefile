@@ -10,12 +10,24 @@ CORNER ?= tt
 LOGIC := build/logic/yucca_ctrl.sp
 # the drawn differentiator core (set before `build`, whose prerequisites are expanded where they are read)
 LAYOUT := build/layout/yucca_diff.gds
+# nodesets from the design's own settled state (benches/state, written by make nodesets), one file for each instance
+# of the emulator or its core in the AC decks
+NODESET_EMU := xdut xfwd xrev xbal xfin
+NODESET_CORE := xport xint xres xsrv
+NODESET := $(foreach i,$(NODESET_EMU) $(NODESET_CORE),build/nodeset/$(i).inc)
+STATES := benches/state/schematic.txt benches/state/extracted.txt
 
-.PHONY: all build impedance servo servo-inband sim test signoff pending check clean crossings layout layout-png contribution
+.PHONY: all build impedance servo servo-inband sim test signoff pending check clean crossings layout layout-png contribution \
+  nodesets
 
 all: build
 
-build: $(LOGIC) $(LAYOUT)
+build: $(LOGIC) $(LAYOUT) $(NODESET)
+
+# the extracted state last: where a node has both, its figure is the one that the sign-off's runs start from
+$(NODESET) &: $(STATES) python/yucca/nodeset.py
+	PYTHONPATH=python $(PYTHON) -m yucca.nodeset expand --out build/nodeset $(addprefix --emulator ,$(NODESET_EMU)) \
+	  $(addprefix --core ,$(NODESET_CORE)) $(STATES)
 
 $(LOGIC): rtl/yucca_ctrl.sv python/logic_netlist.py benches/cosim/yucca_ctrl_cosim.v
 	TMPDIR=/tmp $(PYTHON) python/logic_netlist.py rtl/yucca_ctrl.sv $@
@@ -34,7 +46,7 @@ layout-png: $(LAYOUT)
 # the main job: the emulator's impedance at typical, the zac deck run by ngspice with the kit's settings, one thread;
 # it prints |Z| and phase against frequency and fails only if the run does; the rows are judged by `make check`
 RUN := build/impedance
-impedance:
+impedance: $(NODESET)
 	rm -rf $(RUN) && mkdir -p $(RUN)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(RUN)/.spiceinit
 	echo "set num_threads=1" >> $(RUN)/.spiceinit
@@ -87,6 +99,19 @@ contribution: build
 	-$(SIGNOFF) sim $(CONFIG) zac --corner slow --samples 30 --schematic -j 4 -D netlists=$(GROUP_DIR)/spice \
 	  --out $(GROUP_DIR)/run > $(GROUP_DIR)/sim.log 2>&1
 	PYTHONPATH=python $(PYTHON) -m yucca.contribution spread $(GROUP_DIR)/run/spec/zac | tee $(GROUP_DIR)/spread.txt
+
+# outside CI, after a change of the design: the settled on-state again (zac's operating point at every corner and
+# ALPHA code, nominal devices, extracted and schematic), written to benches/state for the nodesets
+NODESET_DIR := build/nodeset-runs
+nodesets: build
+	rm -rf $(NODESET_DIR)
+	for netlist in extracted schematic; do \
+	  $(SIGNOFF) sim $(CONFIG) zac --corner tt,slow,fast --samples 0 --at alpha=0.3,0.5,0.7 -j 8 \
+	    $$( [ $$netlist = schematic ] && echo --schematic ) --out $(NODESET_DIR)/$$netlist > $(NODESET_DIR).$$netlist.log 2>&1; \
+	  PYTHONPATH=python $(PYTHON) -m yucca.nodeset solve $(NODESET_DIR)/$$netlist/spec/zac --netlist $$netlist -j 8 \
+	    > $(NODESET_DIR)/$$netlist.txt || exit 1; \
+	  cp $(NODESET_DIR)/$$netlist.txt benches/state/$$netlist.txt; \
+	done
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider

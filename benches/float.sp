@@ -45,6 +45,11 @@ vportb spb pb 0
 vnretb nb snb 0
 xbal pb nb irefb pd pdb boost acq sel3 sel5 sel7 vdd 0 yucca_emu
 
+* each copy's operating point starts from the design's own settled state, as zac's
+.include ../build/nodeset/xfwd.inc
+.include ../build/nodeset/xrev.inc
+.include ../build/nodeset/xbal.inc
+
 .control
 ac dec 40 1k 1meg
 * Z = v(P,N) over the current into P: into P's pin for the forward and balanced drives, out of P's for the

@@ -35,6 +35,9 @@ xsrv p4 p4 pss4 n4 vr4 vh4 vh4 vh4 vbp4 vlp4 iref4 pd pdb boost acqs sel3 sel5 s
 * the element's nodes start from the design's own state, near vdd/2, as in stab
 .nodeset v(vr4)={vdd/2} v(vh4)={vdd/2} v(vbp4)={vdd/2} v(vlp4)={vdd/2} v(p4)={vdd/2}
 
+* and its inner nodes from the design's own settled state (ACQ low), as zac's
+.include ../build/nodeset/xsrv.inc
+
 .control
 set wr_singlescale
 set wr_vecnames

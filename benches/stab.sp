@@ -67,6 +67,12 @@ xres p3 ps3 ps3 cm vr3 vh3 vhi3 vhr3 vbp3 vlp3 iref3 pd pdb boost acq sel3 sel5 
 .nodeset v(vr1)={vdd/2} v(vh1)={vdd/2} v(vbp1)={vdd/2} v(vlp1)={vdd/2} v(p1)={vdd/2}
 .nodeset v(vr2)={vdd/2} v(vh2)={vdd/2} v(vbp2)={vdd/2} v(vlp2)={vdd/2} v(p2)={vdd/2}
 .nodeset v(vr3)={vdd/2} v(vh3)={vdd/2} v(vbp3)={vdd/2} v(vlp3)={vdd/2} v(p3)={vdd/2}
+* and each copy's inner nodes from the design's own settled state at the corner and code, as zac's: by dynamic
+* gmin stepping the three copies' operating point at ff, 85 C, alpha 0.5 took 2,156 Newton iterations and 18
+* minutes, its pivots' fill-in 4.6 times the matrix; from the state, 13 iterations and 1.5 minutes with the AC sweep
+.include ../build/nodeset/xport.inc
+.include ../build/nodeset/xint.inc
+.include ../build/nodeset/xres.inc
 
 .control
 set wr_singlescale

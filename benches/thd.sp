@@ -26,6 +26,9 @@ rn nret cm 100
 
 xdut p n iref pd pdb boost acq sel3 sel5 sel7 vdd 0 yucca_emu
 
+* the operating point starts from the design's own settled state, as zac's
+.include ../build/nodeset/xdut.inc
+
 * the default solver: with KLU the operating point at slow failed (thd) or the wake stopped with 'timestep too
 * small' (func), extracted core, once the element had VR
 

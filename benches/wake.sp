@@ -80,6 +80,10 @@ rsrcf pf cm 1meg
 csrcf pf cm 10p
 rnf nf cm 100
 xfin pf nf ireff fpd fpdb fboost facq fsel3 fsel5 fsel7 vdd 0 yucca_emu
+* its operating point starts from the design's own settled state at the corner, as zac's, at ALPHA 00 (alpha 0.5,
+* a parameter that only the nodesets read)
+.param alpha=0.5
+.include ../build/nodeset/xfin.inc
 
 * KLU: one run each against the default solver gave the same figures in less time (design notes, CI time); zac
 * keeps the default solver, since a mismatch sample lost its operating point with KLU

@@ -27,6 +27,11 @@ rn nret cm 100
 
 xdut p n iref pd pdb boost acq sel3 sel5 sel7 vdd 0 yucca_emu
 
+* the operating point starts from the design's own settled state at the corner and ALPHA code, as nodesets (make
+* nodesets writes the state, make build the nodesets): by dynamic gmin stepping zac's took 2,466 Newton iterations,
+* 55 of the run's 57 s (slow, sample 8, extracted core); from the state, 9 to 16. It is solved in full from there
+.include ../build/nodeset/xdut.inc
+
 * keepopinfo keeps the operating point that the AC analysis solves as a plot of its own (op1), from which the
 * states' DC against VR is printed: a separate op solved the same point again (by gmin stepping, about 20 s)
 .option keepopinfo
