@@ -60,30 +60,9 @@ rn n cm 100
 
 xdut p n iref en clk rst_n alpha1 alpha0 ready vdd 0 yucca_phase
 
-* the settled on-state, "final" for the port's settling: a second emulator whose control pins kit buffers hold at
-* the levels that the sequencer leaves once READY is high (PD low, BOOST low, ACQ low, SEL5 for ALPHA 00), with its
-* own reference and the same port network. Its operating point is the state that the wake settles towards: the
-* settled servo's time constant (1.8 to 3.3 ms) lies far beyond the run, so its last sample is not final
-vfoff foff 0 0
-vfon fon 0 {vdd}
-xfpd fpd foff vdd 0 sg13g2_buf_1
-xfpdb fpdb fon vdd 0 sg13g2_buf_1
-xfboost fboost foff vdd 0 sg13g2_buf_1
-xfacq facq foff vdd 0 sg13g2_buf_1
-xfsel3 fsel3 foff vdd 0 sg13g2_buf_1
-xfsel5 fsel5 fon vdd 0 sg13g2_buf_1
-xfsel7 fsel7 foff vdd 0 sg13g2_buf_1
-ireff 0 ireff dc 10u
-rreff ireff 0 10meg
-creff ireff 0 1p
-rsrcf pf cm 1meg
-csrcf pf cm 10p
-rnf nf cm 100
-xfin pf nf ireff fpd fpdb fboost facq fsel3 fsel5 fsel7 vdd 0 yucca_emu
-* its operating point starts from the design's own settled state at the corner, as zac's, at ALPHA 00 (alpha 0.5,
-* a parameter that only the nodesets read)
-.param alpha=0.5
-.include ../build/nodeset/xfin.inc
+* the settled on-state, "final" for the port's settling, is not this run's last sample: the settled servo's time
+* constant (1.8 to 3.3 ms) lies far beyond it. The post solves it after the run as an operating point of its own
+* (benches/wake_settled.sp, with this run's header)
 
 * KLU: one run each against the default solver gave the same figures in less time (design notes, CI time); zac
 * keeps the default solver, since a mismatch sample lost its operating point with KLU
@@ -93,7 +72,6 @@ xfin pf nf ireff fpd fpdb fboost facq fsel3 fsel5 fsel7 vdd 0 yucca_emu
 set wr_singlescale
 set wr_vecnames
 save v(p) v(n) v(xdut.xemu.vr) v(en) v(ready) v(xdut.pd) v(xdut.boost) v(xdut.acq) v(xdut.sel5) v(xdut.vlog) v(xdut.xlsw.vok)
-save v(pf) v(nf)
 save @n.xdut.xemu.xcore.xports.xr1.xb.nsg13_lv_nmos[ids] @n.xdut.xemu.xcore.xports.xc1.xb.nsg13_lv_nmos[ids]
 save @n.xdut.xemu.xcore.xports.xf1.xb.nsg13_lv_nmos[ids]
 * the differentiator is drawn and extracted flat, so its lines are read where yucca_bias drives them: the sum of
@@ -116,8 +94,7 @@ let ib_i2 = @n.xdut.xemu.xcore.xbias.xi2c.nsg13_lv_pmos[ids]
 let ib_beta = @n.xdut.xemu.xcore.xbias.xt35c.nsg13_lv_pmos[ids]
 let ib_gam = @n.xdut.xemu.xcore.xbias.xgc.nsg13_lv_pmos[ids] + @n.xdut.xemu.xcore.xbias.xg35c.nsg13_lv_pmos[ids] + @n.xdut.xemu.xcore.xbias.xg5c.nsg13_lv_pmos[ids]
 let vr = v(xdut.xemu.vr)
-let final = v(pf) - v(nf)
-wrdata wake.txt v(en) v(p) v(n) vr v(xdut.acq) final ib_r ib_c ib_f ib_h ib_in ib_l ib_b ib_i1 ib_i2 ib_beta ib_gam
+wrdata wake.txt v(en) v(p) v(n) vr v(xdut.acq) ib_r ib_c ib_f ib_h ib_in ib_l ib_b ib_i1 ib_i2 ib_beta ib_gam
 * the aborted wake: the rail's peak, the power-good and the outputs held at their power-down levels
 meas tran abort_vlog_v max v(xdut.vlog) from=14u to=14.5u
 meas tran abort_ok_v max v(xdut.xlsw.vok) from=14u to=19.9u

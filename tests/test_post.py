@@ -122,6 +122,12 @@ def test_thd_fails_on_a_garbled_table(tmp_path, capsys):
     assert code == 1 and "not a number" in err
 
 
+def write_settled(tmp_path, final):
+    """The settled state's table, as the settled deck's wrdata writes it after the run."""
+    (tmp_path / "settled").mkdir(exist_ok=True)
+    (tmp_path / "settled" / "settled.txt").write_text(f"final\n{final:.9e}\n")
+
+
 def wake_table(tmp_path, slow_line):
     """Two wakes: EN rises at 10 us and 60 us; the figures must be those of the second."""
     t = np.linspace(0, 400e-6, 40001)
@@ -133,8 +139,9 @@ def wake_table(tmp_path, slow_line):
     reference = np.where(t > 60e-6, 0.62 - 20e-3 * np.exp(-after / 0.5e-6), 0.6)
     columns = {"ib_f": fast, "ib_beta": slow} if slow_line else {"ib_f": fast}
     acq = np.where((t > 60e-6) & (t < 252e-6), 1.2, 0.0)
-    write(tmp_path / "wake.txt", ["time", "v(en)", "v(p)", "v(n)", "vr", "v(xdut.acq)", "final", *columns],
-          [t, enable, 0.6 + port, np.full_like(t, 0.6), reference, acq, np.zeros_like(t), *columns.values()])
+    write(tmp_path / "wake.txt", ["time", "v(en)", "v(p)", "v(n)", "vr", "v(xdut.acq)", *columns],
+          [t, enable, 0.6 + port, np.full_like(t, 0.6), reference, acq, *columns.values()])
+    write_settled(tmp_path, 0.0)
 
 
 def test_wake_settling_of_the_second_wake(tmp_path, capsys):
@@ -156,8 +163,9 @@ def acquisition_table(tmp_path, final, tail):
     acq = np.where((t > 60e-6) & (t < 252e-6), 1.2, 0.0)
     line = np.where(t > 60e-6, 2e-6 * (1 - np.exp(-after / 1e-6)), 0.0)
     reference = np.where(t > 60e-6, 0.62 - 20e-3 * np.exp(-after / 0.5e-6), 0.6)
-    write(tmp_path / "wake.txt", ["time", "v(en)", "v(p)", "v(n)", "vr", "v(xdut.acq)", "final", "ib_f"],
-          [t, enable, 0.6 + port, np.full_like(t, 0.6), reference, acq, np.full_like(t, final), line])
+    write(tmp_path / "wake.txt", ["time", "v(en)", "v(p)", "v(n)", "vr", "v(xdut.acq)", "ib_f"],
+          [t, enable, 0.6 + port, np.full_like(t, 0.6), reference, acq, line])
+    write_settled(tmp_path, final)
 
 
 def test_wake_acquisition_readings(tmp_path, capsys):
@@ -180,14 +188,14 @@ def test_wake_port_against_the_settled_state_not_the_last_sample(tmp_path, capsy
     assert code == 1 and "outside its band at the end" in err
 
 
-def test_wake_fails_without_the_final_column(tmp_path, capsys):
+def test_wake_fails_without_the_settled_state(tmp_path, capsys):
     t = np.linspace(0, 400e-6, 4001)
     enable = np.where(t > 60e-6, 1.2, 0.0)
     write(tmp_path / "wake.txt", ["time", "v(en)", "v(p)", "v(n)", "vr", "v(xdut.acq)", "ib_f"],
           [t, enable, np.full_like(t, 0.6), np.full_like(t, 0.6), np.full_like(t, 0.6), enable,
            np.where(t > 60e-6, 1e-6, 0.0)])
     code, _, err = run(capsys, ["--dir", str(tmp_path), "wake", "--edge", "1"])
-    assert code == 1 and "final" in err
+    assert code == 1 and "settled.txt is missing" in err
 
 
 def test_wake_fails_without_the_reference_column(tmp_path, capsys):
@@ -213,8 +221,9 @@ def test_wake_follows_the_third_edge_after_an_aborted_rise(tmp_path, capsys):
     port = np.where(t > 60e-6, 20e-3 * np.exp(-after / 30e-6), 20e-3)
     reference = np.where(t > 60e-6, 0.6 + 30e-3 * (1 - np.exp(-after / 1e-6)), 0.6)
     acq = np.where((t > 60e-6) & (t < 252e-6), 1.2, 0.0)
-    write(tmp_path / "wake.txt", ["time", "v(en)", "v(p)", "v(n)", "vr", "v(xdut.acq)", "final", "ib_f"],
-          [t, enable, 0.6 + port, np.full_like(t, 0.6), reference, acq, np.zeros_like(t), line])
+    write(tmp_path / "wake.txt", ["time", "v(en)", "v(p)", "v(n)", "vr", "v(xdut.acq)", "ib_f"],
+          [t, enable, 0.6 + port, np.full_like(t, 0.6), reference, acq, line])
+    write_settled(tmp_path, 0.0)
     code, figures, _ = run(capsys, ["--dir", str(tmp_path), "wake", "--edge", "3"])
     assert code == 0
     assert figures["bias_settle_us"] == pytest.approx(2 * np.log(100), rel=1e-2)

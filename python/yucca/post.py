@@ -79,16 +79,20 @@ def wake(args):
         bias[name] = measure.settle_time(t, current, start, args.bias_tolerance * abs(current[-1]))
     port = wrdata.column(data, "v(p)", path) - wrdata.column(data, "v(n)", path)
     reference = wrdata.column(data, "vr", path)
-    # "final" is the settled on-state, an operating point of its own (the bench's column final), never the run's
-    # last sample: the settled servo moves P for milliseconds after the run ends
-    final = wrdata.column(data, "final", path)
+    # "final" is the settled on-state, an operating point of its own that python/yucca/settled.py solves after the
+    # run (settled/settled.txt), never the run's last sample: the settled servo moves P for milliseconds after the
+    # run ends
+    settled = _folder(args) / "settled" / "settled.txt"
+    final = wrdata.column(wrdata.read(settled), "final", settled)
+    if len(final) != 1:
+        raise measure.MeasureError(f"{settled}: expected one operating point, found {len(final)} rows")
+    final = float(final[0])
     figures = {f"settle_{name}_us": value * 1e6 for name, value in bias.items()}
     figures["bias_settle_us"] = max(bias.values()) * 1e6
-    figures["port_settle_us"] = measure.settle_time(t, port, start, args.port_tolerance, final=final[0]) * 1e6
-    figures["port_final_mv"] = final[0] * 1e3
-    figures["final_drift_mv"] = float(np.max(np.abs(final - final[0]))) * 1e3
+    figures["port_settle_us"] = measure.settle_time(t, port, start, args.port_tolerance, final=final) * 1e6
+    figures["port_final_mv"] = final * 1e3
     figures["vr_settle_us"] = measure.settle_time(t, reference, start, args.vr_tolerance) * 1e6
-    figures.update(_acquisition(t, port, wrdata.column(data, "v(xdut.acq)", path), start, final[0], args, path))
+    figures.update(_acquisition(t, port, wrdata.column(data, "v(xdut.acq)", path), start, final, args, path))
     return figures
 
 

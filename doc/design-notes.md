@@ -578,3 +578,32 @@ minutes a corner (the second emulator, for the settled state, costs about 6 of t
 each of its five runs, pup at slow 7 (the 0.5 ns step). Not yet done: cutting wake's second emulator (its
 operating point solved once in a deck of its own), stab at fast's operating point (nodesets from the design's
 own state on the servo's nodes), and func's alpha runs.
+
+**The operating points by gmin stepping were most of CI's time.** A zac run at slow (sample 8, extracted core)
+spent 55 of its 57 s in its operating point: direct Newton failed (also with 1,000 iterations), and dynamic gmin
+stepping took 2,466 iterations; forced instead (gminsteps=20, or 0 for source stepping alone), the fixed gmin
+ladder and source stepping failed and fell back to the transient. stab at
+fast, alpha 0.5 alone took 18 minutes in 2,156 iterations, its pivots' fill-in 4.6 times the matrix (711,000
+non-zeroes against 155,000) from the repeated reorders. With every node of the circuit nodeset to the state that
+it converged to, the same point took 9 iterations and 2.2 s, at the same figures (v(P) - v(N) -0.13982 against
+-0.13992 mV); with the named nodes alone (444, none of the drawn core's own nets) it still took 2,472. Cause: the
+nodes inside the drawn core's OTA units, whose start from zero puts every loop in a rail. Fix: nodesets from the
+design's own settled state. `make nodesets` solves zac's operating point at every corner and ALPHA code, nominal
+devices, extracted and schematic, and writes the emulator's node voltages to benches/state; `make build` writes,
+for each instance of the emulator or its core that a deck holds, one block of .nodeset lines for each corner and
+code, chosen by .if on vdd and alpha. The values are plain numbers: ngspice passes over a plain nodeset on a node
+that the netlist lacks (a schematic name in a run of the extracted core), but stops with '.nodeset syntax error'
+on a braced expression there. A sample's operating point from the nominal state of its corner took 13 to 16
+iterations (slow, samples 1, 5, 12, 30); alpha 0.3 and 0.7 at fast from alpha 0.5's state did not (gmin stepping
+again), hence a block for each code. ``signoff sim`` at one corner, extracted core, against the CI run of commit
+17d1446: stab at fast 236 s against 1,478, at tt 205 against 467, at slow 211 against 636, every margin within
+0.02 deg; float at fast 136 s against 190; thd at fast 169 against 246; zac's 30 samples at slow 11 s a run
+against about 55, yield, servo_offset and the nominal rows the same to four digits. sstab's runs with ACQ high
+still step gmin: the state holds the settled mode only.
+
+**wake's second emulator.** The settled on-state that wake's port settles towards was a second emulator in the
+wake deck, which cost about 6 of a corner's 14 minutes in the transient, where it did nothing. It is now solved
+after the run, as an operating point of its own (benches/wake_settled.sp, run by python/yucca/settled.py in
+wake's post with that run's header: the corner's models, options, temperature, supply and cells): 10 s at tt,
+final -0.572513 mV against -0.572465 from the second emulator (the CI run of commit 17d1446's wake at tt). Under a
+mismatch seed it draws its own devices, as the second emulator did: it is the nominal settled state.
