@@ -29,7 +29,8 @@ vcm cm 0 {vdd/2}
 * pulse: a pulse's corners are breakpoints, after each of which ngspice cuts its step to a tenth (func at tt
 * over 60 us at a 100 ns maximum step: 3,303 time points with the pulse, 1,821 with this clock; 32 against 10
 * a microsecond once the wake-up is over). Only the cosimulated sequencer's bridge sees CLK, which it reads at
-* each time point: an edge registers at the first step past it, up to one maximum step (200 ns) late
+* each time point: an edge registers at the first step past it, up to one maximum step (400 ns) late; each half
+* period (500 ns) holds at least one step, so no edge is lost
 bclk clkin 0 v={vdd/2*(1 + tanh(175*sin(2*pi*1meg*(time - 0.25u))))}
 vrst rstin 0 pwl(0 0 4u 0 4.002u {vdd})
 ven enin 0 pwl(0 0 5u 0 5.002u {vdd})
@@ -73,8 +74,10 @@ xdut p n iref en clk rst_n alpha1 alpha0 ready vdd 0 yucca_phase
 set wr_singlescale
 set wr_vecnames
 save v(p) v(n) i(vport) v(ready) v(en) v(xdut.pd) v(xdut.boost) v(xdut.sel3) v(xdut.sel5) v(xdut.sel7)
-* maximum step 200 ns: at tt 1.2052 deg against 1.2050 with 100 ns, in 382 s against 564 s of CPU
-tran 100n 380u 0 200n
+* maximum step 400 ns: at tt, extracted core, -43.7582 deg and 47.607 kOhm against -43.7618 deg and 47.635 kOhm
+* with 200 ns, in 513 s against 562 s of CPU (scratch copies of the CI run of commit 17d1446's deck); earlier, with
+* the schematic, 200 ns gave 1.2052 deg of error against 1.2050 with 100 ns
+tran 100n 380u 0 400n
 let alpha = time*0 + alphacs
 wrdata func.txt v(p) v(n) i(vport) v(ready) alpha
 
