@@ -16,6 +16,8 @@ NODESET_EMU := xdut xfwd xrev xbal xfin
 NODESET_CORE := xport xint xres xsrv
 NODESET := $(foreach i,$(NODESET_EMU) $(NODESET_CORE),build/nodeset/$(i).inc)
 STATES := benches/state/schematic.txt benches/state/extracted.txt
+# the state with ACQ high, for sstab's copy, which runs in acquisition too
+ACQ_STATES := benches/state/acquisition-schematic.txt benches/state/acquisition-extracted.txt
 
 .PHONY: all build impedance servo servo-inband sim test signoff pending check clean crossings layout layout-png contribution \
   nodesets
@@ -25,9 +27,9 @@ all: build
 build: $(LOGIC) $(LAYOUT) $(NODESET)
 
 # the extracted state last: where a node has both, its figure is the one that the sign-off's runs start from
-$(NODESET) &: $(STATES) python/yucca/nodeset.py
+$(NODESET) &: $(STATES) $(ACQ_STATES) python/yucca/nodeset.py
 	PYTHONPATH=python $(PYTHON) -m yucca.nodeset expand --out build/nodeset $(addprefix --emulator ,$(NODESET_EMU)) \
-	  $(addprefix --core ,$(NODESET_CORE)) $(STATES)
+	  $(addprefix --core ,$(NODESET_CORE)) --acquired xsrv $(addprefix --acquisition ,$(ACQ_STATES)) $(STATES)
 
 $(LOGIC): rtl/yucca_ctrl.sv python/logic_netlist.py benches/cosim/yucca_ctrl_cosim.v
 	TMPDIR=/tmp $(PYTHON) python/logic_netlist.py rtl/yucca_ctrl.sv $@
@@ -106,11 +108,16 @@ NODESET_DIR := build/nodeset-runs
 nodesets: build
 	rm -rf $(NODESET_DIR)
 	for netlist in extracted schematic; do \
-	  $(SIGNOFF) sim $(CONFIG) zac --corner tt,slow,fast --samples 0 --at alpha=0.3,0.5,0.7 -j 8 \
-	    $$( [ $$netlist = schematic ] && echo --schematic ) --out $(NODESET_DIR)/$$netlist > $(NODESET_DIR).$$netlist.log 2>&1; \
+	  flag=$$( [ $$netlist = schematic ] && echo --schematic ); \
+	  $(SIGNOFF) sim $(CONFIG) zac --corner tt,slow,fast --samples 0 --at alpha=0.3,0.5,0.7 -j 8 $$flag \
+	    --out $(NODESET_DIR)/$$netlist > $(NODESET_DIR).$$netlist.log 2>&1; \
 	  PYTHONPATH=python $(PYTHON) -m yucca.nodeset solve $(NODESET_DIR)/$$netlist/spec/zac --netlist $$netlist -j 8 \
 	    > $(NODESET_DIR)/$$netlist.txt || exit 1; \
-	  cp $(NODESET_DIR)/$$netlist.txt benches/state/$$netlist.txt; \
+	  $(SIGNOFF) sim $(CONFIG) zac --corner tt,slow,fast --samples 0 --at alpha=0.3,0.5,0.7 --at acq=1 -j 8 $$flag \
+	    --out $(NODESET_DIR)/acquisition-$$netlist > $(NODESET_DIR).acquisition-$$netlist.log 2>&1; \
+	  PYTHONPATH=python $(PYTHON) -m yucca.nodeset solve $(NODESET_DIR)/acquisition-$$netlist/spec/zac --acquisition \
+	    --netlist $$netlist -j 8 > $(NODESET_DIR)/acquisition-$$netlist.txt || exit 1; \
+	  cp $(NODESET_DIR)/$$netlist.txt $(NODESET_DIR)/acquisition-$$netlist.txt benches/state/; \
 	done
 
 test:

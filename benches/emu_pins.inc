@@ -3,11 +3,13 @@
 vdd vdd 0 {vdd}
 vcm cm 0 {vdd/2}
 
-* control pins held by kit buffers: on, ACQ low (the settled on-state, acquisition over), SEL from alpha
+* control pins held by kit buffers: on, ACQ from acq (0 by default: the settled on-state, acquisition over; sstab
+* sets 1 for the acquisition), SEL from alpha
+.param acq=0
 vpdin pdin 0 0
 vpdbin pdbin 0 {vdd}
 vboostin boostin 0 0
-vacqin acqin 0 0
+vacqin acqin 0 {vdd*acq}
 vsel3in sel3in 0 {vdd*(alpha<0.4)}
 vsel5in sel5in 0 {vdd*(alpha>=0.4)*(alpha<=0.6)}
 vsel7in sel7in 0 {vdd*(alpha>0.6)}

@@ -59,7 +59,9 @@ save v(xdut.xctrl.acq_done_q)
 * commit d3837c1), also with 50 fF on CLK; at 1 ns it ran to its end (a trial at slow, 574 s of CPU). With the DC
 * servo and ACQ the run at slow stopped again, at 14.34 ns (node clk, 1 ns); at 0.5 ns it ran to its end in 393 s
 * (a trial at slow, schematic). Trapezoidal integration at 1 ns ran slow in 260 s but stopped at tt at 12.1 ns
-tran 0.5n 1.5u 0 0.5n
+* 0.8 us: the clear releases 0.06 to 0.12 us after EN (CI run of commit 17d1446, fast to slow), and the registers
+* are read at 0.75 us; at 1.5 us the run at slow took 7 minutes of CI
+tran 0.5n 0.8u 0 0.5n
 
 * the rail, the power-good and the clear, from the enable
 meas tran en_at when v(en)=$&vhalf rise=1
@@ -77,7 +79,7 @@ let inrush_ua = inrush*1e6
 print inrush_ua
 
 * the outputs at their power-down levels until vlog_ok
-meas tran vdd_v find v(vdd) at=1u
+meas tran vdd_v find v(vdd) at=0.75u
 meas tran pd_min min v(xdut.pd) from=0 to=ok_at
 meas tran pdb_max max v(xdut.pdb) from=0 to=ok_at
 meas tran boost_max max v(xdut.boost) from=0 to=ok_at
@@ -99,11 +101,11 @@ meas tran acq_max max v(xdut.acq) from=0 to=ok_at
 let acq_high_mv = acq_max*1e3
 print acq_high_mv
 
-* every register cleared, read 0.5 us after the clear released with CLK still low
+* every register cleared, read at 0.75 us, 0.63 us or more after the clear released, with CLK still low
 let uncleared = 0
 foreach q xdut.xctrl.en_m xdut.pdbl xdut.xctrl.alpha_m_0 xdut.xctrl.alpha_m_1 xdut.xctrl.alpha_s_0 xdut.xctrl.alpha_s_1 xdut.sel3l xdut.xctrl.sel5_n_q xdut.sel7l xdut.xctrl.cnt_0 xdut.xctrl.cnt_1 xdut.xctrl.cnt_2 xdut.xctrl.cnt_3 xdut.xctrl.cnt_4 xdut.xctrl.cnt_5 xdut.xctrl.cnt_6 xdut.xctrl.cnt_7 xdut.xctrl.boost_done_q xdut.xctrl.acq_done_q xdut.readyl xdut.xctrl.live_q
   unlet qv
-  meas tran qv find v($q) at=1.45u
+  meas tran qv find v($q) at=0.75u
   if qv > vhalf
     let uncleared = uncleared + 1
     echo uncleared register: $q
@@ -111,10 +113,10 @@ foreach q xdut.xctrl.en_m xdut.pdbl xdut.xctrl.alpha_m_0 xdut.xctrl.alpha_m_1 xd
 end
 print uncleared
 * the cleared sequencer's own levels with CLK still low: PD high, BOOST, ACQ and READY low, order 0.5
-meas tran ctrl_pd_v find v(xdut.pd) at=1.45u
-meas tran ctrl_boost_v find v(xdut.boost) at=1.45u
-meas tran ctrl_acq_v find v(xdut.acq) at=1.45u
-meas tran ctrl_sel5_v find v(xdut.sel5) at=1.45u
-meas tran ctrl_ready_v find v(ready) at=1.45u
+meas tran ctrl_pd_v find v(xdut.pd) at=0.75u
+meas tran ctrl_boost_v find v(xdut.boost) at=0.75u
+meas tran ctrl_acq_v find v(xdut.acq) at=0.75u
+meas tran ctrl_sel5_v find v(xdut.sel5) at=0.75u
+meas tran ctrl_ready_v find v(ready) at=0.75u
 .endc
 .end

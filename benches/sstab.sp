@@ -1,5 +1,5 @@
 yucca-phase sstab: the DC servo's loop gain, opened at its sense input, settled and in acquisition, every ALPHA code
-.param vdd=1.2 alpha=0.5 acqon=0
+.param vdd=1.2 alpha=0.5
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -27,15 +27,13 @@ rn4 n4 cm 100
 lbrk4 p4 pss4 1e12
 cinj4 inj4 pss4 1
 vinj4 inj4 0 dc 0 ac 1
-* ACQ from a kit buffer of its own, high while acqon = 1
-vacqsin acqsin 0 {vdd*acqon}
-xbacqs acqs acqsin vdd 0 sg13g2_buf_1
-xsrv p4 p4 pss4 n4 vr4 vh4 vh4 vh4 vbp4 vlp4 iref4 pd pdb boost acqs sel3 sel5 sel7 vdd 0 yucca_core
+* ACQ from the pins' kit buffer, high while acq = 1
+xsrv p4 p4 pss4 n4 vr4 vh4 vh4 vh4 vbp4 vlp4 iref4 pd pdb boost acq sel3 sel5 sel7 vdd 0 yucca_core
 
 * the element's nodes start from the design's own state, near vdd/2, as in stab
 .nodeset v(vr4)={vdd/2} v(vh4)={vdd/2} v(vbp4)={vdd/2} v(vlp4)={vdd/2} v(p4)={vdd/2}
 
-* and its inner nodes from the design's own settled state (ACQ low), as zac's
+* and its inner nodes from the design's own state, settled or in acquisition as acq says, as zac's
 .include ../build/nodeset/xsrv.inc
 
 .control
@@ -46,7 +44,7 @@ option reltol=1e-3
 foreach digit 3 5 7
   foreach mode 0 1
     alterparam alpha=0.$digit
-    alterparam acqon=$mode
+    alterparam acq=$mode
     reset
     * from 0.1 Hz, below the settled loop's crossing (about 100 Hz), to 1 GHz as stab
     ac dec 10 0.1 1g

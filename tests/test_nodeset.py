@@ -72,6 +72,32 @@ def test_expand_writes_each_instance_with_its_names(tmp_path):
     assert [line for line in core if line.startswith(".nodeset")] == [".nodeset v(xport.xservo.sa)=0.59"] * 9
 
 
+def test_expand_wraps_the_acquired_instance_by_acq(tmp_path):
+    settled, acquisition = tmp_path / "state.txt", tmp_path / "acq.txt"
+    settled.write_text(table_text({"xcore.xservo.sa": [0.59] * 9}))
+    acquisition.write_text(table_text({"xcore.xservo.sa": [0.61] * 9}))
+    assert nodeset.main(["expand", "--out", str(tmp_path / "out"), "--core", "xsrv", "--core", "xport",
+                         "--acquired", "xsrv", "--acquisition", str(acquisition), str(settled)]) == 0
+    lines = (tmp_path / "out" / "xsrv.inc").read_text().splitlines()[1:]
+    depth, half = 0, None
+    for k, line in enumerate(lines):
+        depth += line.startswith(".if") - (line == ".endif")
+        if line == ".else" and depth == 1:
+            half = half or k
+    assert lines[0] == ".if (acq < 0.5)" and lines[-1] == ".endif"
+    assert set(line for line in lines[:half] if line.startswith(".nodeset")) == {".nodeset v(xsrv.xservo.sa)=0.59"}
+    assert set(line for line in lines[half:] if line.startswith(".nodeset")) == {".nodeset v(xsrv.xservo.sa)=0.61"}
+    assert ".if (acq" not in (tmp_path / "out" / "xport.inc").read_text()
+
+
+def test_expand_without_the_acquisition_table_fails(tmp_path, capsys):
+    settled = tmp_path / "state.txt"
+    settled.write_text(table_text({"xcore.xservo.sa": [0.59] * 9}))
+    assert nodeset.main(["expand", "--out", str(tmp_path / "out"), "--core", "xsrv", "--acquired", "xsrv",
+                         str(settled)]) == 1
+    assert "acquisition" in capsys.readouterr().err
+
+
 def test_table_with_a_short_row_fails(tmp_path):
     table = tmp_path / "state.txt"
     table.write_text(table_text({"vr": [0.6] * 9}) + "xcore.sa 0.5 0.5\n")

@@ -607,3 +607,13 @@ after the run, as an operating point of its own (benches/wake_settled.sp, run by
 wake's post with that run's header: the corner's models, options, temperature, supply and cells): 10 s at tt,
 final -0.572513 mV against -0.572465 from the second emulator (the CI run of commit 17d1446's wake at tt). Under a
 mismatch seed it draws its own devices, as the second emulator did: it is the nominal settled state.
+
+**The servo's planted fault went uncaught with the nodesets.** The patch that swaps the servo's output sense
+(its loop turns positive) was caught by the phase row while zac's operating point came by gmin stepping, which
+found the servo railed. From the settled state's nodesets the operating point lands on the unstable equilibrium
+near that state, a solution of the patched circuit too: phase 3.53 / 3.61 / 3.46 deg, servo_offset 0.57 / 0.29 /
+1.12 mV, servo_y10k 0.26 / 0.21 / 0.42 % at tt / slow / fast (``signoff run --only faults``, extracted core), all
+within their rows. At that point only the loop's sign shows the slip. Fix: the fault is aimed at stability_servo:
+sstab on the patched copy (tt, extracted core) refuses the loop, "the loop's sign is wrong at the lowest frequency:
+its phase is -169 degrees off the minimum-phase value", so the row has no figure and fails. The planted fault of
+the differentiator (floating_reversed) still reads 20.9 / 21.4 / 21.1 deg reversed, from the same nodesets.
