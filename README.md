@@ -113,7 +113,8 @@ the pending list.
 While designing, one bench at one corner: `make sim BENCH=thd CORNER=slow`. The DC servo alone:
 `make servo CORNER=slow`; its in-band cost, zac's phase at 10 kHz with the servo and with its Cs made 1 F at
 every corner and code: `make servo-inband` (outside CI). After a change of the design, `make nodesets` solves
-the settled on-state again (zac's operating point at every corner and code, extracted and schematic) and writes
+the settled on-state again (zac's operating point at every corner and code, extracted and schematic, and with ACQ
+high for sstab's acquisition) and writes
 `benches/state/`, from which the AC decks' operating points start, each solved in full from there (outside CI).
 
 ## Pins

@@ -599,7 +599,10 @@ again), hence a block for each code. ``signoff sim`` at one corner, extracted co
 17d1446: stab at fast 236 s against 1,478, at tt 205 against 467, at slow 211 against 636, every margin within
 0.02 deg; float at fast 136 s against 190; thd at fast 169 against 246; zac's 30 samples at slow 11 s a run
 against about 55, yield, servo_offset and the nominal rows the same to four digits. sstab's runs with ACQ high
-still step gmin: the state holds the settled mode only.
+still stepped gmin from the settled state (its switches' gates acqb, sqa and sqb lie 0.4 to 1.3 V away in
+acquisition; every other node within 5 mV): the state with ACQ high (zac with acq = 1) gives sstab's copy a second
+set of blocks, chosen by .if on acq: sstab at fast 61 s against 181 s with the settled state alone (266 in CI),
+60.27 deg as before.
 
 **wake's second emulator.** The settled on-state that wake's port settles towards was a second emulator in the
 wake deck, which cost about 6 of a corner's 14 minutes in the transient, where it did nothing. It is now solved
