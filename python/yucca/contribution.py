@@ -11,7 +11,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from .measure import MeasureError
+from .measure import MeasureError, run_command
 
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rhigh", "rppd", "rsil", "cap_cmim")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s+at=.*)?\s*$")
@@ -123,12 +123,7 @@ def main(argv=None):
     one = commands.add_parser("spread")
     one.add_argument("folder", type=Path, help="the bench's folder of runs, e.g. OUT/spec/zac")
     args = parser.parse_args(argv)
-    try:
-        {"copies": copies, "spread": spread}[args.command](args)
-    except MeasureError as error:
-        print(f"error: {args.command}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_command({"copies": copies, "spread": spread}[args.command], args, label=f"{args.command}: ")
 
 
 if __name__ == "__main__":

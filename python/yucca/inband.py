@@ -14,7 +14,7 @@ import sys
 from pathlib import Path
 
 from .contribution import figures_of
-from .measure import MeasureError
+from .measure import MeasureError, run_command
 
 SERVO = re.compile(r"^\.subckt\s+yucca_servo\b.*?^\.ends\b", flags=re.M | re.I | re.S)
 CS = re.compile(r"^xcs\s+(\S+)\s+(\S+)\s+cap_cmim\b.*$", flags=re.M | re.I)
@@ -87,12 +87,7 @@ def main(argv=None):
     one.add_argument("with_servo", type=Path)
     one.add_argument("without", type=Path)
     args = parser.parse_args(argv)
-    try:
-        {"copies": copies, "table": table}[args.command](args)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_command({"copies": copies, "table": table}[args.command], args)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,23 @@
 """Measurements that ngspice's .meas can't make: lock-in phasors, THD, settling, phase margin."""
 
+import sys
+
 import numpy as np
 
 
 class MeasureError(ValueError):
     """The input can't give a trustworthy figure."""
+
+
+def run_command(action, args, label=""):
+    """The command-line ending of the project's scripts: run action(args); a MeasureError is printed with its reason
+    and gives exit status 1."""
+    try:
+        action(args)
+    except MeasureError as error:
+        print(f"error: {label}{error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 def _checked(t, *signals):

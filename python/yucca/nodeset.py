@@ -20,7 +20,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .measure import MeasureError
+from .measure import MeasureError, run_command
 
 # the corners by their supply (signoff/yucca_phase.limits.toml) and the ALPHA codes, in the table's column order
 CORNERS = (("tt", 1.2), ("slow", 1.14), ("fast", 1.32))
@@ -206,12 +206,7 @@ def main(argv=None):
     one.add_argument("--acquisition", action="append", default=[], type=Path, help="a table of the acquisition's state")
     one.add_argument("tables", nargs="+", type=Path)
     args = parser.parse_args(argv)
-    try:
-        {"solve": solve, "expand": expand}[args.command](args)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_command({"solve": solve, "expand": expand}[args.command], args)
 
 
 if __name__ == "__main__":

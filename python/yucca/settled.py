@@ -16,7 +16,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .measure import MeasureError
+from .measure import MeasureError, run_command
 
 CELLS = re.compile(r"^\.include\s+cells\.spice\s*$", flags=re.I)
 INCLUDE = re.compile(r"^(\.include\s+)(\S+)\s*$", flags=re.I)
@@ -80,12 +80,7 @@ def main(argv=None):
     parser.add_argument("deck", help="the settled state's deck, without models or supply")
     parser.add_argument("--dir", help="the run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    try:
-        run(args)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_command(run, args)
 
 
 if __name__ == "__main__":
