@@ -50,6 +50,10 @@ foreach digit 3 5 7
     ac dec 10 0.1 1g
     let t = -v(p4)/v(pss4)
     wrdata loop_servo_acq{$mode}_a0{$digit}.txt t
+    * the loop's real part at its lowest frequency (0.1 Hz): positive and above 1 where the servo's feedback holds
+    * P; negative where the loop has turned positive (its margin then can't be read)
+    let servo_dc_gain = real(t[0])
+    print servo_dc_gain
   end
 end
 .endc

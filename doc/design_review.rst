@@ -258,7 +258,7 @@ R4.1 and R4.3 are answered by the internal reference and R and C at gm/10; R4.2 
      - medium
      - The DC servo gives v(P) - v(N) a DC path (its integrator is the one floating state, and the operating point solves it); every other node of the power-down state has a DC path through the clamps.
      - every run's log (signoff's notes name a transient fallback)
-     - ``signoff sim`` zac at slow, 30 samples, schematic: every operating point by dynamic gmin stepping, none by the transient fallback (3.3 minutes on 4 cores, 12 CPU-minutes). The power-down state, the operating point of wake, func and pup, did not converge at slow even for the emulator alone: its nodes behind open switches are set by leakage alone (design notes); these three decks carry a 1 Tohm shunt on every node (ngspice's rshunt), and wake then converges at tt, slow and fast by dynamic gmin stepping (schematic). The CI run of commit 17d1446 (extracted core, every corner): no run by the transient fallback.
+     - ``signoff sim`` zac at slow, 30 samples, schematic: every operating point by dynamic gmin stepping, none by the transient fallback (3.3 minutes on 4 cores, 12 CPU-minutes). The power-down state, the operating point of wake, func and pup, did not converge at slow even for the emulator alone: its nodes behind open switches are set by leakage alone (design notes); these three decks carry a 1 Tohm shunt on every node (ngspice's rshunt), and wake then converges at tt, slow and fast by dynamic gmin stepping (schematic). The CI run of commit 17d1446 (extracted core, every corner): no run by the transient fallback. Since, the AC decks (zac, thd, float, stab, sstab) and wake's settled state start their operating points from the design's own state as nodesets (``make nodesets``, design notes): ``signoff sim`` zac at slow, 30 samples, extracted core: no operating point by gmin stepping or the transient fallback, 11 s a run against about 55, the same figures to four digits (scratch copies of samples 1, 5, 12 and 30: 13 to 16 Newton iterations each).
 
 Review of the plan's third revision
 -----------------------------------
@@ -280,7 +280,7 @@ linear model of the element and the servo; no circuit was simulated. Each case i
      - ACQ as a plain integrator at x100 crosses at 4.1 to 6.4 kHz, where the element's angle is 22 to 59 deg: margins 68, 49 and 31 deg before any lag; it settles too slowly (2 mV at 200 to 370 us against 184 us from BOOST's end to count 192), from P drifting to about 0.4 V while the states are held.
      - high
      - ACQ's loop is proportional-plus-integral (Rz 0.84 Mohm in series with side A's Cs while ACQ = 1, a zero near 6.3 kHz); Cs is released with PD, so the servo holds P while BOOST holds the states.
-     - sstab: the servo's loop opened at its sense input with ACQ high and low at every ALPHA code and corner (own row stability_servo); wake's readings at ACQ's fall; the planted fault tests/faults/servo_output_sense_swapped.patch (the output unit's sense swapped, so the loop turns positive), which stability_servo must catch
+     - sstab: the servo's loop opened at its sense input with ACQ high and low at every ALPHA code and corner (own row stability_servo); wake's readings at ACQ's fall; the servo's loop gain at 0.1 Hz with ACQ low and high (own row servo_loop_sign, at least 1: negative feedback that holds P); the planted fault tests/faults/servo_output_sense_swapped.patch (the output unit's sense swapped, so the loop turns positive), which servo_loop_sign must catch
      - ``signoff sim`` sstab, schematic, settled / in acquisition, the least of alpha 0.3, 0.5, 0.7: tt 88.7 / 71.0, slow 89.1 / 80.8, fast 88.1 / 61.3 deg (acquisition crossings 2 to 4.4 kHz at tt). wake (schematic): P within 0.085 (tt), 0.091 (slow) and 1.21 mV (fast) of the settled state when ACQ falls. CI run of commit 17d1446 (extracted core): sstab's least margin 70.0 / 79.8 / 60.3 deg at tt / slow / fast (stability_servo met). The wake of the worst mismatch sample is not run.
    * - DR15
      - After ACQ falls the settled servo's time constant is milliseconds, and wake read "final" as its last sample, 85 us after the fall, so a port still drifting by millivolts read as settled.

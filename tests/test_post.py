@@ -54,16 +54,19 @@ def test_stab_fails_without_tables_or_on_an_unstable_loop(tmp_path, capsys):
     f = np.logspace(2, 9, 141)
     s = 2j * np.pi * f
     write(tmp_path / "loop_port_a05.txt", ["frequency", "t"], [f, 1e3 / ((s / (2 * np.pi * 1e3) - 1) * (1 + s / 6e6))])
-    code, _, err = run(capsys, ["--dir", str(tmp_path), "stab"])
-    assert code == 1 and ("not stable" in err or "sign" in err)
+    code, figures, err = run(capsys, ["--dir", str(tmp_path), "stab", "--groups", "port"])
+    # the refused loop's row gets no figure, so it fails; the post itself ends cleanly, so the deck's own figures stand
+    assert code == 0 and figures == {} and ("not stable" in err or "sign" in err)
 
 
 def test_stab_names_the_refused_loop(tmp_path, capsys):
     f, t = loop(3e7)
     write(tmp_path / "loop_port_a05.txt", ["frequency", "t"], [f, t])
     write(tmp_path / "loop_diffint_a07.txt", ["frequency", "t"], [f, -t])
-    code, _, err = run(capsys, ["--dir", str(tmp_path), "stab"])
-    assert code == 1 and "loop_diffint_a07.txt" in err and "sign" in err
+    code, figures, err = run(capsys, ["--dir", str(tmp_path), "stab"])
+    assert "loop_diffint_a07.txt" in err and "sign" in err
+    # the port group was read; the diff group, with one loop refused, gets no least margin
+    assert code == 0 and "pm_port_deg" in figures and "pm_diff_deg" not in figures and "pm_diffint_a07" not in figures
 
 
 def test_func_phase_magnitude_and_order(tmp_path, capsys):

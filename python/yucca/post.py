@@ -1,7 +1,9 @@
 """Figures of the transient and loop benches, from the tables that their decks write into the run folder.
 
 Run after a deck (signoff's post), in the project's root: python3 -m yucca.post BENCH [options]; the run folder is
-$SIGNOFF_DIR, or --dir. Each figure is printed as 'name = value'; any fault exits non-zero with its reason.
+$SIGNOFF_DIR, or --dir. Each figure is printed as 'name = value'; any fault exits non-zero with its reason, except a
+loop of stab whose margin can't be read: that loop and its group print no margin (their rows then have no figure and
+fail), a note on standard error gives the reason, and the run's other figures stand.
 """
 
 import argparse
@@ -121,7 +123,7 @@ def stab(args):
     files = sorted(folder.glob("loop_*.txt"))
     if not files:
         raise measure.MeasureError(f"{folder} holds no loop gain table (loop_GROUP_CODE.txt)")
-    margins = {}
+    margins, refused = {}, []
     for path in files:
         match = re.fullmatch(r"loop_([a-z0-9]+)_(\w+)\.txt", path.name)
         if not match:
@@ -131,9 +133,15 @@ def stab(args):
             margins[(match[1], match[2])], crossing = measure.phase_margin(wrdata.column(data, "frequency", path),
                                                                          wrdata.column(data, "t", path))
         except measure.MeasureError as error:
-            raise measure.MeasureError(f"{path.name}: {error}") from error
+            # no margin is read for this loop, and none for its group: the group's row then has no figure and
+            # fails. The other figures of the run still print, the deck's own among them (sstab's servo_dc_gain,
+            # which reads a loop turned positive)
+            refused.append(match[1])
+            print(f"note: no margin read for {path.name}: {error}", file=sys.stderr)
     figures = {f"pm_{group}_{code}": value for (group, code), value in margins.items()}
     for group in args.groups:
+        if any(name.startswith(group) for name in refused):
+            continue
         chosen = [value for (name, _), value in margins.items() if name.startswith(group)]
         if not chosen:
             raise measure.MeasureError(f"no loop of the group {group} was measured")

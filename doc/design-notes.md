@@ -616,7 +616,21 @@ mismatch seed it draws its own devices, as the second emulator did: it is the no
 found the servo railed. From the settled state's nodesets the operating point lands on the unstable equilibrium
 near that state, a solution of the patched circuit too: phase 3.53 / 3.61 / 3.46 deg, servo_offset 0.57 / 0.29 /
 1.12 mV, servo_y10k 0.26 / 0.21 / 0.42 % at tt / slow / fast (``signoff run --only faults``, extracted core), all
-within their rows. At that point only the loop's sign shows the slip. Fix: the fault is aimed at stability_servo:
-sstab on the patched copy (tt, extracted core) refuses the loop, "the loop's sign is wrong at the lowest frequency:
-its phase is -169 degrees off the minimum-phase value", so the row has no figure and fails. The planted fault of
-the differentiator (floating_reversed) still reads 20.9 / 21.4 / 21.1 deg reversed, from the same nodesets.
+within their rows. At that point only the loop's sign shows the slip: sstab on the patched copy (tt, extracted core) refuses the
+loop, "the loop's sign is wrong at the lowest frequency: its phase is -169 degrees off the minimum-phase value", so
+stability_servo has no figure and fails; but signoff counts a fault as caught only where a row goes from a figure
+that passes to one that fails, and the post's refusal voided the run's every figure (the CI run of commit 1e79df0:
+faults 2 of 3). Fix: sstab prints the loop's real part at 0.1 Hz, its lowest frequency, for every code and mode
+(servo_dc_gain: 47 to 3,124 at fast, 54.5 to 2,047 at slow on the clean copy; -100 to -5,529 at tt on the
+patched one), which the own row servo_loop_sign holds at 1 or more (negative feedback that holds P), and the fault
+is aimed at that row. The stab post no longer voids the run where a loop's margin can't be read: it leaves that
+margin and its group's out, with a note giving the reason, so their rows have no figure and fail while the deck's
+own figures stand. The planted fault of the differentiator (floating_reversed) still reads 20.9 / 21.4 / 21.1 deg
+reversed, from the same nodesets.
+
+**CI time after the nodesets.** The CI run of commit 1e79df0 on a clean clone (../shared beside it): 21.2 minutes
+of wall time and 137.1 CPU-minutes on 8 cores (against 42.5 and 263 for commit 17d1446), the macro's spec stage
+16.8 minutes and its faults 2.9; every row as before (24 of 32 spec items, the 8 open all pending). Besides the
+nodesets and the settled state: func at a 400 ns maximum step; pup to 0.8 us (the registers read at 0.75 us, 0.63
+us or more after the clear; pup at slow 288 s against 428 in CI); and the own rows with the longest runs first,
+since signoff starts the runs in the rows' order. That run failed on the servo's fault alone (above).
