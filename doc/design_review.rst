@@ -281,13 +281,13 @@ linear model of the element and the servo; no circuit was simulated. Each case i
      - high
      - ACQ's loop is proportional-plus-integral (Rz 0.84 Mohm in series with side A's Cs while ACQ = 1, a zero near 6.3 kHz); Cs is released with PD, so the servo holds P while BOOST holds the states.
      - sstab: the servo's loop opened at its sense input with ACQ high and low at every ALPHA code and corner (own row stability_servo); wake's readings at ACQ's fall; the servo's loop gain at 0.1 Hz with ACQ low and high (own row servo_loop_sign, at least 1: negative feedback that holds P); the planted fault tests/faults/servo_output_sense_swapped.patch (the output unit's sense swapped, so the loop turns positive), which servo_loop_sign must catch
-     - ``signoff sim`` sstab, schematic, settled / in acquisition, the least of alpha 0.3, 0.5, 0.7: tt 88.7 / 71.0, slow 89.1 / 80.8, fast 88.1 / 61.3 deg (acquisition crossings 2 to 4.4 kHz at tt). wake (schematic): P within 0.085 (tt), 0.091 (slow) and 1.21 mV (fast) of the settled state when ACQ falls. CI run of commit 17d1446 (extracted core): sstab's least margin 70.0 / 79.8 / 60.3 deg at tt / slow / fast (stability_servo met). The wake of the worst mismatch sample is not run.
+     - ``signoff sim`` sstab, schematic, settled / in acquisition, the least of alpha 0.3, 0.5, 0.7: tt 88.7 / 71.0, slow 89.1 / 80.8, fast 88.1 / 61.3 deg (acquisition crossings 2 to 4.4 kHz at tt). wake (schematic): P within 0.085 (tt), 0.091 (slow) and 1.21 mV (fast) of the settled state when ACQ falls. CI run of commit 17d1446 (extracted core): sstab's least margin 70.0 / 79.8 / 60.3 deg at tt / slow / fast (stability_servo met). The wake of the worst mismatch sample is not run. CI run of commit f345146 (extracted core): stability_servo 70.0 / 79.8 / 60.3 deg, servo_loop_sign's least 99.6 / 54.5 / 47.1 at tt / slow / fast; the planted fault caught by servo_loop_sign (-5,529 at tt, every one of its 18 values negative).
    * - DR15
      - After ACQ falls the settled servo's time constant is milliseconds, and wake read "final" as its last sample, 85 us after the fall, so a port still drifting by millivolts read as settled.
      - high
      - ACQ within 1 mV by count 192, its fall at most 0.3 mV; "final" is the settled on-state: the emulator held at the levels that the sequencer leaves once READY is high, read at its operating point. First a second emulator in the wake deck; now solved after each wake run as an operating point of its own with that run's header (benches/wake_settled.sp, python/yucca/settled.py in wake's post), since the second emulator cost about 6 of a corner's 14 minutes.
      - wake prints v(P) - v(N) at ACQ's fall, at 250 us and final (port_at_acq_fall_mv, port_at_250us_mv, port_final_mv, acq_settle_err_mv, acq_step_mv); tests/test_post.py holds a port whose last sample is not final, which must fail, and a wake without its settled state, which must fail; tests/test_settled.py holds the settled deck's assembly
-     - ``signoff sim`` wake, schematic, tt / slow / fast: at ACQ's fall (193.3 us after the enable) -0.49 / -0.38 / -0.21 mV, 0.085 / 0.091 / 1.21 mV from final; its step over 10 us 0.14 / 0.11 / 0.17 mV; at 250 us 0.20 / 0.35 / 0.83 mV from final; final -0.57 / -0.29 / -1.42 mV; port_settle 23.1 / 35.2 / 73.3 us (wake_port met). CI run of commit 17d1446 (extracted core), tt / slow / fast: 0.002 / 0.65 / 1.23 mV from final at ACQ's fall, step 0.14 / 0.18 / 0.16 mV, at 250 us 0.26 / 1.01 / 0.88 mV from final, port_settle 26.4 / 46.3 / 74.4 us. With the settled state solved after the run (``signoff sim`` wake, extracted core, tt / fast): final -0.5725 / -1.4178 mV against -0.5725 / -1.4183 from the second emulator, 0.004 / 1.23 mV from final at ACQ's fall, port_settle 26.3 / 74.3 us. The fall is met at every corner; the 1 mV by count 192 is missed at fast by 0.21 mV: the sense OTA's offset differs between its two modes by 0.80 mV at fast (block bench: +0.47 settled, -0.33 mV in acquisition), left by the acquisition set's drains against its diodes'; open, for the precision work (a cascode on the acquisition set). Transients of the emulator before the fixes (design notes) stepped by 2 to 7 mV.
+     - ``signoff sim`` wake, schematic, tt / slow / fast: at ACQ's fall (193.3 us after the enable) -0.49 / -0.38 / -0.21 mV, 0.085 / 0.091 / 1.21 mV from final; its step over 10 us 0.14 / 0.11 / 0.17 mV; at 250 us 0.20 / 0.35 / 0.83 mV from final; final -0.57 / -0.29 / -1.42 mV; port_settle 23.1 / 35.2 / 73.3 us (wake_port met). CI run of commit 17d1446 (extracted core), tt / slow / fast: 0.002 / 0.65 / 1.23 mV from final at ACQ's fall, step 0.14 / 0.18 / 0.16 mV, at 250 us 0.26 / 1.01 / 0.88 mV from final, port_settle 26.4 / 46.3 / 74.4 us. With the settled state solved after the run (``signoff sim`` wake, extracted core, tt / fast): final -0.5725 / -1.4178 mV against -0.5725 / -1.4183 from the second emulator, 0.004 / 1.23 mV from final at ACQ's fall, port_settle 26.3 / 74.3 us. CI run of commit f345146, tt / slow / fast: 0.004 / 0.65 / 1.23 mV from final at ACQ's fall, step 0.14 / 0.18 / 0.16 mV, at 250 us 0.26 / 1.01 / 0.88 mV from final, final -0.573 / -0.288 / -1.418 mV, port_settle 26.3 / 46.3 / 74.3 us. The fall is met at every corner; the 1 mV by count 192 is missed at fast by 0.21 mV: the sense OTA's offset differs between its two modes by 0.80 mV at fast (block bench: +0.47 settled, -0.33 mV in acquisition), left by the acquisition set's drains against its diodes'; open, for the precision work (a cascode on the acquisition set). Transients of the emulator before the fixes (design notes) stepped by 2 to 7 mV.
    * - DR16
      - Bias units grown by area for matching put about 30 pF on the tier-2 gate line, which its 0.2 uA feed slews in about 70 us on wake.
      - medium

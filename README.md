@@ -44,43 +44,48 @@ acquisition mode (ACQ, from the sequencer, until count 192) raises its gain abou
 
 ## Results
 
-Figures from the CI run of commit 03f372a on a clean clone (`signoff run`, table in
+Figures from the CI run of commit f345146 on a clean clone with ../shared beside it (`signoff run`, table in
 `build/signoff/yucca_phase/spec/table.md`): transistors, with the differentiator core drawn and extracted
 (capacitance only) and every other block its schematic with estimated wire loads. `make sim BENCH=NAME
 CORNER=C` reruns one. Rows not met stand in `signoff/pending` with their reasons.
 
 | Row (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| phase (zac), 10 to 100 kHz | at most 5 deg | 3.53 | 3.58 | 3.39 |
-| magnitude (zac), 31.6 kHz | 35 to 65 kOhm | 48.0 | 44.6 | 51.4 |
-| excitation (thd), 1 uA peak | at most -34 dBc | -44.8 | -44.0 | -46.5 |
-| floating (zac), own row | at most 1 % | 0.492 | 0.455 | 0.514 |
-| floating_reversed (float), own row: source into N | at most 5 deg | 3.51 | 3.63 | 3.38 |
-| floating_reversed_zmag (float), own row | at most 5 % | 0.028 | 0.030 | 0.309 |
-| floating_balanced (float), own row: both terminals move | at most 5 deg | 3.51 | 3.52 | 3.34 |
-| floating_balanced_zmag (float), own row | at most 5 % | 0.131 | 0.090 | 0.324 |
-| stability_diff (stab) | at least 45 deg | 71.8 | 71.1 | 69.5 |
-| stability_port (stab), alpha 0.7 the least | at least 45 deg | 35.2 | 46.8 | 32.5 |
-| function (func), logic acting | at most 5 deg | 1.25 | 1.20 | 1.35 |
-| wake_bias (wake), bias lines within 1 % | at most 20 us | 8.19 | 11.0 | 7.18 |
-| wake_port (wake), port within 2 mV | at most 250 us | 17.0 | 82.3 | 65.6 |
+| phase (zac), 10 to 100 kHz | at most 5 deg | 3.49 | 3.61 | 3.47 |
+| magnitude (zac), 31.6 kHz | 35 to 65 kOhm | 48.0 | 44.5 | 51.8 |
+| excitation (thd), 1 uA peak | at most -34 dBc | -44.8 | -44.4 | -47.3 |
+| floating (zac), own row | at most 1 % | 0.648 | 0.599 | 0.700 |
+| floating_reversed (float), own row: source into N | at most 5 deg | 3.56 | 3.68 | 3.52 |
+| floating_reversed_zmag (float), own row | at most 5 % | 0.054 | 0.060 | 0.017 |
+| floating_balanced (float), own row: both terminals move | at most 5 deg | 3.44 | 3.54 | 3.39 |
+| floating_balanced_zmag (float), own row | at most 5 % | 0.357 | 0.032 | 0.756 |
+| servo_offset_nominal (zac), own row: v(P) - v(N) the servo leaves | at most 5 mV | 0.573 | 0.288 | 1.42 |
+| servo_inband (zac), own row: the servo's admittance at 10 kHz, the largest of the three codes | at most 0.5 % | 0.208 | 0.175 | 0.373 |
+| stability_diff (stab) | at least 45 deg | 71.8 | 71.1 | 70.1 |
+| stability_port (stab), alpha 0.7 the least | at least 45 deg | 35.5 | 47.1 | 33.6 |
+| stability_servo (sstab), own row: ACQ low and high, every code | at least 45 deg | 70.0 | 79.8 | 60.3 |
+| servo_loop_sign (sstab), own row: the servo's loop gain at 0.1 Hz, the least | at least 1 | 99.6 | 54.5 | 47.1 |
+| function (func), logic acting | at most 5 deg | 1.24 | 1.21 | 1.36 |
+| wake_bias (wake), bias lines within 1 % | at most 20 us | 8.21 | 9.39 | 7.16 |
+| wake_port (wake), port within 2 mV of the settled state | at most 250 us | 26.3 | 46.3 | 74.3 |
 | pup_cleared (pup), own row | 0 | 0 | 0 | 0 |
-| pup_pd_held / pup_ctl_held (pup), own rows | at most 50 mV | 0.978 / 1.29 | 0.953 / 0.419 | 0.854 / 1.23 |
+| pup_pd_held / pup_ctl_held / pup_acq_held (pup), own rows | at most 50 mV | 0.961 / 1.26 / 0.052 | 1.07 / 1.25 / 0.051 | 0.829 / 1.20 / 0.049 |
 | port_conductance (blocks), stretch | 0 to 0.2 uS | 0.0143 | 0.0153 | 0.0179 |
 | unit_gm (blocks), stretch | 17 to 23 uS | 20.0 | 21.6 | 18.5 |
 | gm_ratio (blocks), stretch | 0.049 to 0.051 | 0.0506 | 0.0507 | 0.0502 |
 
 | Row (bench), one corner | Limit | Result |
 |---|---|---|
-| function_tt (func) | at most 5 deg | 1.25 deg |
-| function_alpha (func), ALPHA 01 / 10 | at most 6 deg | 0.977 / 1.19 deg |
-| stretch_alpha (zac), alpha 0.3 / 0.7 | at most 6 deg | 2.87 / 3.42 deg |
-| budget (idd), largest of the three codes, tt | at most 150 uA | 98.6 uA: the macro's supply pin plus a clocked transistor copy of the sequencer |
-| power_down (pd), fast | at most 200 nA | 56.3 nA |
-| yield (zac), worst of 30 samples at slow | at most 6 deg | 44.9 deg worst of 30 (median 17.7, 24 over 6 deg; samples 17 and 20 by ngspice's transient fallback) |
-| core_phase (diff, the drawn core's own configuration), tt / slow / fast | at most 0.9 deg | 0.631 / 0.758 / 0.622 deg |
+| function_tt (func) | at most 5 deg | 1.24 deg |
+| function_alpha (func), ALPHA 01 / 10 | at most 6 deg | 0.951 / 1.22 deg |
+| stretch_alpha (zac), alpha 0.3 / 0.7 | at most 6 deg | 2.81 / 3.45 deg |
+| budget (idd), largest of the three codes, tt | at most 150 uA | 103.8 uA: the macro's supply pin plus a clocked transistor copy of the sequencer |
+| power_down (pd), fast | at most 200 nA | 65.1 nA |
+| servo_offset (zac), worst of 30 samples at slow | at most 5 mV | 3.70 mV (sample 15), median 1.09 |
+| yield (zac), worst of 30 samples at slow | at most 6 deg | 10.02 deg worst of 30 (sample 30; median 6.17, 17 over 6 deg): missed, pending |
+| core_phase (diff, the drawn core's own configuration), tt / slow / fast | at most 0.9 deg | 0.631 / 0.758 / 0.621 deg |
 
-That CI run took 25.5 minutes of wall time and 165.5 CPU-minutes on 8 cores, from the clone to the pending list. The core's own configuration (DRC, LVS, extraction, core_phase and its planted layout fault) ends SIGNOFF PASS; the macro's ends SIGNOFF OPEN, every missed or unbuilt row standing in `signoff/pending`, and both of its planted circuit faults are caught. The crossings (`make crossings`, outside CI) are in doc/crossings.md.
+That CI run took 24.2 minutes of wall time and 154.9 CPU-minutes on 8 cores, from the clone to the pending list. The core's own configuration (DRC, LVS, extraction, core_phase and its planted layout fault) ends SIGNOFF PASS; the macro's ends SIGNOFF OPEN, every missed or unbuilt row standing in `signoff/pending`, and its three planted circuit faults are caught. The crossings (`make crossings`, outside CI, before the DC servo) are in doc/crossings.md.
 
 In func, wake and idd the sequencer runs as its synthesised gate netlist in Icarus under ngspice's d_cosim,
 between bridges on the pin nets and the logic supply switch's always-on gates, which stay transistors with the

@@ -633,4 +633,6 @@ of wall time and 137.1 CPU-minutes on 8 cores (against 42.5 and 263 for commit 1
 16.8 minutes and its faults 2.9; every row as before (24 of 32 spec items, the 8 open all pending). Besides the
 nodesets and the settled state: func at a 400 ns maximum step; pup to 0.8 us (the registers read at 0.75 us, 0.63
 us or more after the clear; pup at slow 288 s against 428 in CI); and the own rows with the longest runs first,
-since signoff starts the runs in the rows' order. That run failed on the servo's fault alone (above).
+since signoff starts the runs in the rows' order. That run failed on the servo's fault alone (above). With
+servo_loop_sign, the CI run of commit f345146 (../shared beside it) was green in 24.2 minutes and 154.9
+CPU-minutes: spec stage 18.7 minutes, faults 4.0 (3 of 3 caught), 25 of 33 spec items, the 8 open all pending.
