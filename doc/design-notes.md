@@ -636,3 +636,6 @@ us or more after the clear; pup at slow 288 s against 428 in CI); and the own ro
 since signoff starts the runs in the rows' order. That run failed on the servo's fault alone (above). With
 servo_loop_sign, the CI run of commit f345146 (../shared beside it) was green in 24.2 minutes and 154.9
 CPU-minutes: spec stage 18.7 minutes, faults 4.0 (3 of 3 caught), 25 of 33 spec items, the 8 open all pending.
+The CI run of commit 369dc50 (the figures above in the documents only) on a clean clone with nothing beside it and
+an empty HOME was green in 24.6 minutes and 150.2 CPU-minutes: spec stage 18.0 minutes, faults 5.0 (3 of 3),
+the lock not compared (no ../shared/lock), every other verdict as above.
