@@ -4,9 +4,9 @@ The operating point of the emulator's AC benches came by dynamic gmin stepping i
 iterations (zac, extracted core, 55 s of a 57 s run); from its own state as nodesets it takes 9 to 16. A nodeset is
 the first guess only: the operating point is solved in full from it, to the same tolerances.
 
-solve: for each zac run folder (one corner and ALPHA code, nominal devices, ACQ low or, with --acquisition, high), runs a copy of its deck that solves
-the operating point alone and writes every node voltage, and writes the table of the emulator's nodes (names below
-its instance, one column for each corner and code) to standard output.
+solve: for each zac run folder (one corner and ALPHA code, nominal devices, ACQ low or, with --acquisition, high),
+runs a copy of its deck that solves the operating point alone and writes every node voltage, and writes the table of
+the emulator's nodes (names below its instance, one column for each corner and code) to standard output.
 expand: writes, from that table, one include file of .nodeset lines for each instance of the emulator or the core
 named, a block for each corner and code, which the deck chooses by vdd (the corner's supply) and alpha; for an
 instance that also runs with ACQ high (sstab's), the acquisition's blocks too, chosen by acq.
