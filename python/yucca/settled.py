@@ -72,7 +72,8 @@ def run(args):
     with open(work / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0 or not (work / "settled.txt").is_file():
-        raise MeasureError(f"the settled state's run failed (ngspice ended with {done.returncode}); see {work / 'run.log'}")
+        raise MeasureError(f"the settled state's run failed (ngspice ended with {done.returncode}); "
+                           f"see {work / 'run.log'}")
 
 
 def main(argv=None):
