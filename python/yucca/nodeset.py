@@ -154,17 +154,15 @@ def expand_lines(nodes, instance, core):
                 name = name[len(CORE):]
             lines.append(f".nodeset v({instance}.{name})={values[COLUMNS.index(column)]:.5g}")
         return lines
+    # the corners by rising supply, each chosen below the midpoint to the next one's
+    by_supply = sorted(CORNERS, key=lambda pair: pair[1])
+    tests = [f"(vdd < {(low + high) / 2:.3g})" for (_, low), (_, high) in zip(by_supply, by_supply[1:])]
     out = []
     for a, alpha in enumerate(ALPHAS):
         out.append(f".if (alpha < {alpha + 0.1:.1f})" if a == 0 else
                    f".elseif (alpha < {alpha + 0.1:.1f})" if a < len(ALPHAS) - 1 else ".else")
-        for c, (corner, _) in enumerate(sorted(CORNERS, key=lambda pair: pair[1])):
-            supply = sorted(v for _, v in CORNERS)
-            if c < len(CORNERS) - 1:
-                limit = (supply[c] + supply[c + 1]) / 2
-                out.append(f".if (vdd < {limit:.3g})" if c == 0 else f".elseif (vdd < {limit:.3g})")
-            else:
-                out.append(".else")
+        for c, (corner, _) in enumerate(by_supply):
+            out.append(".else" if c == len(tests) else (".if " if c == 0 else ".elseif ") + tests[c])
             out += block(f"{corner}_alpha_{alpha}")
         out.append(".endif")
     out.append(".endif")
