@@ -5,8 +5,8 @@ The design reviews of yucca-phase, with each failing case, the fix taken into th
 that answers it, and its result. Two reviews read the plan before any circuit existed (the first review,
 DR1 to DR8, and the plan's second review, R2.1 to R2.4); one read the first cut's results (R3.1 to R3.8); one
 read the plan's second revision (DR9 to DR13), and ran no simulation; one read the corners work's results
-(R4.1 to R4.4); one read the plan's third revision (DR14 to DR18), and ran no simulation. Each case held for the
-design as it stood. Results name the bench, the corner and whether they come from the schematic or the extracted core
+(R4.1 to R4.4); one read the plan's third revision (DR14 to DR18), and ran no simulation; one read the
+documents (D1). Each case held for the design as it stood. Results name the bench, the corner and whether they come from the schematic or the extracted core
 (yucca_diff drawn by layout/yucca_diff.py and extracted by signoff, capacitance only; every other block is
 its schematic with junction areas and estimated wire loads). "CI" in a result means the CI run of commit dc788a0 on a clean clone (``.ci/run``, ``signoff run`` of both
 configurations); other results name their ``signoff sim`` runs. A case whose part is not built, or
@@ -306,3 +306,23 @@ linear model of the element and the servo; no circuit was simulated. Each case i
      - At most 6 uA standing, capture sized from the 30 samples' largest offset current; the supply budget re-split.
      - the servo's block bench (``make servo CORNER=...``: standing current in both modes, capture at P and N); idd at every code with the servo
      - ``make servo`` (schematic, ideal VR and bias): standing 5.14 / 5.05 / 5.27 uA settled and 5.17 / 5.08 / 5.31 uA in acquisition at tt / slow / fast (the bias lines' 0.32 uA included); capture 1.29 / 1.00 / 1.52 uA, the smaller of P's two signs (N's within 2 %); the largest offset current of the 30 samples at slow 0.555 uA (capture 1.81 times). idd (``signoff sim``, tt, schematic, the largest code): 103.8 uA against 150.
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 6 22 18 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Answered by
+     - Result
+   * - D1
+     - No document said the port needs capacitance at the driven terminal: with a few picofarads there, it oscillates at alpha 0.7, fast.
+     - medium
+     - README and pending state it; the datasheet will.
+     - port capacitance sweep
+     - Stated; sweep not built (pending).

@@ -13,6 +13,11 @@ reference VR, near vdd/2; only the input units sense P − N, and only the port 
 (yucca_servo) holds v(P) − v(N) at its own offset below the band, against the units' offsets, which the
 element's small DC conductance would otherwise turn into tens of millivolts at P; during the wake-up its
 acquisition mode (ACQ, from the sequencer, until count 192) raises its gain about a hundredfold.
+The element's rows are judged with the bench's source at the driven terminal, a current source with 1 MOhm in
+parallel with 10 pF, and the port's stability figures below are with it. The port needs capacitance there:
+with a few picofarads at the driven terminal instead, the port loop is left with almost no margin, and at
+alpha 0.7 the element oscillates at the fast corner. The least capacitance for a stable port at each code is
+not measured yet (`signoff/pending`: port_capacitance_sweep).
 
 ```
             +- yucca_emu (analog) ------------------------------------------------------+
