@@ -131,7 +131,7 @@ pending:
 
 # the README's test command: tests, sign-off of every configuration, then the pending list, printed
 # whatever the sign-off's verdict
-check: build test
+check: build test impedance
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -2,6 +2,7 @@ yucca-phase float: the element driven forward, reversed and balanced, each emula
 .param vdd=1.2 alpha=0.5
 .csparam alphacs={alpha}
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

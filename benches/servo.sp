@@ -3,6 +3,7 @@ yucca-phase servo: the DC servo alone, ideal VR, ideal bias currents, P and N on
 * vdd and temperature (tt 1.2 V 27 C; slow ss wcs 1.14 V -10 C; fast ff bcs 1.32 V 85 C)
 .param vdd=1.2
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include ../spice/yucca_servo.sp

@@ -1,6 +1,7 @@
 yucca-phase sstab: the DC servo's loop gain, opened at its sense input, settled and in acquisition, every ALPHA code
 .param vdd=1.2 alpha=0.5
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -1,6 +1,7 @@
 yucca-phase stab: loop gains of the port and the differentiator, each loop opened on one sense line
 .param vdd=1.2 alpha=0.5
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

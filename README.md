@@ -113,8 +113,9 @@ run finishes; it judges no row. `make check` judges the rows.
 standard cells, written as a SPICE subcircuit (`build/logic/yucca_ctrl.sp`, with two copies whose
 flip-flops are preset by .ic) and as Verilog compiled by Icarus for d_cosim (`build/logic/yucca_ctrl.vvp`),
 all generated and not committed, and the AC decks' nodesets (`build/nodeset/`) from the design's settled state
-in `benches/state/`; it then runs the pytest tests of the measurement code, runs `signoff run`
-on each configuration in `signoff/`, and prints `signoff/pending`.
+in `benches/state/`; it then runs the pytest tests of the measurement code and the main job (`make impedance`,
+which fails if its deck does not run), runs `signoff run` on each configuration in `signoff/`, and prints
+`signoff/pending`.
 
 The project needs `signoff`, the project's sign-off tool, installed on the machine. Its last line is its
 verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on

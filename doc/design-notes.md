@@ -116,6 +116,13 @@ starts from N: dynamic gmin stepping converges again. In operation the gate is o
 
 ## Benches
 
+**The main job stopped at its netlist.** `make impedance` runs zac as it stands, outside signoff, and failed with
+"unknown subckt" on the servo's first thick-oxide device: zac, float, stab, sstab, thd and servo loaded only the
+thin-oxide corner library, and signoff's runs passed because signoff writes every corner library into each run's
+header in place of the deck's own. Fix: those decks load cornerMOShv.lib too, as func, idd, pd, pup and wake
+already did, and `make check` runs the main job, so CI fails when its deck does not run. `make impedance` with
+the fix, schematic at tt: 7 s, phase error 3.44 deg, |Z| 49.4 kOhm at 31.6 kHz.
+
 **The differentiator's loop, opened on VH's sense line, read a sign error.** VH also closes loops through
 the port: F's output current returns through the bench's 100 Ohm on N, and every differentiator input senses
 N; with P's sense line closed the port loop runs through VH as well. Fix: the differentiator's loops are
